@@ -1,0 +1,153 @@
+"""GDS export of a laygo2 Design: laygo2's own exporter is tried first, klayout.db writes the rest.
+
+laygo2's GDS export (through gdspy) drops Text objects, puts pin labels on layer 0 and leaves
+instance transforms undone. Each export therefore writes the Design through klayout.db
+(flattened, every instance's transform applied), tries laygo2's exporter into a side file, and
+compares the two layer by layer with an XOR. Where laygo2's output is equal, it is the one kept;
+where it fails or differs, the klayout.db file is kept. The returned line says which, and why.
+"""
+from __future__ import annotations
+
+import os
+import tempfile
+
+import numpy as np
+
+
+def _role_layer(kit, layer):
+    """laygo2 [role, purpose] -> (GDS layer, datatype)."""
+    role, purpose = layer[0], layer[1]
+    if purpose == "drawing":
+        return kit.layer(role)
+    if purpose == "pin":
+        return kit.layer(f"{role}_pin")
+    if purpose == "label":
+        return kit.layer(f"{role}_label")
+    raise ValueError(f"no GDS layer for purpose '{purpose}' of {role}")
+
+
+def _transform(xy, tf):
+    import laygo2.util.transform as ltf
+    return np.dot(np.asarray(xy), ltf.Mt(tf).T)
+
+
+def flatten(design):
+    """Every shape of the Design as (layer, purpose, x0, y0, x1, y1) and texts as (layer, text, x, y)."""
+    import laygo2.object as lo
+    rects, texts = [], []
+    for name, obj in design.items():
+        if isinstance(obj, lo.VirtualInstance):
+            for en, el in obj.native_elements.items():
+                if isinstance(el, lo.Rect):
+                    xy = obj.xy + _transform(el.xy, obj.transform)
+                    x0, x1 = sorted([xy[0][0], xy[1][0]])
+                    y0, y1 = sorted([xy[0][1], xy[1][1]])
+                    rects.append((el.layer[0], el.layer[1], int(x0), int(y0), int(x1), int(y1)))
+        elif isinstance(obj, lo.Rect):
+            xy = np.sort(np.asarray(obj.xy), axis=0)
+            rects.append((obj.layer[0], obj.layer[1], int(xy[0][0]), int(xy[0][1]),
+                          int(xy[1][0]), int(xy[1][1])))
+        elif isinstance(obj, lo.Text):
+            texts.append((obj.layer[0], obj.layer[1], obj.text, int(obj.xy[0]), int(obj.xy[1])))
+        elif isinstance(obj, lo.Pin):
+            xy = np.sort(np.asarray(obj.xy), axis=0)
+            rects.append((obj.layer[0], "pin", int(xy[0][0]), int(xy[0][1]),
+                          int(xy[1][0]), int(xy[1][1])))
+        else:
+            raise TypeError(f"export: no translation for {type(obj).__name__} {name}")
+    return rects, texts
+
+
+def write_klayout(kit, design, cellname, path):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cellname)
+    rects, texts = flatten(design)
+    layers = {}
+    for role, purpose, x0, y0, x1, y1 in rects:
+        key = _role_layer(kit, [role, purpose])
+        li = layers.setdefault(key, ly.layer(*key))
+        top.shapes(li).insert(kdb.Box(x0, y0, x1, y1))
+    for role, purpose, text, x, y in texts:
+        key = _role_layer(kit, [role, purpose])
+        li = layers.setdefault(key, ly.layer(*key))
+        top.shapes(li).insert(kdb.Text(text, kdb.Trans(x, y)))
+        # The pin layer holds a small box under each label as well.
+        pk = _role_layer(kit, [role, "pin"])
+        pli = layers.setdefault(pk, ly.layer(*pk))
+        top.shapes(pli).insert(kdb.Box(x - 50, y - 50, x + 50, y + 50))
+    # Merge each layer so the file holds one polygon per connected piece.
+    for key, li in layers.items():
+        if key in [_role_layer(kit, [t[0], t[1]]) for t in texts]:
+            continue
+        reg = kdb.Region(top.shapes(li))
+        reg.merge()
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg)
+    ly.write(path)
+
+
+def _layermap_file(kit, path):
+    lines = []
+    for role, (l, d) in kit.layers.items():
+        if role.endswith("_pin"):
+            lines.append(f"{role[:-4]} pin {l} {d}")
+        elif role.endswith("_label"):
+            lines.append(f"{role[:-6]} label {l} {d}")
+        else:
+            lines.append(f"{role} drawing {l} {d}")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def _xor_layers(path_a, path_b, cellname):
+    """Layers (as 'L/D') on which two GDS files differ, after flattening."""
+    import klayout.db as kdb
+    la, lb = kdb.Layout(), kdb.Layout()
+    la.read(path_a)
+    lb.read(path_b)
+    ca, cb = la.cell(cellname), lb.cell(cellname)
+    if ca is None or cb is None:
+        return ["top cell missing"]
+    keys = {(i.layer, i.datatype) for i in la.layer_infos()} | {(i.layer, i.datatype) for i in lb.layer_infos()}
+    diff = []
+    for l, d in sorted(keys):
+        ia = la.find_layer(l, d)
+        ib = lb.find_layer(l, d)
+        ra = kdb.Region(ca.begin_shapes_rec(ia)) if ia is not None else kdb.Region()
+        rb = kdb.Region(cb.begin_shapes_rec(ib)) if ib is not None else kdb.Region()
+        if not (ra ^ rb).is_empty():
+            diff.append(f"{l}/{d}")
+        ta = {(t.string, t.x, t.y) for t in kdb.Texts(ca.begin_shapes_rec(ia))} if ia is not None else set()
+        tb = {(t.string, t.x, t.y) for t in kdb.Texts(cb.begin_shapes_rec(ib))} if ib is not None else set()
+        if ta != tb and f"{l}/{d}" not in diff:
+            diff.append(f"{l}/{d} labels")
+    return diff
+
+
+def export(kit, design, cellname, path) -> str:
+    """Write the Design to path; return the exporter line for the build report."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    write_klayout(kit, design, cellname, path)
+    reason = ""
+    with tempfile.TemporaryDirectory() as tmp:
+        lmap = os.path.join(tmp, "layers.map")
+        _layermap_file(kit, lmap)
+        side = os.path.join(tmp, "laygo2.gds")
+        try:
+            import laygo2.interface.gdspy as lgds
+            import laygo2.object as lo
+            lib = lo.Library(name="betweenkitsgmc")
+            lib.append(design)
+            lgds.export(lib, filename=side, cellname=cellname, scale=1e-9,
+                        layermapfile=lmap, physical_unit=1e-9, logical_unit=1e-3)
+            diff = _xor_layers(path, side, cellname)
+            if not diff:
+                os.replace(side, path)
+                return "exporter: laygo2 (gdspy); its output equals the klayout.db export on every layer"
+            reason = "laygo2's export differs on " + ", ".join(diff[:8]) + \
+                (f" and {len(diff) - 8} more" if len(diff) > 8 else "")
+        except Exception as e:  # laygo2's exporter failing is a reported outcome, not a crash
+            reason = f"laygo2's export failed: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}"
+    return f"exporter: klayout.db (flattened); {reason}"

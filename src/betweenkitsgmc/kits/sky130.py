@@ -1,0 +1,95 @@
+"""SkyWater SKY130 at 1.8 V: device names, units, supply, layers, rules, grids and templates."""
+from __future__ import annotations
+
+from .base import Kit
+
+KIT = Kit(
+    name="sky130",
+    signoff_kit="sky130",
+    devices={
+        "nmos": "sky130_fd_pr__nfet_01v8",
+        "pmos": "sky130_fd_pr__pfet_01v8",
+        "mim": "sky130_fd_pr__cap_mim_m3_1",
+        "rpoly": "sky130_fd_pr__res_xhigh_po",
+    },
+    vdd=1.8,
+    vcm=0.9,
+    ground="vss",
+    length_unit="um",
+    model_lib="sky130A/libs.tech/combined/sky130.lib.spice",
+    model_corner={"tt": "tt", "ss_high": "ss", "ff_low": "ff"},
+    spiceinit=["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"],
+    min_width={"nmos": 0.42, "pmos": 0.42, "rpoly": 0.35},
+    tie_pins={"rpoly": ("sub",)},     # res_xhigh_po has pins r0 r1 sub
+)
+
+# Layer table: role -> (GDS layer, datatype). From the kit's KLayout layer map (sky130A.map).
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "li_pin": (67, 16), "li_label": (67, 5),
+    "m1_pin": (68, 16), "m1_label": (68, 5), "m2_pin": (69, 16), "m2_label": (69, 5),
+    "m3_pin": (70, 16), "m3_label": (70, 5), "m4_pin": (71, 16), "m4_label": (71, 5),
+    "boundary": (235, 4),
+}
+
+# Rule values in nm, named by the kit's rule names (SkyWater periodic rules, as the kit's Magic
+# tech file sky130A.tech states them in its drc section).
+RULES = {
+    "difftap.1": 150,     # diff/tap width
+    "difftap.3": 270,     # diff/tap spacing
+    "difftap.8": 180,     # nwell enclosure of p-diff
+    "difftap.9": 340,     # n-diff spacing to nwell
+    "difftap.10": 180,    # nwell enclosure of n-tap
+    "poly.1a": 150,       # poly width (gate length)
+    "poly.2": 210,        # poly spacing
+    "poly.4": 75,         # poly spacing to diff
+    "poly.7": 250,        # diff extension beyond poly (source/drain)
+    "poly.8": 130,        # poly endcap beyond diff
+    "licon.1": 170,       # licon size
+    "licon.2": 170,       # licon spacing
+    "licon.5a": 40,       # diff enclosure of licon
+    "licon.5c": 60,       # diff enclosure of licon, one direction
+    "licon.7": 120,       # tap enclosure of licon, one direction
+    "licon.8": 50,        # poly enclosure of licon
+    "licon.8a": 80,       # poly enclosure of licon, one direction
+    "licon.11": 55,       # diff licon spacing to gate
+    "licon.14": 190,      # poly licon spacing to diff
+    "licon.9": 235,       # poly licon spacing to p-diff (licon.9 + psdm.5a, as Magic checks it)
+    "licon.15": 100,      # npc enclosure of poly licon
+    "npc.4": 90,          # npc spacing to gate
+    "li.1": 170, "li.3": 170,
+    "li.5": 80,           # li enclosure of licon, one direction
+    "li.6": 56100,        # li area, nm2
+    "ct.1": 170, "ct.2": 190,
+    "m1.1": 140, "m1.2": 140, "m1.4": 30, "m1.5": 60, "m1.6": 83000,
+    "via.1a": 150, "via.2": 170, "via.4a": 55, "via.5a": 85,
+    "m2.1": 140, "m2.2": 140, "m2.4": 55, "m2.5": 85, "m2.6": 67600,
+    "via2.1a": 200, "via2.2": 200, "via2.4": 40, "via2.4a": 85,
+    "m3.1": 300, "m3.2": 300, "m3.4": 65, "m3.6": 240000,
+    "via3.1": 200, "via3.2": 200, "via3.4": 60, "via3.5": 90,
+    "m4.1": 300, "m4.2": 300, "m4.3": 65, "m4.4a": 240000,
+    "nwell.1": 840, "nwell.2a": 1270,
+    "nsd.1": 380, "nsd.2": 380, "nsd.5": 125,   # implant width, spacing, enclosure of diff/tap
+    "capm.1": 1000, "capm.2a": 840, "capm.3": 140, "capm.4": 80, "capm.5": 80,
+    "capm.8": 100, "capm.11": 1340,
+}
+
+
+KIT.layers = LAYERS
+KIT.rules = RULES
+KIT.min_finger_w_nm = 420          # nfet_01v8 and pfet_01v8 take W >= 0.42 um per finger
+# Placement: x pitch = contacted poly pitch at the shortest gate (150 + 2 * 55 + 170 nm), which
+# is also the m2 track pitch; y pitch = one m3 track, the unit of row heights.
+KIT.place_pitch_nm = RULES["poly.1a"] + 2 * RULES["licon.11"] + RULES["licon.1"]   # 430
+# Routing tracks (width, space) in nm: a track is as wide as the via pad that lands on it.
+KIT.track = {
+    "m1": (RULES["via.1a"] + 2 * RULES["via.4a"], RULES["m1.2"]),        # 260 + 140 = 400
+    "m2": (RULES["via2.1a"] + 2 * RULES["via2.4"], 150),                 # 280 + 150 = 430
+    "m3": (RULES["via2.1a"] + 2 * RULES["m3.4"] + 10, RULES["m3.2"]),    # 340 + 300 = 640
+    "m4": (RULES["via3.1"] + 2 * RULES["m4.3"] + 10, RULES["m4.2"]),     # 340 + 300 = 640
+}
+KIT.row_pitch_nm = sum(KIT.track["m3"])                                  # 640
