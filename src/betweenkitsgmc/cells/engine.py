@@ -36,6 +36,7 @@ class Floorplan:
     pmos: list
     mim: list = field(default_factory=list)
     track_order: list = field(default_factory=list)   # nets first in the channel, bottom up
+    bands: int = 1                 # row pairs stacked; nets that span bands go up on m4
 
 
 @dataclass
@@ -128,117 +129,164 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
                 top = max(top, dd.bbox[3])
         return row, x, top
 
-    # ptap strip, nmos row.
-    probe = draw_tap_strip(kit, "ptap", 1000)
-    y_n = probe.bbox[3] + 600
-    nrow, nx, ntop = place_row(plan.nmos, y_n)
-    # pmos row and MIM row widths decide the strips' length.
-    prow_tmp, px, _ = place_row(plan.pmos, 0)
-    mrow_tmp, mx, _ = place_row(plan.mim, 0)
-    width = max(nx, px, mx, 4 * pitch)
-    ptap = draw_tap_strip(kit, "ptap", width - 2 * pitch)
-    placed.append(Placed("ptap_bottom", ptap.moved(pitch, 0), {"B": gnd}, xy=(pitch, 0),
-                         params={"kind": "ptap", "length": width - 2 * pitch}))
-    placed += nrow
+    def split(items, nb):
+        """Consecutive chunks of items, about equal in width."""
+        ws = []
+        for it in items:
+            _, xw, _ = place_row([it], 0)
+            ws.append(xw)
+        total = sum(ws)
+        chunks, cur, acc = [], [], 0
+        for it, w_ in zip(items, ws):
+            if cur and acc + w_ / 2 > total * (len(chunks) + 1) / nb and len(chunks) < nb - 1:
+                chunks.append(cur)
+                cur = []
+            cur.append(it)
+            acc += w_
+        chunks.append(cur)
+        while len(chunks) < nb:
+            chunks.append([])
+        return chunks
 
-    # Nets and their straps.
-    allp = list(placed)
-    nets: dict = {}
-
-    # Channel: one m3 track per net; order given first, then by name.
+    nb = max(1, plan.bands)
+    nchunks = split(plan.nmos, nb)
+    pchunks = split(plan.pmos, nb)
+    widths = [place_row(c, 0)[1] for c in nchunks + pchunks + [plan.mim]]
+    width = max(widths + [4 * pitch])
     m3w, m3s = kit.track["m3"]
     m3p = m3w + m3s
-    # Count nets: every strap's net, and every port.
-    prow, _, _ = place_row(plan.pmos, 0)
-    mrow, _, _ = place_row(plan.mim, 0)
-    all_nets = set()
-    for p in nrow + prow + mrow + placed[:1]:
-        all_nets.update(p.nets.values())
-    all_nets.add(vdd_net)
-    all_nets.update(ports)
-    order = [n for n in plan.track_order if n in all_nets]
-    order += sorted(all_nets - set(order))
-    y_c0 = snap_up(ntop + 800, kit.row_pitch_nm)
-    track_y = {n: y_c0 + m3p // 2 + i * m3p for i, n in enumerate(order)}
-    y_c1 = y_c0 + len(order) * m3p
-    y_p = y_c1 + 800
-    prow, _, ptop = place_row(plan.pmos, y_p)
-    ntap = draw_tap_strip(kit, "ntap", width - 2 * pitch)
-    y_nt = ptop + 400
-    placed += prow
-    ntap_p = ntap.moved(pitch, y_nt)
-    placed.append(Placed("ntap_top", ntap_p, {"B": vdd_net}, xy=(pitch, y_nt),
-                         params={"kind": "ntap", "length": width - 2 * pitch}))
-    y_m = ntap_p.bbox[3] + 800
-    mrow, _, mtop = place_row(plan.mim, y_m)
-    placed += mrow
+    probe = draw_tap_strip(kit, "ptap", 1000)
+    bands = []          # per band: list of Placed, track_y dict
+    y = 0
+    for b in range(nb):
+        band = []
+        ptap = draw_tap_strip(kit, "ptap", width - 2 * pitch)
+        band.append(Placed(f"ptap_{b}", ptap.moved(pitch, y), {"B": gnd}, xy=(pitch, y),
+                           params={"kind": "ptap", "length": width - 2 * pitch}))
+        y_n = y + probe.bbox[3] + 600
+        nrow, _, ntop = place_row(nchunks[b], y_n)
+        band += nrow
+        prow0, _, _ = place_row(pchunks[b], 0)
+        mrow0 = place_row(plan.mim, 0)[0] if b == nb - 1 else []
+        band_nets = {vdd_net, gnd}
+        for p in band + prow0 + mrow0:
+            band_nets.update(p.nets.values())
+        order = [n for n in plan.track_order if n in band_nets]
+        order += sorted(band_nets - set(order))
+        y_c0 = snap_up(max(ntop, y_n) + 800, kit.row_pitch_nm)
+        track_y = {n: y_c0 + m3p // 2 + i * m3p for i, n in enumerate(order)}
+        y_p = y_c0 + len(order) * m3p + 800
+        prow, _, ptop = place_row(pchunks[b], y_p)
+        band += prow
+        ntap = draw_tap_strip(kit, "ntap", width - 2 * pitch)
+        y_nt = max(ptop, y_p) + 400
+        ntap_p = ntap.moved(pitch, y_nt)
+        band.append(Placed(f"ntap_{b}", ntap_p, {"B": vdd_net}, xy=(pitch, y_nt),
+                           params={"kind": "ntap", "length": width - 2 * pitch}))
+        y = ntap_p.bbox[3] + 800
+        bands.append((band, track_y, prow))
+    mrow, _, mtop = place_row(plan.mim, y)
+    bands[-1][0].extend(mrow)
+    placed = [p for band, _, _ in bands for p in band]
 
     cell = Drawing()
     for p in placed:
         cell.extend(p.drawing)
-    # One nwell over the pmos row and the ntap strip.
-    if prow:
-        wells = [rc for rc in cell.rects if rc[0] == "nwell"]
-        cell.add("nwell", min(w[1] for w in wells), min(w[2] for w in wells),
-                 max(w[3] for w in wells), max(w[4] for w in wells))
+    # One nwell over each band's pmos row and ntap strip.
+    for band, _, prow in bands:
+        wells = [rc for p in band for rc in p.drawing.rects if rc[0] == "nwell"]
+        if wells:
+            cell.add("nwell", min(w[1] for w in wells), min(w[2] for w in wells),
+                     max(w[3] for w in wells), max(w[4] for w in wells))
 
-    # Route: a vertical m2 track for each strap.
+    # Route: a vertical m2 track for each strap, unique within its band.
     m2w, m2s = kit.track["m2"]
-    used_x = set()
-    stubs = []     # (net, x, y_strap, strap_layer, placed name)
-    for p in placed:
-        for term, net in p.nets.items():
-            s = p.drawing.straps[term]
-            cx = (s.x0 + s.x1) // 2
-            need = r["via.1a"] // 2 + r["via.5a"] if s.layer == "m1" else m2w // 2
-            cands = []
-            k0 = (s.x0 + need) // pitch
-            k1 = (s.x1 - need) // pitch + 1
-            for k in range(max(0, k0 - 1), k1 + 1):
-                x = k * pitch + pitch // 2
-                if x - need >= s.x0 and x + need <= s.x1 and x not in used_x:
-                    cands.append(x)
-            if not cands:
+    stubs = []     # (net, x, y_strap, strap_layer, placed name, band)
+    for b, (band, track_y, _) in enumerate(bands):
+        used_x = set()
+        wants = []
+        for p in band:
+            for term, net in p.nets.items():
+                s = p.drawing.straps[term]
+                need = r["via.1a"] // 2 + r["via.5a"] if s.layer == "m1" else m2w // 2
+                cands = [k * pitch + pitch // 2
+                         for k in range(max(0, s.x0 // pitch - 1), s.x1 // pitch + 2)]
+                cands = [x for x in cands if x - need >= s.x0 and x + need <= s.x1]
+                cx = (s.x0 + s.x1) // 2
+                wants.append((p, term, net, s, sorted(cands, key=lambda v: abs(v - cx))))
+        # Straps with the fewest tracks choose first.
+        for p, term, net, s, cands in sorted(wants, key=lambda w: len(w[4])):
+            free = [x for x in cands if x not in used_x]
+            if not free:
                 raise LayoutError(f"{cellname}: net {net} has no free m2 track at {p.name}.{term}")
-            x = min(cands, key=lambda v: abs(v - cx))
+            x = free[0]
             used_x.add(x)
-            stubs.append((net, x, (s.y0 + s.y1) // 2, s.layer, p.name))
+            stubs.append((net, x, (s.y0 + s.y1) // 2, s.layer, p.name, b))
 
     per_net = {}
-    for net, x, y, layer, pname in stubs:
-        per_net.setdefault(net, []).append((x, y, layer, pname))
+    for net, x, y_, layer, pname, b in stubs:
+        per_net.setdefault(net, {}).setdefault(b, []).append((x, y_, layer, pname))
     for net in ports:
         if net not in per_net:
             raise LayoutError(f"{cellname}: port {net} reaches no device")
-    for net, pins in per_net.items():
-        if net not in track_y:
-            raise LayoutError(f"{cellname}: net {net} has no track in the channel")
-        ty = track_y[net]
-        for x, y, layer, pname in pins:
-            ext = r["via2.1a"] // 2 + r["via2.4a"]
-            lo, hi = min(y, ty), max(y, ty)
-            cell.add("m2", x - m2w // 2, lo - ext, x + m2w - m2w // 2, hi + ext)
-            if layer == "m1":
-                add_via(kit, cell, "via1", x, y)
-            add_via(kit, cell, "via2", x, ty)
-        xs = [x for x, *_ in pins]
-        e = m3w // 2 + 100
-        x0, x1 = min(xs) - e, max(xs) + e
-        if (x1 - x0) * m3w < r["m3.6"] if "m3.6" in r else 0:
-            x1 = x0 + -(-r["m3.6"] // m3w) + 10
-        cell.add("m3", x0, ty - m3w // 2, x1, ty + m3w - m3w // 2)
-        if net in ports:
-            x0 = min(xs) - m3w // 2
-            cell.add("m3_pin", x0, ty - m3w // 2, x0 + m3w, ty + m3w - m3w // 2)
+    # Nets in more than one band: a vertical m4 line through their bands' tracks.
+    m4w, m4s = kit.track["m4"]
+    m4p = m4w + m4s
+    m4_x = {}
+    used4 = set()
+    for net in sorted(per_net, key=lambda n: -len(per_net[n])):
+        if len(per_net[net]) < 2:
+            continue
+        xs = [x for pins in per_net[net].values() for x, *_ in pins]
+        cx = sum(xs) // len(xs)
+        cands = sorted(range(m4p // 2 + m4p, width - m4p, m4p), key=lambda v: abs(v - cx))
+        free = [x for x in cands if x not in used4]
+        if not free:
+            raise LayoutError(f"{cellname}: net {net} has no free m4 track")
+        m4_x[net] = free[0]
+        used4.add(free[0])
     labels = []
-    for net in ports:
-        xs = [x for x, *_ in per_net[net]]
-        labels.append((net, "m3", min(xs), track_y[net]))
+    for net, by_band in per_net.items():
+        ys = []
+        for b, pins in by_band.items():
+            track_y = bands[b][1]
+            if net not in track_y:
+                raise LayoutError(f"{cellname}: net {net} has no track in the channel of band {b}")
+            ty = track_y[net]
+            ys.append(ty)
+            for x, y_, layer, pname in pins:
+                ext = r["via2.1a"] // 2 + r["via2.4a"]
+                lo_, hi_ = min(y_, ty), max(y_, ty)
+                cell.add("m2", x - m2w // 2, lo_ - ext, x + m2w - m2w // 2, hi_ + ext)
+                if layer == "m1":
+                    add_via(kit, cell, "via1", x, y_)
+                add_via(kit, cell, "via2", x, ty)
+            xs = [x for x, *_ in pins]
+            if net in m4_x:
+                xs.append(m4_x[net])
+                add_via(kit, cell, "via3", m4_x[net], ty)
+            e = m3w // 2 + 100
+            x0, x1 = min(xs) - e, max(xs) + e
+            if (x1 - x0) * m3w < r["m3.6"]:
+                x1 = x0 + -(-r["m3.6"] // m3w) + 10
+            cell.add("m3", x0, ty - m3w // 2, x1, ty + m3w - m3w // 2)
+            if net in ports and not any(l_[0] == net for l_ in labels):
+                px = min(x for x, *_ in pins)
+                cell.add("m3_pin", px - m3w // 2, ty - m3w // 2, px + m3w - m3w // 2,
+                         ty + m3w - m3w // 2)
+                labels.append((net, "m3", px, ty))
+        if net in m4_x:
+            x = m4_x[net]
+            cell.add("m4", x - m4w // 2, min(ys) - m4w // 2 - 40, x + m4w - m4w // 2,
+                     max(ys) + m4w // 2 + 40)
+    top_y = mtop if mrow else max(p.drawing.bbox[3] for p in placed)
+    order_count = sum(len(t) for _, t, _ in bands)
 
-    height = snap_up(max(mtop if mrow else ntap_p.bbox[3], ntap_p.bbox[3]) + 400, kit.row_pitch_nm)
+    height = snap_up(max(top_y, max(p.drawing.bbox[3] for p in placed)) + 400, kit.row_pitch_nm)
     cell.bbox = (0, 0, width, height)
     info = {"width_um": width / 1000, "height_um": height / 1000,
-            "devices": len(devices), "tracks": len(order), "stubs": len(stubs)}
+            "devices": len(devices), "tracks": order_count, "stubs": len(stubs),
+            "bands": nb, "m4_lines": len(m4_x)}
     design = _to_laygo2(kit, cellname, placed, cell, labels)
     return design, cell, labels, info
 

@@ -18,7 +18,7 @@ def draw_mim(kit, w_nm: int, l_nm: int) -> Drawing:
     d = Drawing()
     enc3 = r["capm.3"] + 60                     # m3 bottom plate around the cap
     # Landing pads: two m2 pads side by side below the plate, each two m2 tracks wide.
-    pad_w = 2 * pitch - m2s
+    pad_w = 4 * pitch - m2s
     pad_h = 2 * (r["via2.1a"] // 2 + r["via2.4a"]) + 200
     y_pad0 = 0
     y_pad1 = y_pad0 + pad_h

@@ -1,0 +1,61 @@
+"""Build a cell of a kit: bound netlist, layout, and the build report.
+
+    python -m betweenkitsgmc.build --kit sky130 --cell gm_cell
+writes build/netlist/KIT/CELL.spice, build/gds/KIT/CELL.gds and build/reports/KIT/CELL.txt.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from . import netlist as nl
+from .cells.engine import build_cell
+from .export import export
+from .kits import get_kit, KitError
+from .primitives.geom import LayoutError
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+CELLS = ("opamp", "gm_cell")
+
+
+def build(kit_name: str, cell: str, out: Path = BUILD) -> dict:
+    kit = get_kit(kit_name)
+    if cell not in CELLS:
+        raise LayoutError(f"no generator for cell '{cell}' (cells: {', '.join(CELLS)})")
+    net = nl.load(cell, kit)
+    spice = net.write(out / "netlist" / kit.name / f"{cell}.spice")
+    gen = importlib.import_module(f"betweenkitsgmc.cells.{cell}")
+    devices, plan = gen.floorplan(net)
+    design, drawing, labels, info = build_cell(kit, cell, net.top_cell.ports, devices, plan)
+    gds = out / "gds" / kit.name / f"{cell}.gds"
+    line = export(kit, design, cell, str(gds))
+    rep = out / "reports" / kit.name / f"{cell}.txt"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(
+        f"cell: {cell}\nkit: {kit.name}\n{line}\n"
+        f"size: {info['width_um']:.2f} um x {info['height_um']:.2f} um\n"
+        f"devices: {info['devices']} (dummies not counted)\n"
+        f"channel tracks: {info['tracks']}; vertical routes: {info['stubs']}\n"
+        f"netlist: {spice.relative_to(out.parent) if spice.is_relative_to(out.parent) else spice}\n")
+    return {"gds": gds, "spice": spice, "report": rep, "exporter": line, **info}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m betweenkitsgmc.build")
+    ap.add_argument("--kit", required=True)
+    ap.add_argument("--cell", required=True)
+    a = ap.parse_args(argv)
+    try:
+        r = build(a.kit, a.cell)
+    except (KitError, LayoutError, nl.NetlistError) as e:
+        print(f"build: {e}", file=sys.stderr)
+        return 1
+    print(f"{a.cell} ({a.kit}): {r['width_um']:.2f} x {r['height_um']:.2f} um; {r['exporter']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

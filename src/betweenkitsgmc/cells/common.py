@@ -1,0 +1,35 @@
+"""From a bound netlist to the generator's flat device list, and a default floorplan."""
+from __future__ import annotations
+
+from .engine import Device, Floorplan
+
+
+def flat_devices(netlist, cell: str | None = None, prefix: str = "", netmap: dict | None = None):
+    """Every device of the cell, sub-cells expanded; inner nets become 'XA1.net'."""
+    c = netlist.cells[cell or netlist.top]
+    netmap = netmap or {p: p for p in c.ports}
+    out = []
+
+    def net(n):
+        return netmap.get(n, f"{prefix}{n}")
+
+    for inst in c.instances.values():
+        if inst.kind == "cell":
+            sub = netlist.cells[inst.model]
+            m = {port: net(n) for port, n in inst.pins.items()}
+            out += flat_devices(netlist, sub.name, f"{prefix}{inst.name}.", m)
+        else:
+            out.append(Device(f"{prefix}{inst.name}", inst.kind,
+                              {p: net(n) for p, n in inst.pins.items()},
+                              inst.w, inst.l, inst.nf or 1))
+    return out
+
+
+def default_plan(devices, rings=(), track_order=(), bands=1) -> Floorplan:
+    """nmos row and pmos row in netlist order, MIMs in their row; `rings` groups come first."""
+    ringed = {n for g in rings for n in g}
+    nmos = [("ring", list(g)) for g in rings]
+    nmos += [d.name for d in devices if d.kind == "nmos" and d.name not in ringed]
+    pmos = [d.name for d in devices if d.kind == "pmos" and d.name not in ringed]
+    mim = [d.name for d in devices if d.kind == "mim"]
+    return Floorplan(nmos=nmos, pmos=pmos, mim=mim, track_order=list(track_order), bands=bands)

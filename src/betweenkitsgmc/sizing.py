@@ -1,0 +1,329 @@
+"""Sizing from the thesis's equations, per kit.
+
+The thesis is "Design and validation of a Gm-C bandpass sigma-delta modulator dedicated to
+front-end ultrasonic receivers". This module holds:
+
+- Table 4.1 (section 4.2.3.2), both columns, Gm in uA/V at Vc = 200 mV, fs = 51.2 MHz, C = 1 pF;
+- Table 5.3 (chapter 5) recomputed from the after-scaling column: every Gm scales with Vc
+  (eq. 4.25, Gm = 2 un Cox (W/L) Vc) and with fs (the loop filter's coefficients stay fixed);
+- H1 from the denominator of eq. 4.15 (C1 = C2 = C): w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C
+  (eq. 4.16 as printed drops the 1/C; the units fix it), BW = (1/R1 + 1/R2) / C, Q = w0 / BW;
+- un Cox of the kit's nmos from a DC run of a triode device (ngspice, tt models, VGS = kit.vcm,
+  VDS = Vc): un Cox = (dId/dVGS) / ((W/L) VDS), cached in build/sizing/;
+- W/L = |Gm| / (2 un Cox Vc) for Gm1 to Gm4 and a W, L for each (choose_wl).
+
+Units: Gm in uA/V, un Cox in uA/V2, sizes in um, voltages in V in the tables; the H1 functions
+take SI units (S, ohm, F) and give rad/s.
+
+Command line: python -m betweenkitsgmc.sizing --kit sky130  (writes build/sizing/KIT.json)
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .kits import Kit, KitError, get_kit
+
+ROOT = Path(__file__).resolve().parents[2]
+SIZING_DIR = ROOT / "build" / "sizing"
+
+
+class SizingError(RuntimeError):
+    """A sizing step that cannot run or gives no answer (ngspice, PDK_ROOT, the radicand of w0)."""
+
+
+# ------------------------------------------------------------------------- thesis tables
+
+# Table 4.1 (section 4.2.3.2): Gm in uA/V, before and after dynamic scaling (DS).
+# Operating point of the table: Vc = 200 mV, fs = 51.2 MHz, fc = 3 MHz, C1..C4 = 1 pF.
+TABLE_4_1 = {
+    "Gm1": (4.147, 14.300),
+    "Gm2": (51.200, 9.338),
+    "Gm3": (51.200, 32.201),
+    "Gm4": (-6.677, -36.608),
+    "Gm5": (13.515, 12.791),
+    "Gm6": (11.992, 17.519),
+    "Gm7": (11.992, 16.580),
+    "Gm8": (-30.744, -21.045),
+}
+GM_BEFORE_DS = {k: v[0] for k, v in TABLE_4_1.items()}
+GM_AFTER_DS = {k: v[1] for k, v in TABLE_4_1.items()}
+VC0 = 0.200          # V, Vc of Table 4.1
+FS0 = 51.2e6         # Hz
+FC0 = 3.0e6          # Hz
+C0 = 1e-12           # F, C1 = C2 = C3 = C4
+
+# Table 5.3 (chapter 5): fc = 3 MHz halved four times, fs and Vc halved with it.
+TABLE_5_3_STEPS = 5
+
+
+def scaled_gm(vc: float, gm0: dict | None = None) -> dict:
+    """Gm (uA/V) at control voltage vc (V), from the after-DS column: Gm is proportional to Vc."""
+    gm0 = GM_AFTER_DS if gm0 is None else gm0
+    return {k: v * vc / VC0 for k, v in gm0.items()}
+
+
+def table_5_3(steps: int = TABLE_5_3_STEPS) -> list:
+    """Table 5.3 recomputed: row i has fc, fs and Vc divided by 2**i and every Gm with them.
+    Gm scales with Vc (eq. 4.25) and must scale with fs to keep the loop filter's coefficients;
+    the thesis moves both by the same factor, and this checks that they agree."""
+    rows = []
+    for i in range(steps):
+        k = 0.5 ** i
+        vc, fs, fc = VC0 * k, FS0 * k, FC0 * k
+        if not math.isclose(vc / VC0, fs / FS0):
+            raise SizingError(f"row {i}: Vc and fs scale differently")
+        rows.append({"fc_MHz": fc / 1e6, "fs_MHz": fs / 1e6, "vc_mV": vc * 1e3,
+                     "gm_uA_V": scaled_gm(vc)})
+    return rows
+
+
+# ------------------------------------------------------------------------------------- H1
+
+
+def _inv(r: float) -> float:
+    return 0.0 if math.isinf(r) else 1.0 / r
+
+
+def h1_w0(gm2: float, gm4: float, c: float, r1: float = math.inf, r2: float = math.inf) -> float:
+    """Centre frequency of H1 in rad/s: sqrt(1/(R1 R2) - Gm2 Gm4) / C (eq. 4.15's denominator).
+    Gm in S (Gm4 is negative in Table 4.1), R in ohm (math.inf for no resistor), C in F."""
+    rad = _inv(r1) * _inv(r2) - gm2 * gm4
+    if not rad > 0:
+        raise SizingError(f"H1 does not resonate: 1/(R1 R2) - Gm2 Gm4 = {rad:g} S2 is not positive")
+    return math.sqrt(rad) / c
+
+
+def h1_bw(c: float, r1: float = math.inf, r2: float = math.inf) -> float:
+    """Bandwidth of H1 in rad/s: (1/R1 + 1/R2) / C (eq. 4.18)."""
+    return (_inv(r1) + _inv(r2)) / c
+
+
+def h1_q(gm2: float, gm4: float, c: float, r1: float = math.inf, r2: float = math.inf) -> float:
+    """Q of H1: w0 / BW (eq. 4.17); math.inf with neither resistor."""
+    bw = h1_bw(c, r1, r2)
+    w0 = h1_w0(gm2, gm4, c, r1, r2)
+    return math.inf if bw == 0 else w0 / bw
+
+
+# ------------------------------------------------------------------------------------ W/L
+
+
+def w_over_l(gm_uA_V: float, uncox_uA_V2: float, vc: float) -> float:
+    """W/L = |Gm| / (2 un Cox Vc) (eq. 4.25); the sign of Gm is the cell's wiring, not its size."""
+    return abs(gm_uA_V) / (2.0 * uncox_uA_V2 * vc)
+
+
+def gm_of(wl: float, uncox_uA_V2: float, vc: float) -> float:
+    """Gm in uA/V of a triode Gm cell: 2 un Cox (W/L) Vc (eq. 4.25)."""
+    return 2.0 * uncox_uA_V2 * wl * vc
+
+
+def _snap(x: float, grid: float, how=round) -> float:
+    return round(how(round(x / grid, 9)) * grid, 6)
+
+
+def choose_wl(wl: float, w_min: float, l_min: float = 1.0, grid: float = 0.01) -> tuple:
+    """A W and L (um) for the ratio wl. The rule: L is at least l_min; W is the larger of w_min
+    and wl * l_min, snapped up to the grid; then L = W / wl, snapped to the nearest grid point
+    and not below l_min. The ratio error after snapping is at most half a grid step in L."""
+    w = _snap(max(w_min, wl * l_min), grid, math.ceil)
+    l = max(l_min, _snap(w / wl, grid))
+    return w, l
+
+
+# ------------------------------------------------------------------------- un Cox by ngspice
+
+
+def _model_lib(kit: Kit) -> Path:
+    try:
+        lib = Path(kit.pdk_path(kit.model_lib))
+    except KitError as e:
+        raise SizingError(f"kit {kit.name}: {e}: the model library cannot be found") from e
+    if not kit.model_lib or not lib.is_file():
+        raise SizingError(f"kit {kit.name}: model library {lib} not found")
+    return lib
+
+
+def triode_did_dvgs(kit: Kit, sizes: list, vgs: float, vds: float, corner: str = "tt",
+                    cache_dir: Path | str | None = None) -> dict:
+    """dId/dVGS (A/V) of the kit's nmos at each (W, L) in um, by one ngspice DC run: source and
+    body at 0, drain at vds, gate swept vgs +- 10 mV, central difference. Results are cached in
+    cache_dir/KIT.triode.json by their inputs; a missing or other entry runs ngspice."""
+    lib = _model_lib(kit)
+    section = kit.model_corner.get(corner)
+    if section is None:
+        raise SizingError(f"kit {kit.name} has no corner '{corner}'")
+    cache_dir = Path(cache_dir) if cache_dir else SIZING_DIR
+    cache_file = cache_dir / f"{kit.name}.triode.json"
+    key_data = {"kit": kit.name, "device": kit.device("nmos"), "lib": str(lib), "section": section,
+                "vgs": vgs, "vds": vds, "sizes": [list(map(float, s)) for s in sizes]}
+    key = hashlib.sha1(json.dumps(key_data, sort_keys=True).encode()).hexdigest()[:16]
+    cache = {}
+    if cache_file.is_file():
+        try:
+            cache = json.loads(cache_file.read_text())
+        except json.JSONDecodeError:
+            cache = {}
+    if key in cache:
+        return {"did_dvgs": cache[key]["did_dvgs"], "cached": True, "deck": cache[key]["deck"]}
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SizingError("ngspice not found on PATH: un Cox cannot be measured")
+    from .netlist import Instance, device_line   # the same device lines as the bound netlists
+
+    run = cache_dir / f"run_{kit.name}"
+    run.mkdir(parents=True, exist_ok=True)
+    init = list(kit.spiceinit)
+    if not any("num_threads" in s for s in init):
+        init.append("set num_threads=1")
+    (run / ".spiceinit").write_text("\n".join(init) + "\n")
+    dv = 0.01
+    lines = [f"* dId/dVGS of {kit.name} nmos in triode (betweenkitsgmc.sizing)",
+             f".lib {lib} {section}",
+             f"Vg g 0 {vgs}"]
+    ctrl = [".control", f"dc Vg {vgs - dv:.6g} {vgs + dv:.6g} {dv}"]
+    for i, (w, l) in enumerate(sizes, 1):
+        inst = Instance(f"XM{i}", "nmos", kit.device("nmos"),
+                        {"d": f"d{i}", "g": "g", "s": "0", "b": "0"}, float(w), float(l), 1)
+        lines += [device_line(inst, kit), f"Vd{i} d{i} 0 {vds}"]
+        ctrl += [f"let id{i} = -i(Vd{i})", f"let gm{i} = (id{i}[2] - id{i}[0]) / {2 * dv}",
+                 f"print gm{i}"]
+    ctrl += [".endc"]
+    deck = run / f"triode_{key}.sp"
+    deck.write_text("\n".join(lines + ctrl + [".end"]) + "\n")
+    try:
+        p = subprocess.run([ngspice, "-b", deck.name], cwd=run, capture_output=True, text=True,
+                           timeout=300)
+    except subprocess.TimeoutExpired as e:
+        raise SizingError(f"ngspice timed out on {deck}") from e
+    deck.with_suffix(".log").write_text(p.stdout + p.stderr)
+    got = {}
+    for m in re.finditer(r"^gm(\d+)\s*=\s*([-+0-9.eE]+)\s*$", p.stdout, re.MULTILINE):
+        got[int(m.group(1))] = float(m.group(2))
+    if p.returncode != 0 or len(got) != len(sizes):
+        raise SizingError(f"ngspice on {deck} gave {len(got)} of {len(sizes)} results "
+                          f"(exit {p.returncode}); see {deck.with_suffix('.log')}")
+    result = [got[i] for i in range(1, len(sizes) + 1)]
+    cache[key] = {"inputs": key_data, "did_dvgs": result, "deck": str(deck)}
+    cache_file.parent.mkdir(parents=True, exist_ok=True)
+    cache_file.write_text(json.dumps(cache, indent=1) + "\n")
+    return {"did_dvgs": result, "cached": False, "deck": str(deck)}
+
+
+# The reference device of the un Cox run: W = L = 1 um, long enough that L is not short.
+UNCOX_W = 1.0
+UNCOX_L = 1.0
+
+
+def measure_uncox(kit: Kit | str, vc: float = VC0, corner: str = "tt",
+                  cache_dir: Path | str | None = None) -> dict:
+    """un Cox (uA/V2) of the kit's nmos: dId/dVGS / ((W/L) VDS) of a W = L = 1 um device at
+    VGS = kit.vcm and VDS = vc."""
+    kit = get_kit(kit) if isinstance(kit, str) else kit
+    r = triode_did_dvgs(kit, [(UNCOX_W, UNCOX_L)], kit.vcm, vc, corner, cache_dir)
+    g = r["did_dvgs"][0]
+    return {"uncox_uA_V2": g / ((UNCOX_W / UNCOX_L) * vc) * 1e6, "did_dvgs_uA_V": g * 1e6,
+            "w_um": UNCOX_W, "l_um": UNCOX_L, "vgs_V": kit.vcm, "vds_V": vc, "corner": corner,
+            "cached": r["cached"], "deck": r["deck"]}
+
+
+# ------------------------------------------------------------------------------ the table
+
+
+SIZED = ("Gm1", "Gm2", "Gm3", "Gm4")       # H1's cells
+
+
+def wl_table(kit: Kit, uncox_uA_V2: float, vc: float = VC0, l_min: float = 1.0,
+             grid: float = 0.01) -> dict:
+    """W/L, W, L and the Gm they give, for Gm1..Gm4 of the after-DS column at vc."""
+    w_min = kit.min_width.get("nmos", 0.0)
+    out = {}
+    for name in SIZED:
+        gm = GM_AFTER_DS[name] * vc / VC0
+        wl = w_over_l(gm, uncox_uA_V2, vc)
+        w, l = choose_wl(wl, w_min, l_min, grid)
+        out[name] = {"gm_uA_V": gm, "w_over_l": wl, "w_um": w, "l_um": l,
+                     "gm_result_uA_V": math.copysign(gm_of(w / l, uncox_uA_V2, vc), gm)}
+    return out
+
+
+def build(kit_name: str, cache_dir: Path | str | None = None, check: bool = True) -> dict:
+    """The kit's sizing: un Cox, the W/L table (with an ngspice check of each chosen device when
+    check is set: Gm_sim = 2 dId/dVGS at VDS = Vc), Table 5.3 and the netlist parameters."""
+    kit = get_kit(kit_name)
+    u = measure_uncox(kit, VC0, "tt", cache_dir)
+    table = wl_table(kit, u["uncox_uA_V2"], VC0)
+    if check:
+        sizes = [(t["w_um"], t["l_um"]) for t in table.values()]
+        sim = triode_did_dvgs(kit, sizes, kit.vcm, VC0, "tt", cache_dir)["did_dvgs"]
+        for t, g in zip(table.values(), sim):
+            t["gm_sim_uA_V"] = math.copysign(2 * g * 1e6, t["gm_uA_V"])
+    params = {}
+    for name, t in table.items():
+        params[f"w_{name.lower()}"] = t["w_um"]
+        params[f"l_{name.lower()}"] = t["l_um"]
+    u = {k: v for k, v in u.items() if k != "cached"}
+    return {
+        "kit": kit.name,
+        "generated_by": "python -m betweenkitsgmc.sizing",
+        "vc_V": VC0, "fs_MHz": FS0 / 1e6, "fc_MHz": FC0 / 1e6, "c_pF": C0 * 1e12,
+        "uncox": u,
+        "table_4_1_uA_V": {k: {"before_ds": v[0], "after_ds": v[1]} for k, v in TABLE_4_1.items()},
+        "wl": table,
+        "wl_rule": "L >= 1 um; W = max(kit min width, W/L * 1 um) snapped up to 0.01 um; "
+                   "L = W / (W/L) snapped to 0.01 um",
+        "table_5_3": table_5_3(),
+        "params": params,
+    }
+
+
+def write(kit_name: str, out: Path | str | None = None, cache_dir: Path | str | None = None) -> Path:
+    data = build(kit_name, cache_dir)
+    out = Path(out) if out else SIZING_DIR / f"{kit_name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    return out
+
+
+def netlist_params(kit_name: str) -> dict:
+    """The sizing parameters for the topology netlists: from build/sizing/KIT.json, written
+    first when missing."""
+    path = SIZING_DIR / f"{kit_name}.json"
+    data = json.loads(path.read_text()) if path.is_file() else {}
+    if "params" not in data:
+        data = json.loads(write(kit_name).read_text())
+    return data["params"]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m betweenkitsgmc.sizing")
+    ap.add_argument("--kit", required=True)
+    ap.add_argument("--out", help="output JSON (default build/sizing/KIT.json)")
+    a = ap.parse_args(argv)
+    try:
+        out = write(a.kit, a.out)
+    except (SizingError, KitError) as e:
+        print(f"sizing: error: {e}", file=sys.stderr)
+        return 1
+    d = json.loads(Path(out).read_text())
+    print(f"sizing = {out}")
+    print(f"uncox_uA_V2 = {d['uncox']['uncox_uA_V2']:.2f}")
+    for name, t in d["wl"].items():
+        sim = f" gm_sim = {t['gm_sim_uA_V']:.3f}" if "gm_sim_uA_V" in t else ""
+        print(f"{name}: gm = {t['gm_uA_V']:.3f} w_over_l = {t['w_over_l']:.4f} "
+              f"w = {t['w_um']:.2f} l = {t['l_um']:.2f} gm_result = {t['gm_result_uA_V']:.3f}{sim}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
