@@ -43,11 +43,40 @@ def build(kit_name: str, cell: str, out: Path = BUILD) -> dict:
     return {"gds": gds, "spice": spice, "report": rep, "exporter": line, **info}
 
 
+def build_templates(kit_name: str, out: Path = BUILD) -> list:
+    """Export each template of the kit alone (reference parameters); report the exporter of each."""
+    import laygo2.object as lo
+    from .primitives import templates
+    kit = get_kit(kit_name)
+    lines = []
+    for name, (tmpl, ref) in templates(kit).items():
+        dsn = lo.Design(name=name, libname="betweenkitsgmc")
+        inst = tmpl.generate(name=name, params=ref)
+        dsn.append(inst)
+        gds = out / "gds" / kit.name / "templates" / f"{name}.gds"
+        lines.append(f"{name} {ref}: {export(kit, dsn, name, str(gds))}")
+    rep = out / "reports" / kit.name / "templates.txt"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text("\n".join(lines) + "\n")
+    return lines
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m betweenkitsgmc.build")
     ap.add_argument("--kit", required=True)
-    ap.add_argument("--cell", required=True)
+    ap.add_argument("--cell")
+    ap.add_argument("--templates", action="store_true", help="export every template alone")
     a = ap.parse_args(argv)
+    if a.templates:
+        try:
+            for line in build_templates(a.kit):
+                print(line)
+        except (KitError, LayoutError) as e:
+            print(f"build: {e}", file=sys.stderr)
+            return 1
+        return 0
+    if not a.cell:
+        ap.error("--cell or --templates is needed")
     try:
         r = build(a.kit, a.cell)
     except (KitError, LayoutError, nl.NetlistError) as e:

@@ -101,8 +101,8 @@ def _layermap_file(kit, path):
         f.write("\n".join(lines) + "\n")
 
 
-def _xor_layers(path_a, path_b, cellname):
-    """Layers (as 'L/D') on which two GDS files differ, after flattening."""
+def _xor_layers(path_a, path_b, cellname, scale_b=1.0):
+    """Layers (as 'L/D') on which two GDS files differ, after flattening (b scaled by scale_b)."""
     import klayout.db as kdb
     la, lb = kdb.Layout(), kdb.Layout()
     la.read(path_a)
@@ -110,6 +110,8 @@ def _xor_layers(path_a, path_b, cellname):
     ca, cb = la.cell(cellname), lb.cell(cellname)
     if ca is None or cb is None:
         return ["top cell missing"]
+    if scale_b != 1.0:
+        cb.transform(kdb.ICplxTrans(scale_b))
     keys = {(i.layer, i.datatype) for i in la.layer_infos()} | {(i.layer, i.datatype) for i in lb.layer_infos()}
     diff = []
     for l, d in sorted(keys):
@@ -124,6 +126,15 @@ def _xor_layers(path_a, path_b, cellname):
         if ta != tb and f"{l}/{d}" not in diff:
             diff.append(f"{l}/{d} labels")
     return diff
+
+
+def _size_ratio(path_a, path_b, cellname):
+    import klayout.db as kdb
+    la, lb = kdb.Layout(), kdb.Layout()
+    la.read(path_a)
+    lb.read(path_b)
+    ba, bb = la.cell(cellname).dbbox(), lb.cell(cellname).dbbox()
+    return bb.width() / ba.width() if ba.width() > 0 else None
 
 
 def export(kit, design, cellname, path) -> str:
@@ -146,8 +157,17 @@ def export(kit, design, cellname, path) -> str:
             if not diff:
                 os.replace(side, path)
                 return "exporter: laygo2 (gdspy); its output equals the klayout.db export on every layer"
-            reason = "laygo2's export differs on " + ", ".join(diff[:8]) + \
-                (f" and {len(diff) - 8} more" if len(diff) > 8 else "")
+            ratio = _size_ratio(path, side, cellname)
+            if ratio and abs(ratio - 1000) < 1:
+                rest = _xor_layers(path, side, cellname, scale_b=1e-3)
+                reason = ("laygo2's export writes the nm coordinates as um (1000 times too large: "
+                          "its scale argument is unused)")
+                reason += ("; undoing that, it differs on " + ", ".join(rest[:6]) +
+                           (f" and {len(rest) - 6} more" if len(rest) > 6 else "")) if rest else \
+                    "; undoing that, every layer is equal"
+            else:
+                reason = "laygo2's export differs on " + ", ".join(diff[:8]) + \
+                    (f" and {len(diff) - 8} more" if len(diff) > 8 else "")
         except Exception as e:  # laygo2's exporter failing is a reported outcome, not a crash
             reason = f"laygo2's export failed: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}"
     return f"exporter: klayout.db (flattened); {reason}"

@@ -18,6 +18,7 @@ from ..primitives.mos import draw_finger_row
 from ..primitives.taps import draw_tap_strip, draw_tap_ring
 from ..primitives.mim import draw_mim
 from ..primitives.vias import add_via
+from ..kits.grids import make_grids
 
 
 @dataclass
@@ -37,6 +38,7 @@ class Floorplan:
     mim: list = field(default_factory=list)
     track_order: list = field(default_factory=list)   # nets first in the channel, bottom up
     bands: int = 1                 # row pairs stacked; nets that span bands go up on m4
+    tracks: int = 0                # m3 tracks a channel holds (0: as many as its nets need)
 
 
 @dataclass
@@ -72,6 +74,13 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
     r = kit.rules
     pitch = kit.place_pitch_nm
     gnd = kit.ground
+    grids = make_grids(kit)
+
+    def on(grid, axis, k):
+        """Coordinate of track k of a laygo2 grid's axis ('x' or 'y'), nm."""
+        g = grids[grid].vgrid if axis == "x" else grids[grid].hgrid
+        return int(np.asarray(g[k]).ravel()[0])
+
     by_name = {d.name: d for d in devices}
     listed = []
     for item in plan.nmos + plan.pmos + plan.mim:
@@ -173,8 +182,14 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
             band_nets.update(p.nets.values())
         order = [n for n in plan.track_order if n in band_nets]
         order += sorted(band_nets - set(order))
+        if plan.tracks and len(order) > plan.tracks:
+            left = order[plan.tracks:]
+            raise LayoutError(f"{cellname}: net {left[0]} has no track in the channel of band {b} "
+                              f"({plan.tracks} tracks for {len(order)} nets; also without one: "
+                              f"{', '.join(left[1:]) or 'none'})")
         y_c0 = snap_up(max(ntop, y_n) + 800, kit.row_pitch_nm)
-        track_y = {n: y_c0 + m3p // 2 + i * m3p for i, n in enumerate(order)}
+        k0 = y_c0 // m3p
+        track_y = {n: on("r23", "y", k0 + i) for i, n in enumerate(order)}
         y_p = y_c0 + len(order) * m3p + 800
         prow, _, ptop = place_row(pchunks[b], y_p)
         band += prow
@@ -209,7 +224,7 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
             for term, net in p.nets.items():
                 s = p.drawing.straps[term]
                 need = r["via.1a"] // 2 + r["via.5a"] if s.layer == "m1" else m2w // 2
-                cands = [k * pitch + pitch // 2
+                cands = [on("r23", "x", k)
                          for k in range(max(0, s.x0 // pitch - 1), s.x1 // pitch + 2)]
                 cands = [x for x in cands if x - need >= s.x0 and x + need <= s.x1]
                 cx = (s.x0 + s.x1) // 2
@@ -239,7 +254,8 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
             continue
         xs = [x for pins in per_net[net].values() for x, *_ in pins]
         cx = sum(xs) // len(xs)
-        cands = sorted(range(m4p // 2 + m4p, width - m4p, m4p), key=lambda v: abs(v - cx))
+        cands = sorted((on("r34", "x", k) for k in range(1, width // m4p - 1)),
+                       key=lambda v: abs(v - cx))
         free = [x for x in cands if x not in used4]
         if not free:
             raise LayoutError(f"{cellname}: net {net} has no free m4 track")

@@ -1,0 +1,40 @@
+# betweenkitsgmc: `make` builds every netlist and layout of every kit and signs each configuration
+# off; `make test` runs the tests. Both set up the Python environment in build/venv first.
+PYTHON  ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+KITS    := sky130
+CELLS_sky130 := opamp gm_cell
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv sizing netlists layouts templates signoff test clean
+all: layouts templates signoff
+
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+sizing: venv
+	$(foreach k,$(KITS),$(PY) -m betweenkitsgmc.sizing --kit $(k) &&) true
+
+# Netlist, layout and build report of every cell of every kit.
+layouts: venv
+	$(foreach k,$(KITS),$(foreach c,$(CELLS_$(k)),$(PY) -m betweenkitsgmc.build --kit $(k) --cell $(c) &&)) true
+
+# Each template exported alone, with its exporter line.
+templates: venv
+	$(foreach k,$(KITS),$(PY) -m betweenkitsgmc.build --kit $(k) --templates &&) true
+
+# The project's sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off.
+signoff: layouts
+	@rc=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml || rc=1; done; exit $$rc
+
+test: venv
+	$(PY) -m pytest -q -p no:cacheprovider
+
+clean:
+	rm -rf build

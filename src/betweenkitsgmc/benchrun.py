@@ -1,0 +1,82 @@
+"""Run a bench deck alone, as signoff would, on a schematic or an extracted netlist.
+
+signoff supplies a deck's models, temperature, {vdd} and cells; this runner does the same for
+tests and characterisation: it writes the deck's title, then the kit's .lib section, .temp,
+.param vdd and the .include of each netlist, then the rest of the deck, and runs ngspice in its
+own folder (one thread). Figures are the lines `name = number` that the deck prints.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .kits import get_kit
+
+ROOT = Path(__file__).resolve().parents[2]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A bench that did not run, or printed no figure or a figure that is not a number."""
+
+
+def parse_figures(text: str) -> dict:
+    """name = number lines of an ngspice log; a value that is no number fails naming its line."""
+    out = {}
+    for i, line in enumerate(text.splitlines(), 1):
+        m = FIGURE.match(line)
+        if not m:
+            continue
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"line {i}: '{line.strip()}' gives {m.group(1)} no number") from None
+    return out
+
+
+def run(deck: Path | str, netlists: list, kit_name: str = "sky130", corner: str = "tt",
+        temp: float = 27.0, vdd: float | None = None, workdir: Path | str | None = None,
+        timeout_s: int = 600) -> dict:
+    kit = get_kit(kit_name)
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"{deck}: no such deck")
+    lines = deck.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck}: the first line must be the title")
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    section = kit.model_corner.get(corner)
+    if section is None:
+        raise BenchError(f"kit {kit.name} has no corner '{corner}'")
+    lib = kit.pdk_path(kit.model_lib)
+    if not os.path.isfile(lib):
+        raise BenchError(f"{lib}: model library not found")
+    work = Path(workdir) if workdir else ROOT / "build" / "bench" / f"{deck.stem}_{corner}_{temp:g}"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("\n".join(kit.spiceinit) + "\n")
+    head = [lines[0], f".lib {lib} {section}", f".temp {temp:g}",
+            f".param vdd={kit.vdd if vdd is None else vdd:g}"]
+    for n in netlists:
+        n = Path(n).resolve()
+        if not n.is_file():
+            raise BenchError(f"{n}: netlist not found")
+        head.append(f".include {n}")
+    run_deck = work / deck.name
+    run_deck.write_text("\n".join(head + lines[1:]) + "\n")
+    try:
+        p = subprocess.run(["ngspice", "-b", run_deck.name], cwd=work, capture_output=True,
+                           text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice ran past {timeout_s} s") from None
+    log = p.stdout + p.stderr
+    (work / "run.log").write_text(log)
+    if p.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited {p.returncode} (log in {work / 'run.log'})")
+    figs = parse_figures(log)
+    if not figs:
+        raise BenchError(f"{deck.name}: no figure printed (log in {work / 'run.log'})")
+    return figs

@@ -1,0 +1,65 @@
+"""The Gm law of gm_cell against a hand calculation, on the bench deck that signoff runs.
+
+Law (the thesis, section 4.2.4.1, eq. 4.25): Gm = 2 un Cox (W/L) Vc, with
+Gm = (i_outp - i_outn) / (v_inp - v_inn). Hand numbers: un Cox of nfet_01v8 is 218 uA/V2
+(the sizing's triode run: dId/dVGS = 43.6 uA/V at W = L = 1 um, VGS 0.9 V, VDS 0.2 V);
+the input devices XM1..XM4 have the W/L of the bound netlist (1.5 um / 4 um = 0.375 when this
+test was written), so at Vc = 200 mV: Gm = 2 * 218e-6 * 0.375 * 0.2 = 32.7 uA/V, and half of
+that at Vc = 100 mV. The deck runs on the schematic at tt, 27 C (about 7 s of ngspice).
+"""
+import pytest
+
+from betweenkitsgmc import benchrun
+from betweenkitsgmc import netlist as nl
+
+UNCOX = 218e-6     # A/V2, hand value from the triode run above
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    work = tmp_path_factory.mktemp("gm_law")
+    net = nl.load("gm_cell", "sky130")
+    path = net.write(work / "gm_cell.spice")
+    wl = {round(i.w / i.l, 6) for n, i in net.top_cell.instances.items() if n in ("XM1", "XM2", "XM3", "XM4")}
+    assert len(wl) == 1, "the four input devices share one W/L"
+    figs = benchrun.run("benches/gm_cell_dc.sp", [path], "sky130", workdir=work / "run")
+    return figs, wl.pop()
+
+
+@pytest.mark.parametrize("vc,name", [(0.2, "gm_vc200_uav"), (0.1, "gm_vc100_uav")])
+def test_gm_follows_the_law_within_15_percent(figures, vc, name):
+    figs, wl = figures
+    law = 2 * UNCOX * wl * vc * 1e6          # uA/V
+    assert figs[name] > 0, "a swapped sign fails here"
+    assert abs(figs[name] / law - 1) < 0.15, f"{name} = {figs[name]:.2f} uA/V, law {law:.2f} uA/V"
+
+
+def test_gm_doubles_from_vc_100_to_200_mv(figures):
+    figs, _ = figures
+    assert figs["gm_vc200_uav"] / figs["gm_vc100_uav"] == pytest.approx(2.0, rel=0.1)
+
+
+def test_a_factor_of_two_would_fail(figures):
+    figs, wl = figures
+    law = 2 * UNCOX * wl * 0.2 * 1e6
+    # The thesis's Gm counts the differential output current; half of it (one output alone)
+    # or twice it lies outside the 15 % band.
+    assert abs(figs["gm_vc200_uav"] / 2 / law - 1) > 0.15
+    assert abs(figs["gm_vc200_uav"] * 2 / law - 1) > 0.15
+
+
+def test_bench_output_without_figures_fails(tmp_path):
+    deck = tmp_path / "empty.sp"
+    deck.write_text("* bench that prints no figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho nothing\n.endc\n.end\n")
+    with pytest.raises(benchrun.BenchError, match="no figure"):
+        benchrun.run(deck, [], "sky130", workdir=tmp_path / "run")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(benchrun.BenchError, match="line 2"):
+        benchrun.parse_figures("title\ngm_vc200_uav = nan-ish\n")
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(benchrun.BenchError, match="no such deck"):
+        benchrun.run(tmp_path / "nodeck.sp", [], "sky130")

@@ -1,0 +1,78 @@
+# betweenkitsgmc
+
+A Python library of analog layout primitives, placed as laygo2 templates on grids that the
+project defines for SkyWater SKY130 (and, in later work, IHP SG13G2), proved by the Gm-C
+resonator H1 of a fourth-order bandpass sigma-delta modulator for a handheld ultrasound
+receiver and the StrongARM quantizer beside it. One design description makes each kit's
+layout. The circuits follow "Design and validation of a Gm-C bandpass sigma-delta modulator
+dedicated to front-end ultrasonic receivers" (the thesis).
+
+## Two commands
+
+    make          # every netlist and layout of every kit, then `signoff run` for every configuration
+    make test     # the tests
+
+Both set up build/venv (Python 3.11, `pip install -e .[test]`) on a fresh machine. CI runs
+`bash .ci/run`: `make test`, then `make`, then prints signoff/pending.
+
+## Tools the project needs
+
+- `signoff`, the machine's sign-off command. It is the project's sign-off: DRC (the kit's KLayout
+  deck and Magic's full rules), LVS (Magic and netgen), extraction and the specification's rows on
+  the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off;
+  `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+- ngspice, Magic, netgen and KLayout on PATH; `.ci/run` installs Debian's packages where one is missing.
+- `PDK_ROOT` with sky130A (default /opt/pdk).
+- Python packages (pyproject.toml): laygo2 0.6.9, klayout, gdstk, numpy, scipy, spicelib, pytest.
+  laygo2 imports yaml without declaring it and exports GDS through gdspy, so pyyaml and gdspy
+  are listed too. Every package that the plan names is served; none was replaced.
+
+## How a cell is made
+
+    netlists/CELL.spice            kit-neutral topology (nmos, pmos, mim, rpoly; sizes in um)
+      -> betweenkitsgmc.netlist     binds the kit's devices and sizes: build/netlist/KIT/CELL.spice
+      -> betweenkitsgmc.cells.CELL  the cell's floorplan (row order, guard rings)
+      -> cells/engine.py            places each device by its netlist name on the kit's laygo2
+                                    placement grid and routes each net over its pins
+      -> betweenkitsgmc.export      build/gds/KIT/CELL.gds, and build/reports/KIT/CELL.txt
+      -> signoff run signoff/modulator-KIT.toml
+
+    python -m betweenkitsgmc.build --kit sky130 --cell gm_cell     # one cell
+    python -m betweenkitsgmc.build --kit sky130 --templates         # each template alone
+    python -m betweenkitsgmc.sizing --kit sky130                    # build/sizing/sky130.json
+    python -m betweenkitsgmc.netlist --kit sky130 --cell opamp      # the bound netlist only
+
+The generator's floorplan, from the bottom of each band: a ptap strip, the nmos row (devices
+and ringed groups), the routing channel (one m3 track a net), the pmos row and an ntap strip;
+bands stack, and nets that span bands rise on m4; the MIM row sits on top. Each device terminal
+has an m1 strap and its own vertical m2 track to the channel. A net that finds no track stops
+the build with its name.
+
+Export: laygo2's own GDS export is tried on every template and cell. laygo2 0.6.9 writes the
+nm coordinates as um (its scale argument is unused) and drops Text labels, so the file kept is
+the one written through klayout.db, and each build report says so and why.
+
+## What exists
+
+| kit | cell | schematic | layout | DRC, LVS, extraction |
+|---|---|---|---|---|
+| sky130 | opamp (two stages, Miller) | netlists/opamp.spice | yes | signoff run signoff/modulator-sky130.toml |
+| sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
+| sky130 | resonator_h1, quantizer | not yet | not yet | open in signoff/pending |
+
+signoff/pending lists everything that is not met or not built yet. docs/design-review.md maps
+each design-review finding to the test or run that handles it; docs/ci-time.md is the measured
+time ledger.
+
+## Folders
+
+    netlists/     topology SPICE, one file a cell (format: netlists/README.md)
+    src/betweenkitsgmc/
+      kits/       base.py (Kit), sky130.py (layers, rules, grids), grids.py (laygo2 grids)
+      primitives/ mos.py (finger rows), taps.py (strips, rings), vias.py, mim.py, geom.py
+      cells/      engine.py (placement and routing), opamp.py, gm_cell.py
+      sizing.py netlist.py export.py build.py benchrun.py ledger.py
+    benches/      ngspice decks that print `name = number`
+    signoff/      NAME.toml (the project's part), NAME.limits.toml (locked copies), pending
+    docs/         design-review.md, ci-time.md
+    tests/        test_*.py; cases/ (inputs the project writes); fixtures/; faults/
