@@ -3,8 +3,8 @@
 Law (the thesis, section 4.2.4.1, eq. 4.25): Gm = 2 un Cox (W/L) Vc, with
 Gm = (i_outp - i_outn) / (v_inp - v_inn). Hand numbers: un Cox of nfet_01v8 is 218 uA/V2
 (the sizing's triode run: dId/dVGS = 43.6 uA/V at W = L = 1 um, VGS 0.9 V, VDS 0.2 V);
-the input devices XM1..XM4 have the W/L of the bound netlist (1.5 um / 4 um = 0.375 when this
-test was written), so at Vc = 200 mV: Gm = 2 * 218e-6 * 0.375 * 0.2 = 32.7 uA/V, and half of
+the input devices XM1..XM4 have the W/L of the bound netlist (0.74 um / 2 um = 0.37 when this
+test was written), so at Vc = 200 mV: Gm = 2 * 218e-6 * 0.37 * 0.2 = 32.3 uA/V, and half of
 that at Vc = 100 mV. The deck runs on the schematic at tt, 27 C (about 7 s of ngspice).
 """
 import pytest

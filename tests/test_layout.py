@@ -101,3 +101,20 @@ def test_gm_cell_input_devices_sit_in_a_ring_of_their_own():
 def test_unknown_cell_is_refused():
     with pytest.raises(LayoutError, match="no generator for cell 'nocell'"):
         build.build("sky130", "nocell")
+
+
+def test_long_device_has_shorter_dummies():
+    from betweenkitsgmc.primitives.mos import DUMMY_L_MAX_NM
+    d = draw_finger_row(KIT, "nmos", 500, 8000, 1)
+    diff = [r for r in d.rects if r[0] == "diff"][0]
+    widths = sorted(r[3] - r[1] for r in d.rects
+                    if r[0] == "poly" and r[2] <= diff[2] and r[4] >= diff[4])
+    assert widths == [DUMMY_L_MAX_NM, DUMMY_L_MAX_NM, 8000]
+
+
+def test_explicit_bands_keep_their_devices_together():
+    devs = _two_devices() + [Device("XM3", "nmos", {"d": "c", "g": "b", "s": "vss", "b": "vss"},
+                                    1.0, 0.5, 2)]
+    plan = Floorplan(nmos=[], pmos=[], bands=[(["XM1"], ["XM2"]), (["XM3"], [])])
+    design, cell, labels, info = build_cell(KIT, "t", ["a", "b", "c", "vdd", "vss"], devs, plan)
+    assert info["bands"] == 2 and info["m4_lines"] >= 3   # b, c, vss and vdd span both bands

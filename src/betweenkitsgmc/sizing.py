@@ -31,6 +31,8 @@ import sys
 from pathlib import Path
 
 from .kits import Kit, KitError, get_kit
+# The device-by-device current and input-referred noise ledgers of one Gm cell (design review D6).
+from .ledger import Design as GmCellDesign, current_ledger, noise_ledger  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING_DIR = ROOT / "build" / "sizing"
@@ -284,6 +286,22 @@ def build(kit_name: str, cache_dir: Path | str | None = None, check: bool = True
                    "L = W / (W/L) snapped to 0.01 um",
         "table_5_3": table_5_3(),
         "params": params,
+        "gm_cell_ledger": _gm_cell_ledgers() if kit.name == "sky130" else None,
+    }
+
+
+def _gm_cell_ledgers() -> dict:
+    """The ledgers of one gm_cell at tt, 27 C, Vc = 200 mV, 3 MHz (hand formulas, ledger.py)."""
+    d = GmCellDesign()
+    cur = current_ledger(d)
+    noi = noise_ledger(d, temp_c=27.0, f_hz=3e6)
+    return {
+        "point": "tt, 27 C, Vc = 0.2 V, vcm = 0.9 V, 3 MHz",
+        "idd_uA": cur["idd_a"] * 1e6,
+        "vn_in_nV_rtHz": noi["total_v_rthz"] * 1e9,
+        "devices": {n: {"role": r["role"], "current_uA": r["current_a"] * 1e6,
+                        "vn_in_nV_rtHz": r["vn_v_rthz"] * 1e9}
+                    for n, r in noi["devices"].items()},
     }
 
 

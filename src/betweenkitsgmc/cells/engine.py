@@ -37,7 +37,8 @@ class Floorplan:
     pmos: list
     mim: list = field(default_factory=list)
     track_order: list = field(default_factory=list)   # nets first in the channel, bottom up
-    bands: int = 1                 # row pairs stacked; nets that span bands go up on m4
+    bands: object = 1              # row pairs stacked (a count split by width, or a list of
+                                   # (nmos items, pmos items) a band); nets spanning bands rise on m4
     tracks: int = 0                # m3 tracks a channel holds (0: as many as its nets need)
 
 
@@ -83,6 +84,9 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
 
     by_name = {d.name: d for d in devices}
     listed = []
+    if isinstance(plan.bands, list):
+        plan.nmos = [it for n_items, _ in plan.bands for it in n_items]
+        plan.pmos = [it for _, p_items in plan.bands for it in p_items]
     for item in plan.nmos + plan.pmos + plan.mim:
         listed += item[1] if isinstance(item, tuple) else [item]
     missing = sorted(set(by_name) - set(listed))
@@ -97,7 +101,6 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
         if dev.kind == "pmos" and dev.pins["b"] != vdd_net:
             raise LayoutError(f"{cellname}: {dev.name} body on {dev.pins['b']}, not {vdd_net}")
 
-    placed: list = []
     gap = snap_up(r["difftap.3"] + 300, pitch)
     ring_clear = 400               # opening margin inside a ring, keeps implants apart
 
@@ -112,14 +115,15 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
                 inner_w = sum(d.bbox[2] - d.bbox[0] for d, _, _ in ds) + 2 * ring_clear \
                     + (len(ds) - 1) * gap
                 inner_h = max(d.bbox[3] - d.bbox[1] for d, _, _ in ds) + 2 * ring_clear
-                ring = draw_tap_ring(kit, "ptap" if by_name[names[0]].kind == "nmos" else "ntap",
-                                     inner_w, inner_h)
+                rkind = "ptap" if by_name[names[0]].kind == "nmos" else "ntap"
+                ring = draw_tap_ring(kit, rkind, inner_w, inner_h)
                 rx = x - ring.bbox[0]
                 ry = y0 - ring.bbox[1]
                 rx = snap_up(rx, pitch)
                 rp = ring.moved(rx, ry)
-                row.append(Placed(f"ring_{names[0]}", rp, {"B": gnd}, xy=(rx, ry),
-                                  params={"kind": "ptap_ring", "w": inner_w, "h": inner_h}))
+                row.append(Placed(f"ring_{names[0]}", rp, {"B": gnd if rkind == "ptap" else vdd_net},
+                                  xy=(rx, ry), params={"kind": f"{rkind}_ring", "w": inner_w,
+                                                       "h": inner_h}))
                 ix = rx + ring_clear
                 for (d, nets, params), n in zip(ds, names):
                     ix = snap_up(ix, pitch)
@@ -157,9 +161,14 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
             chunks.append([])
         return chunks
 
-    nb = max(1, plan.bands)
-    nchunks = split(plan.nmos, nb)
-    pchunks = split(plan.pmos, nb)
+    if isinstance(plan.bands, list):
+        nb = len(plan.bands)
+        nchunks = [list(n_items) for n_items, _ in plan.bands]
+        pchunks = [list(p_items) for _, p_items in plan.bands]
+    else:
+        nb = max(1, plan.bands)
+        nchunks = split(plan.nmos, nb)
+        pchunks = split(plan.pmos, nb)
     widths = [place_row(c, 0)[1] for c in nchunks + pchunks + [plan.mim]]
     width = max(widths + [4 * pitch])
     m3w, m3s = kit.track["m3"]
@@ -249,6 +258,8 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
     m4p = m4w + m4s
     m4_x = {}
     used4 = set()
+    mim_x = [(p.drawing.bbox[0], p.drawing.bbox[2]) for p in placed
+             if p.params and p.params.get("kind") == "mim"]
     for net in sorted(per_net, key=lambda n: -len(per_net[n])):
         if len(per_net[net]) < 2:
             continue
@@ -256,7 +267,9 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
         cx = sum(xs) // len(xs)
         cands = sorted((on("r34", "x", k) for k in range(1, width // m4p - 1)),
                        key=lambda v: abs(v - cx))
-        free = [x for x in cands if x not in used4]
+        # An m4 riser keeps clear of every MIM (its top plate is m4).
+        free = [x for x in cands if x not in used4
+                and not any(a - m4p <= x <= b + m4p for a, b in mim_x)]
         if not free:
             raise LayoutError(f"{cellname}: net {net} has no free m4 track")
         m4_x[net] = free[0]
@@ -307,23 +320,31 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
     return design, cell, labels, info
 
 
+def _template_of(kind: str) -> str:
+    return {"nmos": "nmos_row", "pmos": "pmos_row", "mim": "mim", "ptap": "ptap_strip",
+            "ntap": "ntap_strip", "ptap_ring": "guard_ring", "ntap_ring": "guard_ring"}[kind]
+
+
 def _to_laygo2(kit, cellname, placed, cell, labels):
-    """The cell as a laygo2 Design: one template instance per placed item, routes as Rects."""
+    """The cell as a laygo2 Design: a template instance per placed item (by its netlist name),
+    routes as Rects, port labels as Texts."""
     import laygo2.object as lo
+    from ..primitives import templates
+    tmpls = templates(kit)
     dsn = lo.Design(name=cellname, libname="betweenkitsgmc")
     placed_rects = set()
     for p in placed:
-        rects = p.drawing.rects
-        frozen = Drawing(rects=[(ro, x0 - p.drawing.bbox[0], y0 - p.drawing.bbox[1],
-                                 x1 - p.drawing.bbox[0], y1 - p.drawing.bbox[1])
-                                for ro, x0, y0, x1, y1 in rects],
-                         straps={}, bbox=(0, 0, p.drawing.bbox[2] - p.drawing.bbox[0],
-                                          p.drawing.bbox[3] - p.drawing.bbox[1]))
-        tmpl = as_template(f"{cellname}_{p.name}", lambda params, f=frozen: f)
-        inst = tmpl.generate(name=p.name.replace(".", "_"), params={})
-        inst.xy = np.array([p.drawing.bbox[0], p.drawing.bbox[1]])
+        params = dict(p.params)
+        kind = params.pop("kind")
+        if kind in ("nmos", "pmos"):
+            params = {"w": params["w"], "l": params["l"], "nf": params["nf"]}
+        elif kind.endswith("_ring"):
+            params = {"kind": kind[:-5], "w": params["w"], "h": params["h"]}
+        tmpl, _ = tmpls[_template_of(kind)]
+        inst = tmpl.generate(name=p.name.replace(".", "_"), params=params)
+        inst.xy = np.array(p.xy)
         dsn.append(inst)
-        placed_rects.update(rects)
+        placed_rects.update(p.drawing.rects)
     i = 0
     for ro, x0, y0, x1, y1 in cell.rects:
         if (ro, x0, y0, x1, y1) in placed_rects:

@@ -1,13 +1,25 @@
 """gm_cell: triode-input transconductor (thesis, section 4.2.4.1).
 
-Floorplan: the four input devices XM1..XM4 first in the nmos row, in a ptap guard ring of their
-own; then the rest of the nmos devices (the opamps' among them); the pmos row; the opamps'
-Miller capacitors in the MIM row.
+Floorplan, bands from the bottom:
+- one band for each regulated cascode k: opamp XAk (its nmos with the cascode XM(4+k) beside its
+  output stage, its pmos and its Miller capacitor in the upper row), so that the loop's
+  high-impedance nets (the opamp's first-stage output and its output, the cascode gate) stay
+  short;
+- a band with the four input devices XM1..XM4 in a ptap guard ring of their own, the CMFB pairs
+  and the PMOS mirrors;
+- two bands of bias and CMFB devices (long, low-current).
 """
-from .common import default_plan, flat_devices
+from .common import flat_devices
+from .engine import Floorplan
 
 INPUT_PAIR = ("XM1", "XM2", "XM3", "XM4")
-BANDS = 5          # row pairs; the cell is about as tall as it is wide
+
+
+def _opamp_band(k: int):
+    a = f"XA{k}."
+    nmos = [a + "XM3", a + "XM4", a + "XM8", a + "XM6", f"XM{4 + k}"]
+    pmos = [a + "XM1", a + "XM2", a + "XM5", a + "XM7", a + "XC1"]
+    return nmos, pmos
 
 
 def floorplan(netlist):
@@ -16,4 +28,14 @@ def floorplan(netlist):
     missing = [n for n in INPUT_PAIR if n not in names]
     if missing:
         raise ValueError(f"gm_cell: the netlist has no input device {', '.join(missing)}")
-    return devices, default_plan(devices, rings=[INPUT_PAIR], bands=BANDS)
+    bands = [
+        _opamp_band(1),
+        _opamp_band(2),
+        ([("ring", list(INPUT_PAIR)), "XM19", "XM20", "XM21", "XM22"],
+         ["XM9", "XM11", "XM10", "XM12", "XM13", "XM15", "XM14", "XM16"]),
+        _opamp_band(3),
+        _opamp_band(4),
+        (["XM17", "XM18", "XM29", "XM30"], ["XM25", "XM26", "XM27"]),
+        (["XM23", "XM24", "XM28", "XM31", "XM32", "XM34"], ["XM33", "XM35"]),
+    ]
+    return devices, Floorplan(nmos=[], pmos=[], mim=[], bands=bands)

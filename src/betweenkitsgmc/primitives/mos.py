@@ -11,6 +11,8 @@ from __future__ import annotations
 
 from .geom import Drawing, LayoutError, Strap, snap_up
 
+DUMMY_L_MAX_NM = 2000      # longest dummy finger, nm
+
 
 def _contacts_along(length: int, size: int, space: int, margin: int) -> list:
     """Offsets of square contacts centred in a run of `length`, keeping `margin` at each end."""
@@ -37,14 +39,22 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
     if l_nm < r["poly.1a"]:
         raise LayoutError(f"L = {l_nm} nm is under poly.1a ({r['poly.1a']} nm)")
     lic, ct = r["licon.1"], r["ct.1"]
-    cpitch = l_nm + 2 * r["licon.11"] + lic          # contacted poly pitch
+    # Dummy fingers are as long as the device's up to DUMMY_L_MAX_NM; past that, a shorter
+    # dummy keeps the end finger's poly neighbour at the same spacing for far less area.
+    ld = min(l_nm, DUMMY_L_MAX_NM)
     d = Drawing()
     sd = "nsdm" if kind == "nmos" else "psdm"
 
     # x of columns k = -1 .. nf+1 (licon left edges) and of poly stripes j = 0 .. nf+1.
     ext = r["licon.5c"]
-    col_x = [ext + (k + 1) * cpitch for k in range(-1, nf + 2)]
-    poly_x = [ext + lic + r["licon.11"] + j * cpitch for j in range(nf + 2)]
+    lens = [ld] + [l_nm] * nf + [ld]                  # poly stripes, left to right
+    col_x, poly_x = [], []
+    x = ext
+    for ln in lens:
+        col_x.append(x)
+        poly_x.append(x + lic + r["licon.11"])
+        x += lic + 2 * r["licon.11"] + ln
+    col_x.append(x)
     diff_w = col_x[-1] + lic + ext
     assert poly_x[0] - lic - ext >= 0 and poly_x[0] - 0 >= r["poly.7"], "poly.7 at the row ends"
 
@@ -52,8 +62,8 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
     strap_h = r["via.1a"] + 2 * r["via.4a"]           # 260: holds a via1 with via.4a all round
     y_s0, y_s1 = 0, strap_h
     y_d0 = y_s1 + r["m1.2"] + r["m1.5"] - r["licon.5a"] + 20   # diffusion bottom
-    pw = max(l_nm, lic + 2 * r["licon.8a"])         # poly pad of a dummy tie
-    if pw > l_nm:
+    pw = max(ld, lic + 2 * r["licon.8a"])           # poly pad of a dummy tie
+    if pw > ld:
         # A pad wider than the finger: keep poly.2 to the next finger's endcap below it.
         pad_top = strap_h // 2 + (lic + 1) // 2 + r["licon.8a"]
         y_d0 = max(y_d0, pad_top + r["poly.2"] + r["poly.8"])
@@ -84,7 +94,7 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
         real = 1 <= j <= nf
         top = bar1 if real else y_d1 + r["poly.8"]
         bot = y_d0 - r["poly.8"]
-        d.add("poly", px, bot, px + l_nm, top)
+        d.add("poly", px, bot, px + lens[j], top)
     # Gate bar over the real fingers, one poly licon above each finger.
     d.add("poly", poly_x[1], bar0, poly_x[nf] + l_nm, bar1)
     gate_x = []
@@ -125,7 +135,7 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
 
     # Dummy gates tied to their column's strap through a poly licon pad.
     def dummy_tie(px, strap_y0, strap_y1):
-        cx = px + l_nm // 2
+        cx = px + ld // 2
         cy = (strap_y0 + strap_y1) // 2
         d.add("poly", cx - pw // 2, cy - lic // 2 - r["licon.8a"], cx - pw // 2 + pw,
               cy + (lic + 1) // 2 + r["licon.8a"])
@@ -138,14 +148,14 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
 
     # Left dummy: its stripe runs down to the S strap.
     px = poly_x[0]
-    d.add("poly", px, y_s0 + strap_h // 2, px + l_nm, y_d0)
+    d.add("poly", px, y_s0 + strap_h // 2, px + ld, y_d0)
     dummy_tie(px, y_s0, y_s1)
     px = poly_x[nf + 1]
     if not odd:
-        d.add("poly", px, y_s0 + strap_h // 2, px + l_nm, y_d0)
+        d.add("poly", px, y_s0 + strap_h // 2, px + ld, y_d0)
         dummy_tie(px, y_s0, y_s1)
     else:
-        d.add("poly", px, y_d1, px + l_nm, (y_dstrap0 + y_dstrap1) // 2)
+        d.add("poly", px, y_d1, px + ld, (y_dstrap0 + y_dstrap1) // 2)
         dummy_tie(px, y_dstrap0, y_dstrap1)
     # licon.14 for the dummy tie pads: the S-strap pads sit below the diffusion.
     assert y_d0 - ((y_s0 + y_s1) // 2 + (lic + 1) // 2) >= r["licon.14"], "licon.14 dummy tie"

@@ -1,0 +1,26 @@
+# Design review: the project's table
+
+One row for each finding of the architecture's design review (D1 to D9) and for each case of
+the second review of the plan. Each row names the test or run that shows the finding handled,
+or the open row of signoff/pending while the work is still ahead. Runs named here are those of
+`bash .ci/run` on a clean clone (its `signoff run signoff/modulator-sky130.toml`, whole) unless
+a row says otherwise.
+
+| id | finding | handled by | state |
+|---|---|---|---|
+| D1 | Q set by R and C misses q_3mhz at the corners | damping transconductors in the sizing (architecture section 7, 8) | open: project:sizing, modulator-sky130:spec:q_3mhz |
+| D2 | fc read from the peak of abs(H) is not the pole pair's fc | benches/polefit.py with a .pz run and eq. 4.15 by hand | open: modulator-sky130:spec:fc_3mhz_reach, fc_075mhz_reach |
+| D3 | a planted CMFB fault would void runs instead of failing rows | gm_cell's CMFB has named sense devices XM19 (gate outp) and XM21 (gate outn) for the planned patch; the benches' may_fail and tuned-only printing come with H1 | open: project:cmfb_sense_fault |
+| D4 | the ring check passes with the input-pair ring deleted | gm_cell draws XM1..XM4 in a ptap ring of their own (tests/test_layout.py::test_gm_cell_input_devices_sit_in_a_ring_of_their_own); the ring check and its fault come with the primitives | open: project:ring_check, project:ring_fault |
+| D5 | node 1 swings 1.7 times node 2; the common-mode window closes at the slow corner | the window inequality in sizing.py comes with H1's sizing | open: project:sizing |
+| D6 | noise near 64-69 uV; the plain fix breaks supply_current | current and noise ledgers of one gm_cell (src/betweenkitsgmc/ledger.py) against a .noise run (tests/test_ledger.py); the gm_cell supply current is the project's row gm_cell_idd | one cell done; H1 open: modulator-sky130:spec:noise_3mhz, supply_current |
+| D7 | CI time left out the fault re-runs and the search's cost | docs/ci-time.md: each bench and the whole .ci/run timed on 2 cores | measured for what exists; the resonator's benches and faults are timed when they land |
+| D8 | res_ratio and mirror_ratio met by construction with "c" extraction | resarray and mirror extracted with parasitics = "rc" | open: primitives-sky130:* |
+| D9 | one Verilog-A parameter set cannot match the transistor AC at every corner | per-corner k = Gm / Vc, R and C in a generated include | open: project:handover_sky130 |
+
+## Second review of the plan
+
+| case | finding | what was run | state |
+|---|---|---|---|
+| 1 | a failed 3.0 MHz search prints hd3_dbc, q_err_pct and vn_in_uvrms that can pass the tuned rows | `python docs/studies/second_review_case1.py` (eq. 4.15 with damping, Q = 1.3): left at fc = 2.0 MHz, the 3.0 MHz output swings 0.670 times the tuned one, so HD3 reads 6.9 dB lower. The case holds. | not built yet. Rule for tune.sp and hd3.sp: print hd3_dbc, q_err_pct and vn_in_uvrms under their row names only when fc is within 0.1 % of 3.0 MHz and Vc is inside (vc_min, vc_max); otherwise print them under datasheet-only names, so that the rows fail. Listed in the reasons of modulator-sky130:spec:hd3_3mhz, hd3_3mhz_mismatch, q_3mhz and noise_3mhz. |
+| 2 | the loop bench omits H1's damping, so loop_snr can read about 30 dB high | nothing run: the loop model does not exist yet | not built yet. Rule for the loop bench: measure each node's total conductance (Gd, R1 or R2, and output conductance) on the extracted netlist, use it in H1 and H2, and check the model's H1 fc and Q against tune.sp. Listed in the reason of project:loop_model. |
