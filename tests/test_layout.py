@@ -94,7 +94,9 @@ def test_gm_cell_input_devices_sit_in_a_ring_of_their_own():
     from betweenkitsgmc import netlist as nl
     from betweenkitsgmc.cells import gm_cell
     devices, plan = gm_cell.floorplan(nl.load("gm_cell", KIT))
-    rings = [it for it in plan.nmos if isinstance(it, tuple)]
+    items = [it for n_items, _ in plan.bands for it in n_items] if isinstance(plan.bands, list) \
+        else plan.nmos
+    rings = [it for it in items if isinstance(it, tuple)]
     assert rings == [("ring", ["XM1", "XM2", "XM3", "XM4"])]
 
 
