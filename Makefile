@@ -9,7 +9,7 @@ CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.t
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv sizing netlists layouts templates signoff test clean
-all: layouts templates signoff
+all: sizing layouts templates signoff
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml

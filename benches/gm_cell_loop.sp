@@ -1,0 +1,51 @@
+* gm_cell_loop: opamp gain and the regulated-cascode loop (gain, unity-gain frequency, phase margin) inside gm_cell
+* Schematic bench for the datasheet: probes the cell's inner nets d1, d3, g7, a1, vbpc (schematic names).
+* Instantiates gm_cell by name, supply from the parameter vdd; models, temperature and cells come from
+* signoff or from the standalone run script. Outputs held at vcm by sources.
+* vc reaches only the opamps' inp. In branch 3 (drain of XM7 held at vcm by vop) the loop opamp -> XM7 gate
+* -> XM7 source d3 -> opamp inn is the only path from vc to d3, so with an AC source on vc:
+*   opamp gain A = v(g7) / (v(vc) - v(d3)), loop gain T = v(d3) / (v(vc) - v(d3)).
+* (Branch 1 is not used: vc also moves the triode current there, and the mirror node a1 with it.)
+.param vcm=0.9 vc=0.2
+vdd1 vdd1 0 {vdd}
+ib1  vdd1 ibias1 1u
+vvc  vc 0 {vc} ac 1
+vvcm vcm 0 {vcm}
+vip  inp 0 {vcm}
+vin  inn 0 {vcm}
+vop  outp 0 {vcm}
+von  outn 0 {vcm}
+xdut inp inn outp outn vc vcm ibias1 vdd1 0 gm_cell
+
+.control
+set num_threads=1
+op
+let vd3_mv = v(xdut.d3)*1e3
+let vc_err_mv = (v(vc) - v(xdut.d3))*1e3
+let va1_v = v(xdut.a1)
+let vbpc_v = v(xdut.vbpc)
+echo "vd3_mv = $&vd3_mv"
+echo "vc_err_mv = $&vc_err_mv"
+echo "va1_v = $&va1_v"
+echo "vbpc_v = $&vbpc_v"
+ac dec 20 1 1g
+let av = v(xdut.g7)/(v(vc)-v(xdut.d3))
+let tl = v(xdut.d3)/(v(vc)-v(xdut.d3))
+let avdb = db(av)
+let tldb = db(tl)
+let tlph = cph(tl)*180/pi
+let opamp_gain_db = avdb[0]
+let loop_gain_db = tldb[0]
+meas ac loop_ugf_hz when tldb=0
+meas ac loop_ph_deg find tlph when tldb=0
+meas ac opamp_ugf_hz when avdb=0
+let loop_ugf_mhz = loop_ugf_hz/1e6
+let opamp_ugf_mhz = opamp_ugf_hz/1e6
+let loop_pm_deg = 180 + loop_ph_deg
+echo "opamp_gain_db = $&opamp_gain_db"
+echo "opamp_ugf_mhz = $&opamp_ugf_mhz"
+echo "loop_gain_db = $&loop_gain_db"
+echo "loop_ugf_mhz = $&loop_ugf_mhz"
+echo "loop_pm_deg = $&loop_pm_deg"
+.endc
+.end

@@ -9,7 +9,7 @@ a row says otherwise.
 | id | finding | handled by | state |
 |---|---|---|---|
 | D1 | Q set by R and C misses q_3mhz at the corners | damping transconductors in the sizing (architecture section 7, 8) | open: project:sizing, modulator-sky130:spec:q_3mhz |
-| D2 | fc read from the peak of abs(H) is not the pole pair's fc | benches/polefit.py with a .pz run and eq. 4.15 by hand | open: modulator-sky130:spec:fc_3mhz_reach, fc_075mhz_reach |
+| D2 | fc read from the peak of abs(H) is not the pole pair's fc | benches/polefit.py, checked against a .pz run and a hand calculation of eq. 4.15 | open: modulator-sky130:spec:fc_3mhz_reach, fc_075mhz_reach |
 | D3 | a planted CMFB fault would void runs instead of failing rows | gm_cell's CMFB has named sense devices XM19 (gate outp) and XM21 (gate outn) for the planned patch; the benches' may_fail and tuned-only printing come with H1 | open: project:cmfb_sense_fault |
 | D4 | the ring check passes with the input-pair ring deleted | gm_cell draws XM1..XM4 in a ptap ring of their own (tests/test_layout.py::test_gm_cell_input_devices_sit_in_a_ring_of_their_own); the ring check and its fault come with the primitives | open: project:ring_check, project:ring_fault |
 | D5 | node 1 swings 1.7 times node 2; the common-mode window closes at the slow corner | the window inequality in sizing.py comes with H1's sizing | open: project:sizing |
