@@ -47,5 +47,12 @@ echo "opamp_ugf_mhz = $&opamp_ugf_mhz"
 echo "loop_gain_db = $&loop_gain_db"
 echo "loop_ugf_mhz = $&loop_ugf_mhz"
 echo "loop_pm_deg = $&loop_pm_deg"
+* Margin above the crossover: how far below 0 dB the loop gain stays from twice the crossover
+* up to 1 GHz. A plateau near 0 dB there lets a small spread of the nulling device move the
+* crossover up to where the phase is gone.
+let f_lo = 2*loop_ugf_hz
+meas ac loop_hf_peak_db max tldb from=$&f_lo to=1e9
+let loop_hf_margin_db = -loop_hf_peak_db
+echo "loop_hf_margin_db = $&loop_hf_margin_db"
 .endc
 .end
