@@ -77,9 +77,11 @@ def write_klayout(kit, design, cellname, path):
         pk = _role_layer(kit, [role, "pin"])
         pli = layers.setdefault(pk, ly.layer(*pk))
         top.shapes(pli).insert(kdb.Box(x - 50, y - 50, x + 50, y + 50))
-    # Merge each layer so the file holds one polygon per connected piece.
+    # Merge each shape layer so the file holds one polygon per connected piece (label layers
+    # hold texts only and are left as they are).
+    label_keys = {_role_layer(kit, [t[0], t[1]]) for t in texts}
     for key, li in layers.items():
-        if key in [_role_layer(kit, [t[0], t[1]]) for t in texts]:
+        if key in label_keys:
             continue
         reg = kdb.Region(top.shapes(li))
         reg.merge()

@@ -1,9 +1,11 @@
 """Row-and-channel generator: places a cell's devices by their netlist names and routes its nets.
 
-Floorplan, from the bottom: a ptap strip, the nmos row (devices and ringed groups), the routing
-channel, the pmos row, an ntap strip, the MIM row. Every device terminal has an m1 (or m2)
-strap; each strap gets its own vertical m2 track, unique across the cell, running to the
-channel, where each net has one horizontal m3 track. The generator of a cell chooses only the
+Floorplan, bands from the bottom; in each band a ptap strip, the nmos row (devices and ringed
+groups), the routing channel, the pmos row (MIMs may stand in it) and an ntap strip; above the
+last band an optional MIM row. Every device terminal has an m1 (or m2) strap; each strap gets
+its own vertical m2 track, unique within its band, running to its band's channel, where each
+net has one horizontal m3 track. A net in more than one band rises on an m4 track that keeps
+clear of every MIM. The generator of a cell chooses only the
 floorplan (row order, ringed groups); connectivity comes from the bound netlist. A multi-pin
 net with no track stops the build with the net's name.
 """
@@ -47,7 +49,6 @@ class Placed:
     name: str
     drawing: Drawing       # already moved to its place
     nets: dict             # strap terminal -> net
-    template: object = None
     xy: tuple = (0, 0)
     params: dict = None
 

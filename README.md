@@ -60,6 +60,12 @@ the one written through klayout.db, and each build report says so and why.
 | sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
 | sky130 | resonator_h1, quantizer | not yet | not yet | open in signoff/pending |
 
+Sizing (`python -m betweenkitsgmc.sizing --kit sky130`, first part): un Cox of nfet_01v8 from
+a triode DC run (218 uA/V2 at VGS 0.9 V, VDS 0.2 V), W/L of Gm1 to Gm4 from Gm = 2 un Cox (W/L)
+Vc, the thesis's Table 5.3 recomputed from Table 4.1, and the current and noise ledgers of one
+gm_cell. Eight printed entries of Table 5.3 lie outside their rounding of the exact scaling;
+each is the thesis's row above halved and rounded again (tests/test_sizing.py names them).
+
 signoff/pending lists everything that is not met or not built yet. docs/design-review.md maps
 each design-review finding to the test or run that handles it; docs/ci-time.md is the measured
 time ledger.
