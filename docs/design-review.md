@@ -34,7 +34,9 @@ a row says otherwise.
 - The margin above the crossover is thin. The project's stretch row gm_cell_loop_hf_margin
   (the loop gain's highest point from twice its crossover to 1 GHz, as a margin below 0 dB)
   read 5.7 dB at tt, 2.6 dB at ss_high and 5.5 dB at ff_low on the schematic
-  (benches/gm_cell_loop.sp run alone at each corner), under its 6 dB: the loop gain sits a few
+  (benches/gm_cell_loop.sp run alone at each corner), under its 6 dB; on the extracted
+  netlist the clean-clone .ci/run's sign-off run read 2.76 dB at ss_high, the three corners
+  ranging from 2.76 to 9.17 dB. The loop gain sits a few
   dB under 0 dB between 10 and 20 MHz, above the nulling zero, so a nulling resistance about
   20 % higher could move the crossover up. No mismatch run was made. A nulling device biased
   from a replica (a topology change) is the fix in view; the row stays printed as missed.
