@@ -63,30 +63,16 @@ def test_garbled_line_names_file_and_line():
         load("netlist_garbled", "sky130", {}, CASES)
 
 
-def test_ideal_r_in_cell_fails():
-    with pytest.raises(NetlistError, match=r"netlist_ideal_r\.spice:3: R1 is an ideal resistor"):
-        load("netlist_ideal_r", "sky130", {}, CASES)
-
-
-def test_v_source_in_cell_fails():
-    with pytest.raises(NetlistError, match=r"netlist_vsource\.spice:4: V1 is a source"):
-        load("netlist_vsource", "sky130", {}, CASES)
-
-
-def test_unknown_kind_fails():
-    with pytest.raises(NetlistError, match=r"netlist_unknown_kind\.spice:3: .*unknown device "
-                                           r"kind or sub-cell 'nfet'"):
-        load("netlist_unknown_kind", "sky130", {}, CASES)
-
-
-def test_missing_file_fails():
-    with pytest.raises(NetlistError, match=r"netlist_missing\.spice: file not found"):
-        load("netlist_missing", "sky130", {}, CASES)
-
-
-def test_missing_ends_fails():
-    with pytest.raises(NetlistError, match=r"netlist_no_ends\.spice:2: .*missing \.ends"):
-        load("netlist_no_ends", "sky130", {}, CASES)
+@pytest.mark.parametrize("case,message", [
+    ("netlist_ideal_r", r"netlist_ideal_r\.spice:3: R1 is an ideal resistor"),
+    ("netlist_vsource", r"netlist_vsource\.spice:4: V1 is a source"),
+    ("netlist_unknown_kind", r"netlist_unknown_kind\.spice:3: .*unknown device kind or sub-cell 'nfet'"),
+    ("netlist_missing", r"netlist_missing\.spice: file not found"),
+    ("netlist_no_ends", r"netlist_no_ends\.spice:2: .*missing \.ends"),
+])
+def test_bad_topology_fails_naming_file_and_line(case, message):
+    with pytest.raises(NetlistError, match=message):
+        load(case, "sky130", {}, CASES)
 
 
 def test_unknown_param_and_bad_sizes_fail():

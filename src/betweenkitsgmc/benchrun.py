@@ -37,6 +37,27 @@ def parse_figures(text: str) -> dict:
     return out
 
 
+def write_spiceinit(kit, work: Path) -> None:
+    """The kit's .spiceinit in a run folder, with one thread for every ngspice run."""
+    init = list(kit.spiceinit)
+    if not any("num_threads" in line for line in init):
+        init.append("set num_threads=1")
+    (work / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def ngspice(work: Path, deck_name: str, timeout_s: int = 600) -> tuple:
+    """Run `ngspice -b deck` in its folder; (exit code, log). A missing ngspice or a time-out raises."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise BenchError("ngspice is not on PATH")
+    try:
+        p = subprocess.run([exe, "-b", deck_name], cwd=work, capture_output=True, text=True,
+                           timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck_name}: ngspice ran past {timeout_s} s") from None
+    return p.returncode, p.stdout + p.stderr
+
+
 def run(deck: Path | str, netlists: list, kit_name: str = "sky130", corner: str = "tt",
         temp: float = 27.0, vdd: float | None = None, workdir: Path | str | None = None,
         timeout_s: int = 600) -> dict:
@@ -47,8 +68,6 @@ def run(deck: Path | str, netlists: list, kit_name: str = "sky130", corner: str 
     lines = deck.read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError(f"{deck}: the first line must be the title")
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
     section = kit.model_corner.get(corner)
     if section is None:
         raise BenchError(f"kit {kit.name} has no corner '{corner}'")
@@ -57,7 +76,7 @@ def run(deck: Path | str, netlists: list, kit_name: str = "sky130", corner: str 
         raise BenchError(f"{lib}: model library not found")
     work = Path(workdir) if workdir else ROOT / "build" / "bench" / f"{deck.stem}_{corner}_{temp:g}"
     work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text("\n".join(kit.spiceinit) + "\n")
+    write_spiceinit(kit, work)
     head = [lines[0], f".lib {lib} {section}", f".temp {temp:g}",
             f".param vdd={kit.vdd if vdd is None else vdd:g}"]
     for n in netlists:
@@ -67,15 +86,10 @@ def run(deck: Path | str, netlists: list, kit_name: str = "sky130", corner: str 
         head.append(f".include {n}")
     run_deck = work / deck.name
     run_deck.write_text("\n".join(head + lines[1:]) + "\n")
-    try:
-        p = subprocess.run(["ngspice", "-b", run_deck.name], cwd=work, capture_output=True,
-                           text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice ran past {timeout_s} s") from None
-    log = p.stdout + p.stderr
+    rc, log = ngspice(work, run_deck.name, timeout_s)
     (work / "run.log").write_text(log)
-    if p.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited {p.returncode} (log in {work / 'run.log'})")
+    if rc != 0:
+        raise BenchError(f"{deck.name}: ngspice exited {rc} (log in {work / 'run.log'})")
     figs = parse_figures(log)
     if not figs:
         raise BenchError(f"{deck.name}: no figure printed (log in {work / 'run.log'})")

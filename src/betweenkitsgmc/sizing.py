@@ -26,7 +26,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -178,17 +177,14 @@ def triode_did_dvgs(kit: Kit, sizes: list, vgs: float, vds: float, corner: str =
     if key in cache:
         return {"did_dvgs": cache[key]["did_dvgs"], "cached": True, "deck": cache[key]["deck"]}
 
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
+    if shutil.which("ngspice") is None:
         raise SizingError("ngspice not found on PATH: un Cox cannot be measured")
+    from .benchrun import BenchError, ngspice, write_spiceinit
     from .netlist import Instance, device_line   # the same device lines as the bound netlists
 
     run = cache_dir / f"run_{kit.name}"
     run.mkdir(parents=True, exist_ok=True)
-    init = list(kit.spiceinit)
-    if not any("num_threads" in s for s in init):
-        init.append("set num_threads=1")
-    (run / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(kit, run)
     dv = 0.01
     lines = [f"* dId/dVGS of {kit.name} nmos in triode (betweenkitsgmc.sizing)",
              f".lib {lib} {section}",
@@ -204,17 +200,16 @@ def triode_did_dvgs(kit: Kit, sizes: list, vgs: float, vds: float, corner: str =
     deck = run / f"triode_{key}.sp"
     deck.write_text("\n".join(lines + ctrl + [".end"]) + "\n")
     try:
-        p = subprocess.run([ngspice, "-b", deck.name], cwd=run, capture_output=True, text=True,
-                           timeout=300)
-    except subprocess.TimeoutExpired as e:
-        raise SizingError(f"ngspice timed out on {deck}") from e
-    deck.with_suffix(".log").write_text(p.stdout + p.stderr)
+        rc, log = ngspice(run, deck.name, timeout_s=300)
+    except BenchError as e:
+        raise SizingError(f"{deck}: {e}") from e
+    deck.with_suffix(".log").write_text(log)
     got = {}
-    for m in re.finditer(r"^gm(\d+)\s*=\s*([-+0-9.eE]+)\s*$", p.stdout, re.MULTILINE):
+    for m in re.finditer(r"^gm(\d+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
         got[int(m.group(1))] = float(m.group(2))
-    if p.returncode != 0 or len(got) != len(sizes):
+    if rc != 0 or len(got) != len(sizes):
         raise SizingError(f"ngspice on {deck} gave {len(got)} of {len(sizes)} results "
-                          f"(exit {p.returncode}); see {deck.with_suffix('.log')}")
+                          f"(exit {rc}); see {deck.with_suffix('.log')}")
     result = [got[i] for i in range(1, len(sizes) + 1)]
     cache[key] = {"inputs": key_data, "did_dvgs": result, "deck": str(deck)}
     cache_file.parent.mkdir(parents=True, exist_ok=True)
