@@ -1,13 +1,9 @@
-* gm_cell_dc: Gm at Vc 0.1 and 0.2 V and at 3 MHz, output common mode, output resistance, supply current
-* Instantiates the cell gm_cell by name and takes the supply from the parameter vdd; models, temperature
-* and the cells come from signoff, or from the standalone run script that prepends them.
-* Reference current: 1 uA into the ibias pin from the DUT's own vdd source (counted in idd_ua).
-* Outputs of xdut are held at vcm by sources; i_out is the current the cell drives into them.
-* Probes only the cell's ports (runs on an extracted netlist); the opamp loop figures are in gm_cell_loop.sp.
+* gm_cell_dc: Gm and operating point of gm_cell
 .param vcm=0.9 vc=0.2
 
 * DUT 1: outputs held at vcm, inputs at vcm +/- vd/2
 vdd1 vdd1 0 {vdd}
+* reference from vdd1, counted in idd_ua
 ib1  vdd1 ibias1 1u
 vvc  vc 0 {vc}
 vvcm vcm 0 {vcm}

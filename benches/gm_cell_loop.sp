@@ -1,11 +1,4 @@
-* gm_cell_loop: opamp gain and the regulated-cascode loop (gain, unity-gain frequency, phase margin) inside gm_cell
-* Schematic bench for the datasheet: probes the cell's inner nets d1, d3, g7, a1, vbpc (schematic names).
-* Instantiates gm_cell by name, supply from the parameter vdd; models, temperature and cells come from
-* signoff or from the standalone run script. Outputs held at vcm by sources.
-* vc reaches only the opamps' inp. In branch 3 (drain of XM7 held at vcm by vop) the loop opamp -> XM7 gate
-* -> XM7 source d3 -> opamp inn is the only path from vc to d3, so with an AC source on vc:
-*   opamp gain A = v(g7) / (v(vc) - v(d3)), loop gain T = v(d3) / (v(vc) - v(d3)).
-* (Branch 1 is not used: vc also moves the triode current there, and the mirror node a1 with it.)
+* gm_cell_loop: regulated-cascode loop of gm_cell
 .param vcm=0.9 vc=0.2
 vdd1 vdd1 0 {vdd}
 ib1  vdd1 ibias1 1u
@@ -19,6 +12,7 @@ xdut inp inn outp outn vc vcm ibias1 vdd1 0 gm_cell
 
 .control
 set num_threads=1
+* Probe inner nets of xdut by their schematic names, which the netlist under test must keep.
 op
 let vd3_mv = v(xdut.d3)*1e3
 let vc_err_mv = (v(vc) - v(xdut.d3))*1e3
@@ -29,6 +23,10 @@ echo "vc_err_mv = $&vc_err_mv"
 echo "va1_v = $&va1_v"
 echo "vbpc_v = $&vbpc_v"
 ac dec 20 1 1g
+* Probe branch 3, where vop holds the drain of XM7 at vcm and the only path from vc to d3 runs
+* through the opamp, the gate of XM7 and its source d3. Branch 1 is not used because vc also
+* moves the triode current there, and the mirror node a1 with it.
+* opamp gain A = v(g7)/(v(vc) - v(d3)), loop gain T = v(d3)/(v(vc) - v(d3))
 let av = v(xdut.g7)/(v(vc)-v(xdut.d3))
 let tl = v(xdut.d3)/(v(vc)-v(xdut.d3))
 let avdb = db(av)

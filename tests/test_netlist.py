@@ -103,3 +103,20 @@ def test_refused_lines(tmp_path, line, message):
         f"* one line under test\n.subckt netlist_one a b vss\n{line}\n.ends netlist_one\n")
     with pytest.raises(NetlistError, match=rf"netlist_one\.spice:3: .*{message}"):
         load("netlist_one", "sky130", {}, tmp_path)
+
+
+def test_device_line_in_the_kit_length_unit():
+    import dataclasses
+
+    from betweenkitsgmc.devices import Instance, device_line
+    from betweenkitsgmc.kits import KitError, get_kit
+
+    kit = get_kit("sky130")
+    inst = Instance("XM1", "nmos", kit.device("nmos"), {"d": "d", "g": "g", "s": "s", "b": "b"},
+                    2.0, 0.5, 2)
+    print(device_line(inst, kit))
+    assert device_line(inst, kit).endswith("w=2 l=0.5 nf=2")
+    metres = dataclasses.replace(kit, length_unit="m")
+    assert device_line(inst, metres).endswith("w=2u l=0.5u nf=2")
+    with pytest.raises(KitError, match="length_unit"):
+        device_line(inst, dataclasses.replace(kit, length_unit="mil"))

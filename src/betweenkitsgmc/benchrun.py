@@ -1,10 +1,4 @@
-"""Run a bench deck alone, as signoff would, on a schematic or an extracted netlist.
-
-signoff supplies a deck's models, temperature, {vdd} and cells; this runner does the same for
-tests and characterisation: it writes the deck's title, then the kit's .lib section, .temp,
-.param vdd and the .include of each netlist, then the rest of the deck, and runs ngspice in its
-own folder (one thread). Figures are the lines `name = number` that the deck prints.
-"""
+"""Bench runs outside signoff."""
 from __future__ import annotations
 
 import os

@@ -1,8 +1,4 @@
-"""Build a cell of a kit: bound netlist, layout, and the build report.
-
-    python -m betweenkitsgmc.build --kit sky130 --cell gm_cell
-writes build/netlist/KIT/CELL.spice, build/gds/KIT/CELL.gds and build/reports/KIT/CELL.txt.
-"""
+"""Cell build."""
 from __future__ import annotations
 
 import argparse

@@ -1,11 +1,4 @@
-"""GDS export of a laygo2 Design: laygo2's own exporter is tried first, klayout.db writes the rest.
-
-laygo2's GDS export (through gdspy) drops Text objects, puts pin labels on layer 0 and leaves
-instance transforms undone. Each export therefore writes the Design through klayout.db
-(flattened, every instance's transform applied), tries laygo2's exporter into a side file, and
-compares the two layer by layer with an XOR. Where laygo2's output is equal, it is the one kept;
-where it fails or differs, the klayout.db file is kept. The returned line says which, and why.
-"""
+"""GDS export."""
 from __future__ import annotations
 
 import os
@@ -141,6 +134,8 @@ def _size_ratio(path_a, path_b, cellname):
 
 def export(kit, design, cellname, path) -> str:
     """Write the Design to path; return the exporter line for the build report."""
+    # Write through klayout.db first: laygo2's exporter drops Text objects and leaves instance
+    # transforms undone, so its file is kept only where an XOR finds every layer equal.
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     write_klayout(kit, design, cellname, path)
     reason = ""

@@ -1,20 +1,4 @@
-"""Current and input-referred noise ledgers of one gm_cell (netlists/gm_cell.spice, netlists/opamp.spice).
-
-Hand formulas, device by device (design review, D6):
-- saturated MOS: i_n^2 = 4 k T gamma gm + gm^2 Kf / (W L f); gm from the device's current and W/L by
-  the EKV interpolation gm = Id / (n UT) * 2 / (1 + sqrt(1 + 4 IC)), IC = Id / (2 n k' (W/L) UT^2);
-- triode input device (Vds = Vc): i_n^2 = 4 k T gamma_tri g_d0 (1 - e + e^2/3) / (1 - e/2) + gm^2 Kf / (W L f),
-  g_d0 = un Cox (W/L) Vov, e = Vc / Vov (4kT/Ron at Vc -> 0, 4kT (2/3) g_d0 at the edge of saturation);
-- each device's noise current reaches the differential output current i_outp - i_outn with a transfer
-  factor of its role (1 for inputs, mirrors and sinks; g_ds,tri times the opamp's input-referred noise
-  voltage for opamp devices; the degeneration ratio for cascodes; 0 for common-mode-only devices), and
-  is referred to the input by dividing by Gm = 2 un Cox (W/L) Vc.
-
-The kit constants (KIT_SKY130_TT) were fitted from single-device ngspice runs of sky130_fd_pr__nfet_01v8
-and __pfet_01v8 at tt, 27 C, 3 MHz (device currents and sizes of this cell), not from the cell's own
-.noise run: gamma is the model's thermal noise over 4 k T gm (BSIM4 tnoimod = 1 reads about three times
-the long-channel 2/3 on the nmos), Kf the flicker term as S_vg W L f in V^2 um^2.
-"""
+"""gm_cell current and noise ledgers."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -38,6 +22,10 @@ class KitConstants:
     cap_mim_f_per_um2: float
 
 
+# Fitted from single-device ngspice runs of nfet_01v8 and pfet_01v8 at tt, 27 C, 3 MHz at this
+# cell's currents and sizes, not from the cell's own .noise run. gamma is the model's thermal
+# noise over 4kT gm (BSIM4 tnoimod = 1 reads about three times the long-channel 2/3 on the
+# nmos); kf is S_vg W L f in V2 um2.
 KIT_SKY130_TT = KitConstants(
     un_cox_triode=217e-6,
     vt_input=0.565,
@@ -116,6 +104,7 @@ def triode_point(d: Design, kit: KitConstants) -> dict:
     gds = beta * (vov - d.vc)
     e = min(d.vc / vov, 1.0)
     gd0 = beta * vov
+    # 4kT/Ron as Vc -> 0, 4kT (2/3) g_d0 at the edge of saturation
     g_noise = gd0 * (1 - e + e**2 / 3) / (1 - e / 2)
     return {"icm": icm, "g0": g0, "gds": gds, "g_noise": g_noise, "vov": vov}
 
@@ -173,7 +162,9 @@ def current_ledger(d: Design, kit: KitConstants = KIT_SKY130_TT) -> dict:
 
 def noise_ledger(d: Design, temp_c: float = 27.0, f_hz: float = 3e6,
                  kit: KitConstants = KIT_SKY130_TT) -> dict:
-    """Input-referred noise density of each device (V/sqrt(Hz), differential input) and the total."""
+    """Input-referred noise density of each device (V/sqrt(Hz), differential input) and the total.
+    Each noise current reaches i_outp - i_outn through its role's factor t and is referred to
+    the input through Gm = 2 un Cox (W/L) Vc."""
     kt4 = 4 * K_B * (temp_c + 273.15)
     tp = triode_point(d, kit)
     gm_cell = 2 * tp["g0"]
@@ -202,7 +193,6 @@ def noise_ledger(d: Design, temp_c: float = 27.0, f_hz: float = 3e6,
     rows = {}
     for x in devs:
         if x.role == "input":
-            beta = kit.un_cox_triode * x.w / x.l
             i2 = kt4 * kit.gamma_triode * tp["g_noise"] + tp["g0"] ** 2 * kit.kf["nmos"] / (x.w * x.l * f_hz)
             t = 1.0
         elif x.role in ("mirror", "sink"):

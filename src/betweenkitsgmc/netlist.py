@@ -1,15 +1,4 @@
-"""Bind a kit-neutral topology (netlists/CELL.spice) to a kit.
-
-Reads netlists/CELL.spice and every sub-cell it uses, binds the generic kinds (nmos, pmos, mim,
-rpoly) to the kit's device names, resolves {name} sizes from the sizing parameters, and gives:
-
-- an in-memory model for the layout generators: `Netlist.cells` (sub-cells first, top last), each
-  a `Cell` with its ports, its instances (`Instance`: name, kind or sub-cell, pin -> net, w, l,
-  nf) and its nets (net -> [(instance, pin), ...]);
-- build/netlist/KIT/CELL.spice, the top cell and every sub-cell it uses, sub-cells first.
-
-Command line: python -m betweenkitsgmc.netlist --kit sky130 --cell gm_cell [--out PATH]
-"""
+"""Kit binding of topology netlists."""
 from __future__ import annotations
 
 import argparse
@@ -17,7 +6,7 @@ import json
 import logging
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from spicelib import SpiceEditor
@@ -25,7 +14,9 @@ from spicelib.editor.primitives import Primitive
 from spicelib.editor.spice_components import SpiceComponent
 from spicelib.editor.spice_subcircuit import SpiceCircuit
 
+from .devices import Instance, device_line
 from .kits import Kit, KitError, get_kit
+from .sizing import netlist_params
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "netlists"
@@ -60,29 +51,6 @@ def _where(path, line=None) -> str:
 
 
 # --------------------------------------------------------------------------------- model
-
-
-@dataclass
-class Instance:
-    """One instance of a cell: a device of a generic kind, or a sub-cell."""
-    name: str                 # as in the topology, e.g. XM1
-    kind: str                 # nmos, pmos, mim, rpoly, or "cell" for a sub-cell
-    model: str                # the kit's device name, or the sub-cell name
-    pins: dict                # pin -> net, ordered: d g s b / top bot / a b / the sub-cell's ports
-    w: float | None = None    # um, total width of all fingers (None for a sub-cell)
-    l: float | None = None    # um
-    nf: int | None = None     # fingers (transistors only)
-    ties: dict = field(default_factory=dict)   # kit device pins beyond the generic ones -> net
-    line: int | None = None   # line in the topology file
-
-    @property
-    def cell(self) -> str | None:
-        """The sub-cell name, or None for a device."""
-        return self.model if self.kind == "cell" else None
-
-    @property
-    def sizes(self) -> dict:
-        return {k: v for k, v in (("w", self.w), ("l", self.l), ("nf", self.nf)) if v is not None}
 
 
 @dataclass
@@ -123,30 +91,6 @@ class Netlist:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.text())
         return path
-
-
-def _fmt(v: float) -> str:
-    s = f"{v:.6f}".rstrip("0").rstrip(".")
-    return s if s not in ("", "-0") else "0"
-
-
-def _fmt_len(v: float, kit: Kit) -> str:
-    """A length in um, written in the kit's unit: plain um, or metres with the u suffix."""
-    if kit.length_unit == "um":
-        return _fmt(v)
-    if kit.length_unit == "m":
-        return _fmt(v) + "u"
-    raise NetlistError(f"kit {kit.name}: unknown length_unit '{kit.length_unit}'")
-
-
-def device_line(inst: Instance, kit: Kit) -> str:
-    nets = list(inst.pins.values()) + list(inst.ties.values())
-    words = [inst.name, *nets, inst.model]
-    if inst.kind != "cell":
-        words += [f"w={_fmt_len(inst.w, kit)}", f"l={_fmt_len(inst.l, kit)}"]
-        if inst.nf is not None:
-            words.append(f"nf={inst.nf}")
-    return " ".join(words)
 
 
 # --------------------------------------------------------------------------- topology read
@@ -521,8 +465,7 @@ def _load_params(kit_name: str, cell: str, params_file: str | None, netlist_dir)
         return data.get("params", data)
     if not topology_params(cell, netlist_dir):
         return {}
-    from . import sizing                      # the sizing parameters of the kit (cached)
-    return sizing.netlist_params(kit_name)
+    return netlist_params(kit_name)
 
 
 def main(argv=None) -> int:

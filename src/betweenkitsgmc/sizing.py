@@ -1,34 +1,17 @@
-"""Sizing from the thesis's equations, per kit.
-
-The thesis is "Design and validation of a Gm-C bandpass sigma-delta modulator dedicated to
-front-end ultrasonic receivers". This module holds:
-
-- Table 4.1 (section 4.2.3.2), both columns, Gm in uA/V at Vc = 200 mV, fs = 51.2 MHz, C = 1 pF;
-- Table 5.3 (chapter 5) recomputed from the after-scaling column: every Gm scales with Vc
-  (eq. 4.25, Gm = 2 un Cox (W/L) Vc) and with fs (the loop filter's coefficients stay fixed);
-- H1 from the denominator of eq. 4.15 (C1 = C2 = C): w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C
-  (eq. 4.16 as printed drops the 1/C; the units fix it), BW = (1/R1 + 1/R2) / C, Q = w0 / BW;
-- un Cox of the kit's nmos from a DC run of a triode device (ngspice, tt models, VGS = kit.vcm,
-  VDS = Vc): un Cox = (dId/dVGS) / ((W/L) VDS), cached in build/sizing/;
-- W/L = |Gm| / (2 un Cox Vc) for Gm1 to Gm4 and a W, L for each (choose_wl).
-
-Units: Gm in uA/V, un Cox in uA/V2, sizes in um, voltages in V in the tables; the H1 functions
-take SI units (S, ohm, F) and give rad/s.
-
-Command line: python -m betweenkitsgmc.sizing --kit sky130  (writes build/sizing/KIT.json)
-"""
+"""Sizing from the thesis's equations."""
 from __future__ import annotations
 
 import argparse
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import sys
 from pathlib import Path
 
+from .benchrun import BenchError, ngspice, write_spiceinit
+from .devices import Instance, device_line
 from .kits import Kit, KitError, get_kit
 # The device-by-device current and input-referred noise ledgers of one Gm cell (design review D6).
 from .ledger import Design as GmCellDesign, current_ledger, noise_ledger  # noqa: F401
@@ -96,7 +79,8 @@ def _inv(r: float) -> float:
 
 def h1_w0(gm2: float, gm4: float, c: float, r1: float = math.inf, r2: float = math.inf) -> float:
     """Centre frequency of H1 in rad/s: sqrt(1/(R1 R2) - Gm2 Gm4) / C (eq. 4.15's denominator).
-    Gm in S (Gm4 is negative in Table 4.1), R in ohm (math.inf for no resistor), C in F."""
+    Gm in S (Gm4 is negative in Table 4.1), R in ohm (math.inf for no resistor), C in F.
+    Note that eq. 4.16 as printed drops the 1/C; the units restore it."""
     rad = _inv(r1) * _inv(r2) - gm2 * gm4
     if not rad > 0:
         raise SizingError(f"H1 does not resonate: 1/(R1 R2) - Gm2 Gm4 = {rad:g} S2 is not positive")
@@ -179,8 +163,6 @@ def triode_did_dvgs(kit: Kit, sizes: list, vgs: float, vds: float, corner: str =
 
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice not found on PATH: un Cox cannot be measured")
-    from .benchrun import BenchError, ngspice, write_spiceinit
-    from .netlist import Instance, device_line   # the same device lines as the bound netlists
 
     run = cache_dir / f"run_{kit.name}"
     run.mkdir(parents=True, exist_ok=True)

@@ -1,1 +1,1 @@
-"""Cell generators: each chooses a floorplan; the connectivity comes from the bound netlist."""
+"""Cell generators."""

@@ -1,4 +1,4 @@
-"""From a bound netlist to the generator's flat device list, and a default floorplan."""
+"""Flat device list."""
 from __future__ import annotations
 
 from .engine import Device, Floorplan

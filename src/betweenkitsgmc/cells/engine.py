@@ -1,21 +1,11 @@
-"""Row-and-channel generator: places a cell's devices by their netlist names and routes its nets.
-
-Floorplan, bands from the bottom; in each band a ptap strip, the nmos row (devices and ringed
-groups), the routing channel, the pmos row (MIMs may stand in it) and an ntap strip; above the
-last band an optional MIM row. Every device terminal has an m1 (or m2) strap; each strap gets
-its own vertical m2 track, unique within its band, running to its band's channel, where each
-net has one horizontal m3 track. A net in more than one band rises on an m4 track that keeps
-clear of every MIM. The generator of a cell chooses only the
-floorplan (row order, ringed groups); connectivity comes from the bound netlist. A multi-pin
-net with no track stops the build with the net's name.
-"""
+"""Row-and-channel generator."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..primitives.geom import Drawing, LayoutError, Strap, as_template, snap_up
+from ..primitives.geom import Drawing, LayoutError, snap_up
 from ..primitives.mos import draw_finger_row
 from ..primitives.taps import draw_tap_strip, draw_tap_ring
 from ..primitives.mim import draw_mim

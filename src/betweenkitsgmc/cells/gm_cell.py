@@ -1,20 +1,12 @@
-"""gm_cell: triode-input transconductor (thesis, section 4.2.4.1).
-
-Floorplan, bands from the bottom:
-- one band for each regulated cascode k: opamp XAk (its nmos with the cascode XM(4+k) beside its
-  output stage, its pmos and its Miller capacitor in the upper row), so that the loop's
-  high-impedance nets (the opamp's first-stage output and its output, the cascode gate) stay
-  short;
-- a band with the four input devices XM1..XM4 in a ptap guard ring of their own, the CMFB pairs
-  and the PMOS mirrors;
-- two bands of bias and CMFB devices (long, low-current).
-"""
+"""gm_cell floorplan."""
 from .common import flat_devices
 from .engine import Floorplan
 
 INPUT_PAIR = ("XM1", "XM2", "XM3", "XM4")
 
 
+# Keep each opamp beside its cascode, so that the loop's high-impedance nets (first-stage
+# output, opamp output, cascode gate) stay short; the first floorplan lost phase margin there.
 def _opamp_band(k: int):
     a = f"XA{k}."
     nmos = [a + "XM3", a + "XM4", a + "XM8", a + "XM6", f"XM{4 + k}"]
@@ -31,6 +23,7 @@ def floorplan(netlist):
     bands = [
         _opamp_band(1),
         _opamp_band(2),
+        # input devices in a ptap ring of their own
         ([("ring", list(INPUT_PAIR)), "XM19", "XM20", "XM21", "XM22"],
          ["XM9", "XM11", "XM10", "XM12", "XM13", "XM15", "XM14", "XM16"]),
         _opamp_band(3),

@@ -1,4 +1,4 @@
-"""opamp: the two-stage Miller opamp of the Gm cell (thesis, section 4.2.4.1, Fig. 4.11)."""
+"""opamp floorplan."""
 from .common import default_plan, flat_devices
 
 

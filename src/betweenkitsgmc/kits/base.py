@@ -1,4 +1,4 @@
-"""The Kit interface: layers, rules, grids, templates, device names, units and supplies of a kit."""
+"""The Kit interface."""
 from __future__ import annotations
 
 import os
@@ -55,13 +55,3 @@ class Kit:
             raise KitError("PDK_ROOT is not set")
         return os.path.join(root, rel)
 
-
-KITS = ("sky130",)
-
-
-def get_kit(name: str) -> "Kit":
-    """The kit of that name; an unknown name fails naming the kits there are."""
-    if name == "sky130":
-        from . import sky130
-        return sky130.KIT
-    raise KitError(f"unknown kit '{name}': the kits are {', '.join(KITS)}")

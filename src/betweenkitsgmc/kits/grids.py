@@ -1,10 +1,4 @@
-"""laygo2 grids of a kit: one placement grid and routing grids m1/m2, m2/m3, m3/m4 with via maps.
-
-Coordinates are integers in nm. The placement grid's x pitch is the contacted poly pitch of the
-shortest gate and its y pitch one m3 track (a row's height is a whole number of them). A routing
-track is as wide as the via pad that lands on it and its pitch is width + space of its metal;
-m1 and m3 run horizontally, m2 and m4 vertically (tests/test_grids.py holds these to the rules).
-"""
+"""laygo2 grids of a kit."""
 from __future__ import annotations
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""SkyWater SKY130 at 1.8 V: device names, units, supply, layers, rules, grids and templates."""
+"""SkyWater SKY130 at 1.8 V."""
 from __future__ import annotations
 
 from .base import Kit

@@ -1,4 +1,4 @@
-"""Layout primitives of the project, drawn from a kit's layer table and rule values."""
+"""Layout primitives."""
 from .geom import Drawing, LayoutError, as_template
 
 

@@ -1,9 +1,4 @@
-"""Shapes in nm and their wrapping as laygo2 templates.
-
-A drawing function returns a `Drawing`: rectangles by layer role, terminal straps (where a
-route may land) and a bounding box. `as_template` wraps a drawing function as a laygo2
-UserDefinedTemplate, so that cells place it on a laygo2 grid like any other template.
-"""
+"""Shapes and templates."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field

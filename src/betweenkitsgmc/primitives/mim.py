@@ -1,8 +1,4 @@
-"""MIM capacitor unit: bottom plate on m3, the cap layer, top plate on m4 through via3.
-
-The two terminals come down to m2 pads on the template's lower edge ('bot' and 'top' straps),
-where vertical m2 routes land. The top plate's landing m3 sits capm.11 away from the cap.
-"""
+"""MIM capacitor unit."""
 from __future__ import annotations
 
 from .geom import Drawing, LayoutError, Strap, snap_up

@@ -1,12 +1,4 @@
-"""MOS finger rows: nf gate fingers with one dummy finger at each end, on one diffusion.
-
-Drawn from the kit's layer table and rule values. Seen from below to above:
-  S strap (m1)  |  diffusion with fingers  |  D strap (m1)  |  gate bar (poly) and G strap (m1)
-Source and drain columns alternate (column 0 is a source); each is licon, li, mcon and an m1
-column that runs to its strap. A dummy finger's gate and its outer column are tied to the
-column beside it, so the dummy is off (VGS = 0) with all terminals on one net: LVS drops it.
-The template's x pitch is the kit's placement pitch; its width is a whole number of pitches.
-"""
+"""MOS finger rows."""
 from __future__ import annotations
 
 from .geom import Drawing, LayoutError, Strap, snap_up
@@ -133,7 +125,8 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
         else:
             d.add("m1", mx0, m1_lo, mx1, y_dstrap1)
 
-    # Dummy gates tied to their column's strap through a poly licon pad.
+    # Dummy gates tied to their column's strap through a poly licon pad. The dummy is then off
+    # with every terminal on one net, so LVS drops it.
     def dummy_tie(px, strap_y0, strap_y1):
         cx = px + ld // 2
         cy = (strap_y0 + strap_y1) // 2

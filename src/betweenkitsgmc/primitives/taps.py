@@ -1,8 +1,4 @@
-"""Substrate and well taps: straight strips and closed rings (the guard-ring primitive's body).
-
-A tap is tap diffusion with its implant (ptap: psdm; ntap: nsdm inside nwell), a row of licons,
-li over them, a row of mcons and an m1 bar; the m1 bar is the strap where a route lands.
-"""
+"""Substrate and well taps."""
 from __future__ import annotations
 
 from .geom import Drawing, LayoutError, Strap

@@ -1,4 +1,4 @@
-"""Via stacks from m1 up to m4, drawn from the kit's rule values."""
+"""Via stacks."""
 from __future__ import annotations
 
 from .geom import Drawing, LayoutError

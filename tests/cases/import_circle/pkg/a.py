@@ -1,0 +1,2 @@
+"""Module a of the circle case."""
+from . import b

@@ -1,0 +1,3 @@
+"""Import clean case."""
+from .base import Thing
+from . import leaf

@@ -1,0 +1,5 @@
+"""Base of the clean case."""
+
+
+class Thing:
+    pass

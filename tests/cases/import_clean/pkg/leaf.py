@@ -1,0 +1,2 @@
+"""Leaf of the clean case."""
+from .base import Thing

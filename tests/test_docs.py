@@ -1,0 +1,72 @@
+"""Design review table checks."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).parents[1]
+REVIEW = ROOT / "doc" / "design_review.rst"
+PENDING = ROOT / "signoff" / "pending"
+
+IDS = [f"D{n}" for n in range(1, 10)] + [f"R{n}" for n in range(1, 7)]
+
+
+def render(source: Path, out: Path) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "docutils", "--halt=warning", str(source), str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def row_ids(text: str) -> list[str]:
+    return re.findall(r"^\s*\* - (\S+)\s*$", text, flags=re.MULTILINE)
+
+
+def pending_names() -> set[str]:
+    names = set()
+    for line in PENDING.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            names.add(line.split()[0])
+    return names
+
+
+def test_review_renders_without_warning(tmp_path):
+    print(f"rendering {REVIEW.relative_to(ROOT)}")
+    result = render(REVIEW, tmp_path / "design_review.html")
+    print(f"docutils exit {result.returncode}")
+    assert result.returncode == 0, result.stderr
+
+
+def test_every_finding_has_a_row():
+    ids = row_ids(REVIEW.read_text())
+    print(f"rows: {' '.join(ids)}")
+    missing = [name for name in IDS if name not in ids]
+    assert not missing, f"no row for {missing}"
+
+
+def test_cited_pending_rows_exist():
+    known = pending_names()
+
+    # match any name whose prefix is one of the pending list's own
+    prefixes = sorted({name.split(":")[0] for name in known}, key=len, reverse=True)
+    pattern = r"\b(?:" + "|".join(map(re.escape, prefixes)) + r"):[\w:*]+"
+    cited = {name.rstrip(":") for name in re.findall(pattern, REVIEW.read_text())}
+    print(f"{len(cited)} pending rows cited, {len(known)} in signoff/pending")
+
+    assert cited, "the table cites no pending row"
+    unknown = sorted(cited - known)
+    assert not unknown, f"not in signoff/pending: {unknown}"
+
+
+def test_broken_row_fails_render(tmp_path):
+    lines = REVIEW.read_text().splitlines()
+
+    # drop the last cell of row D4, leaving it one cell short
+    start = lines.index("   * - D4")
+    end = next(i for i in range(start + 1, len(lines)) if lines[i].startswith("   * - "))
+    last_cell = max(i for i in range(start, end) if lines[i].startswith("     - "))
+    garbled = tmp_path / "design_review.rst"
+    garbled.write_text("\n".join(lines[:last_cell] + lines[end:]) + "\n")
+    print(f"row D4 cut at line {last_cell + 1}, written to {garbled.name}")
+
+    result = render(garbled, tmp_path / "design_review.html")
+    print(f"docutils exit {result.returncode} on the garbled copy")
+    assert result.returncode != 0

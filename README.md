@@ -66,19 +66,53 @@ Vc, the thesis's Table 5.3 recomputed from Table 4.1, and the current and noise 
 gm_cell. Eight printed entries of Table 5.3 lie outside their rounding of the exact scaling;
 each is the thesis's row above halved and rounded again (tests/test_sizing.py names them).
 
-signoff/pending lists everything that is not met or not built yet. docs/design-review.md maps
-each design-review finding to the test or run that handles it; docs/ci-time.md is the measured
-time ledger.
+| quantity in build/sizing/KIT.json | unit | from |
+|---|---|---|
+| Gm of Table 4.1 and Table 5.3 | uA/V | Table 4.1 after dynamic scaling at Vc 200 mV, fs 51.2 MHz, C 1 pF; every Gm scales with Vc and fs |
+| un Cox | uA/V2 | dId/dVGS / ((W/L) VDS) of a W = L = 1 um nmos at VGS = vcm, VDS = Vc, tt |
+| W, L of Gm1 to Gm4 | um | W/L = abs(Gm) / (2 un Cox Vc), L at least 1 um |
+| w0, BW, Q of H1 | rad/s | eq. 4.15's denominator: w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C, BW = (1/R1 + 1/R2) / C |
+
+The noise ledger takes each device's noise current by its role and refers it to the input
+through Gm = 2 un Cox (W/L) Vc:
+
+| role | noise current | transfer to i_outp - i_outn |
+|---|---|---|
+| triode input | 4kT gamma_tri g_d0 (1 - e + e^2/3) / (1 - e/2) + flicker, g_d0 = un Cox (W/L) Vov, e = Vc / Vov | 1 |
+| mirror, sink | 4kT gamma gm + gm^2 Kf / (W L f), gm by the EKV interpolation | 1 |
+| cascode | as a mirror | g_ds,tri / (gm_casc abs(1 + jA)), A the booster's gain at f |
+| mirror cascode | as a mirror | g_ds of the mirror over gm of its cascode |
+| opamp input pair and load | as a mirror | g_ds,tri / gm of the input pair |
+| opamp second stage | as a mirror | g_ds,tri / (gm6 A1), A1 the first stage's gain at f |
+| CMFB, tails, bias | none | 0 (common mode only) |
+
+## Benches
+
+The decks in benches/ run under signoff, which supplies the models, temperature, `{vdd}` and
+cells, or alone through `betweenkitsgmc.benchrun`, which prepends the same. Each deck places
+gm_cell as xdut with a 1 uA reference into ibias from the DUT's own supply, at Vc 0.2 V and
+vcm 0.9 V, and prints `name = number` lines.
+
+| deck | signoff bench | figures | method |
+|---|---|---|---|
+| gm_cell_dc.sp | gmcell | idd_ua, out_cm_v, gm_vc200_uav, gm_vc100_uav, rout_mohm, gm_3mhz_uav, gm_3mhz_ph_deg | Gm from the slope of i_outp - i_outn over vd = -5 to +5 mV with the outputs held at vcm; output common mode and output resistance with the outputs free; ports only, so it runs on the extracted netlist |
+| gm_cell_noise.sp | gmnoise | vn_in_3mhz_nvrthz, gm_3mhz_uav, vn_in_band_uvrms | outputs held at vcm, noise referred to v_inp - v_inn, band 2.9 to 3.1 MHz over 201 points, integrated by trapezoid |
+| gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |
+
+signoff/pending lists everything that is not met or not built yet. doc/design_review.rst maps
+each design-review finding to the test or run that handles it; doc/ci-time.md is the measured
+time ledger, and doc/studies/ holds the studies.
 
 ## Folders
 
     netlists/     topology SPICE, one file a cell (format: netlists/README.md)
     src/betweenkitsgmc/
-      kits/       base.py (Kit), sky130.py (layers, rules, grids), grids.py (laygo2 grids)
+      kits/       __init__.py (get_kit, the kit registry), base.py (Kit), sky130.py (layers,
+                  rules, grids), grids.py (laygo2 grids)
       primitives/ mos.py (finger rows), taps.py (strips, rings), vias.py, mim.py, geom.py
       cells/      engine.py (placement and routing), opamp.py, gm_cell.py
-      sizing.py netlist.py export.py build.py benchrun.py ledger.py
+      devices.py (device lines) sizing.py netlist.py export.py build.py benchrun.py ledger.py
     benches/      ngspice decks that print `name = number`
     signoff/      NAME.toml (the project's part), NAME.limits.toml (locked copies), pending
-    docs/         design-review.md, ci-time.md
+    doc/          design_review.rst, ci-time.md, studies/
     tests/        test_*.py; cases/ (inputs the project writes); fixtures/; faults/
