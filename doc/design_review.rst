@@ -8,7 +8,7 @@ here is ``bash .ci/run`` on a clean clone, which runs ``signoff run
 signoff/modulator-sky130.toml`` whole, unless the row says otherwise.
 
 Rows D1 to D9 come from the *Design review of the architecture*. Rows S1 and S2 are cases 1
-and 2 of the second review of the plan. R1 to R4 come from the section "Review of the
+and 2 of the second review of the architecture. R1 to R4 come from the section "Review of the
 merged-core amendment" of the *Design review of the architecture*, and R5 and R6 from its
 section "Review of the one-topology amendment".
 

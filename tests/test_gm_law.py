@@ -1,22 +1,18 @@
-"""The Gm law of gm_cell against a hand calculation, on the bench deck that signoff runs.
-
-Law (the thesis, section 4.2.4.1, eq. 4.25): Gm = 2 un Cox (W/L) Vc, with
-Gm = (i_outp - i_outn) / (v_inp - v_inn). Hand numbers: un Cox of nfet_01v8 is 218 uA/V2
-(the sizing's triode run: dId/dVGS = 43.6 uA/V at W = L = 1 um, VGS 0.9 V, VDS 0.2 V);
-the input devices XM1..XM4 have the W/L of the bound netlist (0.74 um / 2 um = 0.37 when this
-test was written), so at Vc = 200 mV: Gm = 2 * 218e-6 * 0.37 * 0.2 = 32.3 uA/V, and half of
-that at Vc = 100 mV. The deck runs on the schematic at tt, 27 C (about 7 s of ngspice).
-"""
+"""Gm law of gm_cell."""
 import pytest
 
 from betweenkitsgmc import benchrun
 from betweenkitsgmc import netlist as nl
 
-UNCOX = 218e-6     # A/V2, hand value from the triode run above
+# un Cox of nfet_01v8 from the sizing's triode run: dId/dVGS = 43.6 uA/V at W = L = 1 um,
+# VGS 0.9 V, VDS 0.2 V. With the input W/L of 0.74 / 2 = 0.37, the law gives
+# Gm = 2 * 218e-6 * 0.37 * 0.2 = 32.3 uA/V at Vc = 200 mV (thesis, section 4.2.4.1, eq. 4.25).
+UNCOX = 218e-6     # A/V2
 
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
+    # run the signoff deck on the schematic at tt, 27 C (about 7 s of ngspice)
     work = tmp_path_factory.mktemp("gm_law")
     net = nl.load("gm_cell", "sky130")
     path = net.write(work / "gm_cell.spice")

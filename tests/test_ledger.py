@@ -1,14 +1,12 @@
-"""The gm_cell ledgers against the schematic simulation of the same cell.
-
-Stored numbers: benches/gm_cell_noise.sp and benches/gm_cell_dc.sp on netlists/gm_cell.spice and
-netlists/opamp.spice (SKY130 tt, 27 C, vdd 1.8 V, Vc 0.2 V, vcm 0.9 V, 1 uA reference), ngspice-45.
-"""
+"""gm_cell ledgers against simulation."""
 import math
 
 import pytest
 
 from betweenkitsgmc import ledger
 
+# Stored figures of benches/gm_cell_noise.sp and benches/gm_cell_dc.sp on the gm_cell schematic
+# (SKY130 tt, 27 C, vdd 1.8 V, Vc 0.2 V, vcm 0.9 V, 1 uA reference, ngspice-45)
 NOISE_RUN_NV_RTHZ = 84.17  # vn_in_3mhz_nvrthz
 NOISE_RUN_BAND_UVRMS = 37.64  # vn_in_band_uvrms, 2.9 to 3.1 MHz
 DC_RUN_IDD_UA = 29.26  # idd_ua
