@@ -24,8 +24,9 @@ Both set up build/venv (Python 3.11, `pip install -e .[test]`) on a fresh machin
 - ngspice, Magic, netgen and KLayout on PATH; `.ci/run` installs Debian's packages where one is missing.
 - `PDK_ROOT` with sky130A (default /opt/pdk).
 - Python packages (pyproject.toml): laygo2 0.6.9, klayout, gdstk, numpy, scipy, spicelib, and
-  pytest and docutils for the tests. laygo2 imports yaml without declaring it and exports GDS through gdspy, so pyyaml and gdspy
-  are listed too. Every package named here is served by PyPI; none was replaced.
+  pytest and docutils for the tests. laygo2 imports yaml without declaring it and exports GDS
+  through gdspy, so pyyaml and gdspy are listed too. Every package named here is served by
+  PyPI; none was replaced.
 
 ## How a cell is made
 
