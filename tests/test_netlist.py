@@ -1,8 +1,11 @@
 """Binding the kit-neutral topology netlists to a kit (betweenkitsgmc.netlist)."""
+import dataclasses
 from pathlib import Path
 
 import pytest
 
+from betweenkitsgmc.devices import Instance, device_line
+from betweenkitsgmc.kits import KitError, get_kit
 from betweenkitsgmc.netlist import NetlistError, load, main, topology_params
 
 CASES = Path(__file__).parent / "cases"
@@ -106,11 +109,6 @@ def test_refused_lines(tmp_path, line, message):
 
 
 def test_device_line_in_the_kit_length_unit():
-    import dataclasses
-
-    from betweenkitsgmc.devices import Instance, device_line
-    from betweenkitsgmc.kits import KitError, get_kit
-
     kit = get_kit("sky130")
     inst = Instance("XM1", "nmos", kit.device("nmos"), {"d": "d", "g": "g", "s": "s", "b": "b"},
                     2.0, 0.5, 2)

@@ -61,18 +61,18 @@ the one written through klayout.db, and each build report says so and why.
 | sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
 | sky130 | resonator_h1, quantizer | not yet | not yet | open in signoff/pending |
 
-Sizing (`python -m betweenkitsgmc.sizing --kit sky130`, first part): un Cox of nfet_01v8 from
-a triode DC run (218 uA/V2 at VGS 0.9 V, VDS 0.2 V), W/L of Gm1 to Gm4 from Gm = 2 un Cox (W/L)
-Vc, the thesis's Table 5.3 recomputed from Table 4.1, and the current and noise ledgers of one
-gm_cell. Eight printed entries of Table 5.3 lie outside their rounding of the exact scaling;
-each is the thesis's row above halved and rounded again (tests/test_sizing.py names them).
+Sizing (`python -m betweenkitsgmc.sizing --kit sky130`, first part) writes
+build/sizing/KIT.json with the quantities below and the current and noise ledgers of one
+gm_cell. On SKY130 un Cox of nfet_01v8 reads 218 uA/V2 at VGS 0.9 V and VDS 0.2 V. Eight
+printed entries of Table 5.3 lie outside their rounding of the exact scaling; each is the
+thesis's row above halved and rounded again (tests/test_sizing.py names them).
 
-| quantity in build/sizing/KIT.json | unit | from |
+| quantity | unit | from |
 |---|---|---|
 | Gm of Table 4.1 and Table 5.3 | uA/V | Table 4.1 after dynamic scaling at Vc 200 mV, fs 51.2 MHz, C 1 pF; every Gm scales with Vc and fs |
 | un Cox | uA/V2 | dId/dVGS / ((W/L) VDS) of a W = L = 1 um nmos at VGS = vcm, VDS = Vc, tt |
 | W, L of Gm1 to Gm4 | um | W/L = abs(Gm) / (2 un Cox Vc), L at least 1 um |
-| w0, BW, Q of H1 | rad/s | eq. 4.15's denominator: w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C, BW = (1/R1 + 1/R2) / C |
+| w0, BW and Q of H1 (sizing.h1_w0, h1_bw, h1_q; not in the JSON yet) | rad/s, SI inputs | eq. 4.15's denominator: w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C, BW = (1/R1 + 1/R2) / C, Q = w0 / BW |
 
 The noise ledger takes each device's noise current by its role and refers it to the input
 through Gm = 2 un Cox (W/L) Vc:
