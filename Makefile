@@ -5,11 +5,13 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 KITS    := sky130
 CELLS_sky130 := opamp gm_cell
+# cells with a schematic and no layout yet
+SCHEMATICS_sky130 := booster gm_core1 gm_core2 resonator_h1
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv sizing netlists layouts templates signoff test clean
-all: sizing layouts templates signoff
+all: sizing netlists layouts templates signoff
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -21,6 +23,10 @@ $(VENV)/.stamp: pyproject.toml
 sizing: venv
 	$(foreach k,$(KITS),$(PY) -m betweenkitsgmc.sizing --kit $(k) &&) true
 
+# Bound netlists of the cells that have no layout yet (they take the sizing's parameters).
+netlists: sizing
+	$(foreach k,$(KITS),$(foreach c,$(SCHEMATICS_$(k)),$(PY) -m betweenkitsgmc.netlist --kit $(k) --cell $(c) &&)) true
+
 # Netlist, layout and build report of every cell of every kit.
 layouts: venv
 	$(foreach k,$(KITS),$(foreach c,$(CELLS_$(k)),$(PY) -m betweenkitsgmc.build --kit $(k) --cell $(c) &&)) true
@@ -30,7 +36,7 @@ templates: venv
 	$(foreach k,$(KITS),$(PY) -m betweenkitsgmc.build --kit $(k) --templates &&) true
 
 # The project's sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off.
-signoff: layouts
+signoff: netlists layouts
 	@rc=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml || rc=1; done; exit $$rc
 
 test: venv

@@ -33,7 +33,12 @@ datasheet or report figure is affected.
      - Most of each node's damping is a damping transconductor of the Gm law on the same Vc,
        so Q becomes a ratio of W/L. R1 and R2 carry at most 15 % of their node's conductance
        (architecture sections 7 and 8).
-     - Open: ``project:sizing``, ``modulator-sky130:spec:q_3mhz``.
+     - Sizing (``python -m betweenkitsgmc.sizing --kit sky130``) gives Gd1 and Gd2 85 % of each
+       node's conductance and R1 and R2 15 % at the tuned point at tt. The core bench
+       (benches/gm_core.sp, the sign-off bench gmcore) prints each group's Gm and each node's
+       conductance at the three corners on the core schematics.
+       ``tests/test_h1_sim.py::test_r2_q_and_fc_from_ac_fit`` fits H1's AC response at tt.
+       Q over the corners is open: ``modulator-sky130:spec:q_3mhz``.
    * - D2
      - The fc read from the peak of abs(H) is not the pole pair's fc. With every Gm at
        0.25 x Table 4.1 the peak sits at 0.731 MHz while the denominator gives 1.051 MHz, so
@@ -43,8 +48,12 @@ datasheet or report figure is affected.
        script benches/polefit.py, not written yet), checked against a .pz run and a hand
        calculation of eq. 4.15. Sizing asserts that the fc floor 1/(2 pi C sqrt(R1 R2)) is
        at most 0.375 MHz at ff_low/125 C.
-     - Open: ``modulator-sky130:spec:fc_3mhz_reach``,
-       ``modulator-sky130:spec:fc_075mhz_reach``, ``project:sizing``.
+     - Sizing asserts the floor (0.23 MHz at ff_low/125 C for the chosen design);
+       ``tests/test_sizing.py::test_h1_fc_floor_past_its_limit_fails`` shows a design past it
+       refused. ``tests/test_h1_sim.py::test_fit_follows_the_pole_not_the_peak`` checks a
+       biquad fit on a case whose abs(H) peak sits at 2.13 MHz and whose pole pair is at
+       3.00 MHz. polefit.py and the tune bench are open:
+       ``modulator-sky130:spec:fc_3mhz_reach``, ``modulator-sky130:spec:fc_075mhz_reach``.
    * - D3
      - With the CMFB sense cut, the output sits at a rail, the Vc search finds no 3 MHz and
        ngspice voids the run. signoff records an error, which is no catch, so a planted CMFB
@@ -69,7 +78,11 @@ datasheet or report figure is affected.
      - high
      - The window inequality in sizing.py, with node 1's swing at both extreme corners, and
        node 1 rescaled by the thesis's dynamic-scaling rule. It comes with H1's sizing.
-     - Open: ``project:sizing``.
+     - Sizing writes the window at five points with the node swing (121 mV a side at Q 1.3)
+       and chooses vcm = 1.08 V and Vc = 0.17 V at tt; both binding edges sit at
+       ss_high/125 C (doc/studies/q-tradeoff.md). ``tests/test_h1.py`` checks the window just
+       inside and just past its edge and the dynamic scaling (K = 1.48) against a direct solve.
+       HD3 is open: ``modulator-sky130:spec:hd3_3mhz``.
    * - D6
      - Noise near 64-69 uV at ff_low/125 C by a hand estimate, and the plain fix (doubling C
        and every Gm) breaks supply_current.
@@ -80,10 +93,12 @@ datasheet or report figure is affected.
      - For one gm_cell, tests/test_ledger.py compares the noise ledger with a fresh .noise run
        of benches/gm_cell_noise.sp at tt, 27 C, Vc = 0.2 V (ledger 89 nV/rtHz, .noise
        84 nV/rtHz, within 15 %) and the cell's supply current with the current ledger
-       (29.3 uA). On the extracted gm_cell, one cell alone gives 37.9 uV rms over 2.9 to
-       3.1 MHz at tt and 63.8 uV at ss_high (the project's stretch row gm_cell_noise_band),
-       more than the whole H1's 60 uV. H1 is open: ``modulator-sky130:spec:noise_3mhz``,
-       ``modulator-sky130:spec:supply_current``.
+       (29.3 uA). For H1, sizing writes both ledgers device by device at five points
+       (doc/studies/q-tradeoff.md): the noise ledger reads 77.5 uV at ff_low/-40 C and
+       59.7 uV at tt, the current ledger 448 uA at ff_low/-40 C at vc_max. No candidate of
+       C and booster current holds both rows. ``tests/test_h1_sim.py::test_r1_band_noise_at_ff_cold``
+       compares the ledger with a .noise run of H1 (82.3 uV, +6.2 %). Open:
+       ``modulator-sky130:spec:noise_3mhz``, ``modulator-sky130:spec:supply_current``.
    * - D7
      - The CI time estimate left out the CMFB fault re-runs and the cost of the Vc search.
        With them it came to 55-70 min on 2 cores, past the 60-minute limit.
@@ -136,7 +151,12 @@ datasheet or report figure is affected.
      - high
      - The ledger carries booster noise per drain as v_op times the sum of gds, the booster
        input-pair current is a sizing variable, and every corner is ranked at its own tuned Vc.
-     - Open: ``project:sizing``, ``modulator-sky130:spec:noise_3mhz``.
+     - The noise ledger of sizing lists each booster by its drain. At ff_low/-40 C
+       (Vc 0.091 V) core 2's four boosters are the largest terms. ``tests/test_h1_sim.py``
+       checks the referral per core at tt (``test_noise_referral_per_core``, within 5.4 % in
+       power) and the ledger at ff_low/-40 C (``test_r1_band_noise_at_ff_cold``), and prints
+       the points ranked at their own tuned Vc. The row is open:
+       ``modulator-sky130:spec:noise_3mhz``.
    * - R2
      - The regulated cascode's lag is common to every group of a core, Gd included, and raises
        Q. Core 1 at k = 2 with gm_cell's cascode gives Q +16 % at tt and +19 % at
@@ -145,7 +165,11 @@ datasheet or report figure is affected.
      - The cascode is widened with the summed current so that the sum of gds over its gm stays
        near 0.15 or below, with more booster gain at 3 MHz. Q_sized is computed from the
        complex Gm and the lag's spread is carried in the Q budget.
-     - Open: ``project:sizing``, ``modulator-sky130:spec:q_3mhz``.
+     - The cascodes are 2 um a uA of drain current, which gives x = 0.187 in both cores
+       (weak inversion floors x near 0.16 at this Vov and Vc). Q_sized = 1.43 includes the
+       lag and the mirror pole. ``tests/test_h1_sim.py::test_r2_q_and_fc_from_ac_fit`` fits
+       H1's AC at tt: Q 1.456 (+1.7 %), fc 3.001 MHz. Open:
+       ``modulator-sky130:spec:q_3mhz``.
    * - R3
      - The CMFB's correction range does not scale with the drain current. Core 1 at k = 2 has
        a range of 1.0 sigma of the mismatch between mirrored and direct currents, the chance
@@ -154,7 +178,12 @@ datasheet or report figure is affected.
      - high
      - The CMFB's correction range scales with each core's current, and sizing checks it
        against the worst-corner drain current plus 4 sigma of the mirror and triode mismatch.
-     - Open: ``project:sizing``, ``modulator-sky130:spec:hd3_3mhz_mismatch``.
+     - Each core's fixed sink is its CMFB's one-sided range. Sizing measures the common-mode
+       current that 20 mismatch samples leave at tt, scales it to the worst drain current and
+       sets the range to 1.5 times 4 sigma: 5 and 6 uA against 4.49 and 5.37 uA needed.
+       ``tests/test_h1.py::test_cmfb_range_edge`` and
+       ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. Open:
+       ``modulator-sky130:spec:hd3_3mhz_mismatch``.
    * - R4
      - A patch that ties only one CMFB sense gate to vcm leaves the other output regulated, so
        nothing drifts and the fc and HD3 rows pass under the fault.
@@ -170,7 +199,11 @@ datasheet or report figure is affected.
      - Sizing chooses SKY130's vcm from the window inequality at ss_high/125 C with the node
        swing, sizes the groups for a lower Vc at tt and restates the Vc range. A run at
        ss_high/125 C with the swing is to show the chord Gm at vc_max above the 3 MHz need.
-     - Open: ``project:sizing``, ``modulator-sky130:spec:fc_3mhz_reach``.
+     - Sizing chooses vcm = 1.08 V, Vc = 0.17 V at tt and the range 0.0175 to 0.352 V. Its run
+       at ss_high/125 C/1.62 V with each group's gates swung by the node swing gives every
+       chord Gm at vc_max 2 to 5 % above the 3.0 MHz need with C high
+       (``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``). Open:
+       ``modulator-sky130:spec:fc_3mhz_reach``.
    * - R6
      - With simple mirrors and both sense gates tied to vcm, the output common mode stays
        between 0.34 and 0.95 V on SKY130, so the tt points of fc and HD3 pass under the fault

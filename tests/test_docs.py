@@ -70,3 +70,47 @@ def test_broken_row_fails_render(tmp_path):
     result = render(garbled, tmp_path / "design_review.html")
     print(f"docutils exit {result.returncode} on the garbled copy")
     assert result.returncode != 0
+
+
+STUDY = ROOT / "doc" / "studies" / "q-tradeoff.md"
+TABLES = ROOT / "doc" / "studies" / "q_tradeoff_tables.py"
+
+
+def study_block(text: str) -> str:
+    begin = text.index("<!-- tables: generated")
+    end = text.index("<!-- end of generated tables -->")
+    return text[begin:end].strip()
+
+
+def print_tables(source: Path) -> subprocess.CompletedProcess:
+    result = subprocess.run([sys.executable, str(TABLES), str(source)], capture_output=True,
+                            text=True, cwd=ROOT)
+    print(f"q_tradeoff_tables {source.name}: exit {result.returncode} {result.stderr.strip()}")
+    return result
+
+
+def test_q_study_tables_match_the_sizing():
+    data = ROOT / "build" / "sizing" / "sky130.json"
+    if not data.is_file():
+        print("writing the sizing first")
+        from betweenkitsgmc import sizing
+        sizing.write("sky130")
+    result = print_tables(data)
+    assert result.returncode == 0, result.stderr
+    assert study_block(STUDY.read_text()) == study_block(result.stdout), \
+        "doc/studies/q-tradeoff.md's tables differ from the sizing; print them again"
+
+
+def test_q_study_tables_fail_without_sizing(tmp_path):
+    result = print_tables(tmp_path / "none.json")
+    assert result.returncode != 0 and "not found" in result.stderr
+
+    cut = tmp_path / "cut.json"
+    cut.write_text('{"kit": "sky130", "h1": {"des')
+    result = print_tables(cut)
+    assert result.returncode != 0 and "not JSON" in result.stderr
+
+    garbled = tmp_path / "sky130.json"
+    garbled.write_text('{"kit": "sky130"}')
+    result = print_tables(garbled)
+    assert result.returncode != 0 and "no H1 sizing" in result.stderr

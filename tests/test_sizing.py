@@ -8,6 +8,7 @@ import pytest
 
 from betweenkitsgmc import sizing
 from betweenkitsgmc.kits import get_kit
+from betweenkitsgmc.netlist import topology_params
 from betweenkitsgmc.sizing import (SizingError, choose_wl, gm_of, h1_bw, h1_q, h1_w0,
                                    measure_uncox, table_5_3, w_over_l)
 
@@ -168,5 +169,50 @@ def test_sizing_json(tmp_path):
         assert t["w_um"] >= 0.42 and t["l_um"] >= 1.0
         assert t["gm_result_uA_V"] == pytest.approx(t["gm_uA_V"], rel=0.01)
     assert len(d["table_5_3"]) == 5
-    assert set(d["params"]) == {"w_gm1", "l_gm1", "w_gm2", "l_gm2", "w_gm3", "l_gm3",
-                                "w_gm4", "l_gm4"}
+    # the parameters are those that the topologies of H1 use, and no other
+    used = set()
+    for cell in ("gm_core1", "gm_core2", "resonator_h1"):
+        used |= topology_params(cell)
+    assert set(d["params"]) == used
+    inc = (tmp_path / "sky130.param.sp").read_text().splitlines()
+    assert inc[0].startswith("* ") and any(x.startswith(".param h1_vc_max=") for x in inc)
+
+
+def _h1_data():
+    path = sizing.SIZING_DIR / "sky130.json"
+    if not path.is_file():
+        print("writing the sizing first")
+        sizing.write("sky130")
+    return json.loads(path.read_text())["h1"]
+
+
+def test_h1_cmfb_range_and_chord_checks_hold():
+    # design review R3 and R5 on the chosen design
+    h1 = _h1_data()
+    for core, r in h1["checks"]["cmfb"].items():
+        print(f"core{core}_cmfb_range_ua = {r['range_uA']:g}  need = {r['need_worst_uA']:.2f}")
+        assert r["holds"] and r["range_uA"] >= r["need_worst_uA"]
+    for group, r in h1["checks"]["chord_ss_hot_vc_max"].items():
+        print(f"{group}_chord_uav = {r['chord_uA_V']:.2f}  need = {r['need_uA_V']:.2f}")
+        assert r["holds"] and r["chord_uA_V"] >= r["need_uA_V"]
+
+
+def test_h1_ledgers_name_their_worst_points():
+    h1 = _h1_data()
+    lim = h1["limits"]
+    assert lim == {"idd_max_ua": 500.0, "vn_max_uv": 60.0}
+    for point, r in h1["ledgers"].items():
+        print(f"{point}: vn = {r['vn_in_uVrms']:.1f} uV, idd at vc_max = {r['idd_vcmax_uA']:.0f} uA")
+        assert math.isfinite(r["vn_in_uVrms"]) and r["vn_in_uVrms"] > 0
+        # every vdd device's current and the reference add up to the supply current
+        assert sum(r["current_devices_uA"].values()) + 2.0 == pytest.approx(r["idd_vcmax_uA"], abs=0.5)
+
+
+def test_h1_fc_floor_past_its_limit_fails(monkeypatch):
+    # R1 and R2 carrying 30 % of the conductance hold fc up past 0.375 MHz at ff_low/125 C
+    from betweenkitsgmc import sizing_h1
+    kit = get_kit("sky130")
+    meas = {p: sizing_h1.measure_point(kit, p) for p in sizing_h1.POINTS}
+    monkeypatch.setattr(sizing_h1, "R_SHARE", 0.3)
+    with pytest.raises(sizing_h1.SizingH1Error, match="floor fc at"):
+        sizing_h1.size_candidate(kit, sizing.GM_AFTER_DS, meas, 2.0, (8.0, 8.0))

@@ -16,7 +16,6 @@ from spicelib.editor.spice_subcircuit import SpiceCircuit
 
 from .devices import Instance, device_line
 from .kits import Kit, KitError, get_kit
-from .sizing import netlist_params
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "netlists"
@@ -465,7 +464,19 @@ def _load_params(kit_name: str, cell: str, params_file: str | None, netlist_dir)
         return data.get("params", data)
     if not topology_params(cell, netlist_dir):
         return {}
-    return netlist_params(kit_name)
+    return sizing_params(kit_name)
+
+
+def sizing_params(kit_name: str) -> dict:
+    """The sizing parameters of a kit, from build/sizing/KIT.json (python -m betweenkitsgmc.sizing)."""
+    path = BUILD / "sizing" / f"{kit_name}.json"
+    if not path.is_file():
+        raise NetlistError(f"{path}: no sizing yet (run python -m betweenkitsgmc.sizing --kit {kit_name})")
+    try:
+        data = json.loads(path.read_text())
+        return dict(data["params"])
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise NetlistError(f"{path}: cannot read its params: {e}") from None
 
 
 def main(argv=None) -> int:

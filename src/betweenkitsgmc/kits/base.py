@@ -20,6 +20,7 @@ class Kit:
     length_unit: str = "um"   # unit of w and l on a device line
     model_lib: str = ""       # ngspice library file, under PDK_ROOT
     model_corner: dict = field(default_factory=dict)  # corner name -> .lib section
+    corner_models: dict = field(default_factory=dict) # corner name -> model lines, process with R and C
     spiceinit: list = field(default_factory=list)      # lines of .spiceinit for ngspice
     layers: dict = field(default_factory=dict)         # role -> (GDS layer, datatype)
     rules: dict = field(default_factory=dict)          # kit rule name -> value in nm (nm2 for areas)
@@ -27,6 +28,10 @@ class Kit:
     place_pitch_nm: int = 0                            # placement grid x pitch (contacted poly pitch)
     row_pitch_nm: int = 0                              # placement grid y pitch
     track: dict = field(default_factory=dict)          # metal -> (width, space) of a routing track, nm
+    cox_f_per_um2: float = 0.0                         # gate capacitance per area of the nmos, F/um2
+    inner_device: str = "{path}"                       # ngspice's name of a device's transistor
+    mismatch_off: str = ""                             # the model line that turns mismatch off
+    mismatch_on: str = ""                              # and the one that turns it on
 
     def rule(self, name: str) -> int:
         try:

@@ -23,6 +23,32 @@ KIT = Kit(
     tie_pins={"rpoly": ("sub",)},     # res_xhigh_po has pins r0 r1 sub
 )
 
+
+def _corner_models(process: str, rc: str) -> list:
+    """Model lines of one corner: the process of the fets with the resistors and capacitors
+    pushed the same way, as the kit's combined library composes them."""
+    base = "$PDK_ROOT/sky130A/libs.tech/combined"
+    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
+              "low": "res_low__cap_low"}[rc]
+    lines = [f".param {k}=0" for k in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {k}=1" for k in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {base}/continuous/parameters_fet_{process}.spice",
+              f".include {base}/continuous/parameters_res_{rc}.spice",
+              f".include {base}/continuous/parameters_cap_{rc}.spice"]
+    lines += [f".include {base}/continuous/models_{m}.spice"
+              for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {base}/corners/{process}.spice",
+              f".include {base}/corners/{process}/specialized_cells.spice",
+              f".include {base}/rescap/{rescap}.spice", f".include {base}/rescap/{rescap}__lin.spice"]
+    return lines
+
+
+KIT.corner_models = {"tt": _corner_models("tt", "nom"), "ss_high": _corner_models("ss", "high"),
+                     "ff_low": _corner_models("ff", "low")}
+KIT.cox_f_per_um2 = 8.33e-15       # gate oxide of nfet_01v8 (toxe 4.148 nm)
+KIT.inner_device = "m.{path}.m{model}"   # the kit's fets are subcircuits around one BSIM4 model
+KIT.mismatch_off, KIT.mismatch_on = ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"
+
 # Layer table: role -> (GDS layer, datatype). From the kit's KLayout layer map (sky130A.map).
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),

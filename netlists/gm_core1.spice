@@ -1,0 +1,57 @@
+* gm_core1: merged triode-input Gm core
+.subckt gm_core1 gm1p gm1n gm4p gm4n gd1p gd1n outp outn vc vcm ibias vdd vss
+* group GM1: i_outp - i_outn = GM1 (v_gm1p - v_gm1n)
+XM1_GM1 d1  gm1p  vss vss nmos w={w_gm1} l={l_gm1} nf={nf_gm1}
+XM2_GM1 d2  gm1n  vss vss nmos w={w_gm1} l={l_gm1} nf={nf_gm1}
+XM3_GM1 d3  gm1n  vss vss nmos w={w_gm1} l={l_gm1} nf={nf_gm1}
+XM4_GM1 d4  gm1p  vss vss nmos w={w_gm1} l={l_gm1} nf={nf_gm1}
+* group GM4: i_outp - i_outn = GM4 (v_gm4p - v_gm4n)
+XM1_GM4 d1  gm4p  vss vss nmos w={w_gm4} l={l_gm4} nf={nf_gm4}
+XM2_GM4 d2  gm4n  vss vss nmos w={w_gm4} l={l_gm4} nf={nf_gm4}
+XM3_GM4 d3  gm4n  vss vss nmos w={w_gm4} l={l_gm4} nf={nf_gm4}
+XM4_GM4 d4  gm4p  vss vss nmos w={w_gm4} l={l_gm4} nf={nf_gm4}
+* group GD1: i_outp - i_outn = GD1 (v_gd1p - v_gd1n)
+XM1_GD1 d1  gd1p  vss vss nmos w={w_gd1} l={l_gd1} nf={nf_gd1}
+XM2_GD1 d2  gd1n  vss vss nmos w={w_gd1} l={l_gd1} nf={nf_gd1}
+XM3_GD1 d3  gd1n  vss vss nmos w={w_gd1} l={l_gd1} nf={nf_gd1}
+XM4_GD1 d4  gd1p  vss vss nmos w={w_gd1} l={l_gd1} nf={nf_gd1}
+* regulated cascodes, one set for every group
+XM5  a1   g5   d1   vss  nmos w={w_casc1} l=0.5 nf={nf_casc1}
+XM6  a2   g6   d2   vss  nmos w={w_casc1} l=0.5 nf={nf_casc1}
+XM7  outp g7   d3   vss  nmos w={w_casc1} l=0.5 nf={nf_casc1}
+XM8  outn g8   d4   vss  nmos w={w_casc1} l=0.5 nf={nf_casc1}
+XA1  vc   d1   g5   t1   vbp  vdd  vss  booster
+XA2  vc   d2   g6   t2   vbp  vdd  vss  booster
+XA3  vc   d3   g7   t3   vbp  vdd  vss  booster
+XA4  vc   d4   g8   t4   vbp  vdd  vss  booster
+* booster tails: fingers of the bias diode XM33 (w=1 l=2 a finger, 0.25 uA)
+XMT1 t1   vbp  vdd  vdd  pmos w={w_btail1} l=2 nf={nf_btail1}
+XMT2 t2   vbp  vdd  vdd  pmos w={w_btail1} l=2 nf={nf_btail1}
+XMT3 t3   vbp  vdd  vdd  pmos w={w_btail1} l=2 nf={nf_btail1}
+XMT4 t4   vbp  vdd  vdd  pmos w={w_btail1} l=2 nf={nf_btail1}
+* simple PMOS mirrors: d1 to outp, d2 to outn
+XM9  a1   a1   vdd  vdd  pmos w={w_mir1} l={l_mir1} nf={nf_mir1}
+XM10 outp a1   vdd  vdd  pmos w={w_mir1} l={l_mir1} nf={nf_mir1}
+XM13 a2   a2   vdd  vdd  pmos w={w_mir1} l={l_mir1} nf={nf_mir1}
+XM14 outn a2   vdd  vdd  pmos w={w_mir1} l={l_mir1} nf={nf_mir1}
+* fixed sinks on the mirror inputs; the CMFB sinks take their copy back at the outputs
+XM17 a1   ibias vss vss  nmos w={w_fix1} l=8 nf={nf_fix1}
+XM18 a2   ibias vss vss  nmos w={w_fix1} l=8 nf={nf_fix1}
+* differential-difference CMFB
+XM19 cs   outp  tcp  vss  nmos w=4 l=1 nf=2
+XM20 cr   vcm   tcp  vss  nmos w=4 l=1 nf=2
+XM21 cs   outn  tcn  vss  nmos w=4 l=1 nf=2
+XM22 cr   vcm   tcn  vss  nmos w=4 l=1 nf=2
+XM23 tcp  ibias vss  vss  nmos w=0.5 l=8 nf=1
+XM24 tcn  ibias vss  vss  nmos w=0.5 l=8 nf=1
+XM25 cs   cs    vdd  vdd  pmos w=2 l=2 nf=2
+XM26 cr   cr    vdd  vdd  pmos w=2 l=2 nf=2
+XM27 vcmfb cs   vdd  vdd  pmos w=2 l=2 nf=2
+XM28 vcmfb vcmfb vss vss  nmos w=0.5 l=8 nf=1
+XM29 outp vcmfb vss  vss  nmos w={w_fix1} l=8 nf={nf_fix1}
+XM30 outn vcmfb vss  vss  nmos w={w_fix1} l=8 nf={nf_fix1}
+* bias: reference diode and the boosters' vbp
+XM31 ibias ibias vss vss  nmos w=1 l=8 nf=2
+XM32 vbp  ibias vss  vss  nmos w=0.5 l=8 nf=1
+XM33 vbp  vbp   vdd  vdd  pmos w=2 l=2 nf=2
+.ends gm_core1

@@ -1,0 +1,110 @@
+"""Corner points and the ngspice runs of sizing."""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+from pathlib import Path
+
+from .benchrun import BenchError, ngspice, parse_figures, write_spiceinit
+from .kits import Kit, KitError
+
+ROOT = Path(__file__).resolve().parents[2]
+CACHE = ROOT / "build" / "sizing" / "runs"
+
+# Points of the specification's corners at which sizing looks: name -> (corner, temp in C,
+# supply as a fraction of the kit's nominal). Every row runs at -10 % and +10 % too.
+POINTS = {
+    "tt": ("tt", 27.0, 1.0),
+    "ss_hot": ("ss_high", 125.0, 0.9),
+    "ss_cold": ("ss_high", -40.0, 0.9),
+    "ff_cold": ("ff_low", -40.0, 1.1),
+    "ff_hot": ("ff_low", 125.0, 1.1),
+}
+
+
+class CornerError(RuntimeError):
+    """A sizing run that did not run or printed too little."""
+
+
+def point_vdd(kit: Kit, point: str) -> float:
+    return round(kit.vdd * POINTS[point][2], 4)
+
+
+def header(kit: Kit, point: str, mismatch: bool = False) -> list:
+    """Model lines, temperature and supply of a point; $PDK_ROOT is expanded. With mismatch,
+    the kit's mismatch switch is on (each `reset` draws a new sample)."""
+    if point not in POINTS:
+        raise CornerError(f"unknown point '{point}' (the points are {', '.join(POINTS)})")
+    corner, temp, _ = POINTS[point]
+    lines = kit.corner_models.get(corner)
+    if not lines:
+        raise CornerError(f"kit {kit.name} has no models for corner '{corner}'")
+    try:
+        root = kit.pdk_path("")
+    except KitError as e:
+        raise CornerError(str(e)) from e
+    root = root.rstrip("/")
+    out = [line.replace("$PDK_ROOT", root) for line in lines]
+    if mismatch:
+        out = [kit.mismatch_on if line == kit.mismatch_off else line for line in out]
+    for line in out:
+        if line.startswith(".include ") and not os.path.isfile(line.split(None, 1)[1]):
+            raise CornerError(f"kit {kit.name}: model file {line.split(None, 1)[1]} not found")
+    return out + [f".temp {temp:g}", f".param vdd={point_vdd(kit, point):g}"]
+
+
+def run(kit: Kit, point: str, title: str, body: list, control: list, includes: tuple = (),
+        cache_dir: Path | str | None = None, timeout_s: int = 600, mismatch: bool = False) -> dict:
+    """One ngspice run at a point: title, the point's header, the included netlists, body and a
+    .control block that prints `name = number`. Figures are cached by the deck's text."""
+    lines = [f"* {title}"] + header(kit, point, mismatch)
+    for inc in includes:
+        p = Path(inc)
+        if not p.is_file():
+            raise CornerError(f"{p}: netlist not found")
+        lines.append(f".include {p.resolve()}")
+    deck = "\n".join(lines + body + [".control", "set num_threads=1"] + control
+                     + [".endc", ".end"]) + "\n"
+    texts = deck + "".join(Path(i).read_text() for i in includes)
+    key = hashlib.sha1(texts.encode()).hexdigest()[:16]
+    cache = Path(cache_dir) if cache_dir else CACHE
+    hit = cache / f"{key}.json"
+    if hit.is_file():
+        try:
+            return json.loads(hit.read_text())
+        except json.JSONDecodeError:
+            pass
+    work = cache / f"run_{key}"
+    work.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(kit, work)
+    (work / "deck.sp").write_text(deck)
+    try:
+        rc, log = ngspice(work, "deck.sp", timeout_s)
+        figs = parse_figures(log)
+    except BenchError as e:
+        raise CornerError(f"{title} at {point}: {e}") from e
+    (work / "deck.log").write_text(log)
+    if rc != 0 or not figs:
+        raise CornerError(f"{title} at {point}: ngspice exited {rc} with {len(figs)} figures; "
+                          f"see {work / 'deck.log'}")
+    hit.write_text(json.dumps(figs) + "\n")
+    return figs
+
+
+def need(figs: dict, names: list, what: str) -> list:
+    """The named figures, or a failure naming the first that is missing."""
+    for n in names:
+        if n not in figs:
+            raise CornerError(f"{what}: '{n}' was not printed")
+    return [figs[n] for n in names]
+
+
+def inner(kit: Kit, path: str, kind: str) -> str:
+    """ngspice's name of the transistor inside the kit's device at an instance path."""
+    return kit.inner_device.format(path=path.lower(), model=kit.device(kind).lower())
+
+
+def safe(name: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)

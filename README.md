@@ -59,20 +59,28 @@ the one written through klayout.db, and each build report says so and why.
 |---|---|---|---|---|
 | sky130 | opamp (two stages, Miller) | netlists/opamp.spice | yes | signoff run signoff/modulator-sky130.toml |
 | sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
-| sky130 | resonator_h1, quantizer | not yet | not yet | open in signoff/pending |
+| sky130 | booster, gm_core1, gm_core2 (the merged Gm cores of H1) | netlists/ | not yet | the cores' group Gm and node conductance on the schematics (bench gmcore) |
+| sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | open in signoff/pending |
+| sky130 | quantizer | not yet | not yet | open in signoff/pending |
 
-Sizing (`python -m betweenkitsgmc.sizing --kit sky130`, first part) writes
-build/sizing/KIT.json with the quantities below and the current and noise ledgers of one
-gm_cell. On SKY130 un Cox of nfet_01v8 reads 218 uA/V2 at VGS 0.9 V and VDS 0.2 V. Eight
-printed entries of Table 5.3 lie outside their rounding of the exact scaling; each is the
-thesis's row above halved and rounded again (tests/test_sizing.py names them).
+Sizing (`python -m betweenkitsgmc.sizing --kit sky130`) writes build/sizing/KIT.json with the
+quantities below, and KIT.param.sp beside it, the `.param` include of the benches (h1_vcm,
+h1_vc_tt, h1_vc_min, h1_vc_max, h1_q_sized, h1_c_pf, h1_iref and each group's Gm target). On
+SKY130 un Cox of nfet_01v8 reads 218 uA/V2 at VGS 0.9 V and VDS 0.2 V. Eight printed entries
+of Table 5.3 lie outside their rounding of the exact scaling; each is the thesis's row above
+halved and rounded again (tests/test_sizing.py names them). H1's part runs about 300 ngspice
+decks the first time (about 90 s) and keeps their figures in build/sizing/runs/.
 
 | quantity | unit | from |
 |---|---|---|
 | Gm of Table 4.1 and Table 5.3 | uA/V | Table 4.1 after dynamic scaling at Vc 200 mV, fs 51.2 MHz, C 1 pF; every Gm scales with Vc and fs |
 | un Cox | uA/V2 | dId/dVGS / ((W/L) VDS) of a W = L = 1 um nmos at VGS = vcm, VDS = Vc, tt |
 | W, L of Gm1 to Gm4 | um | W/L = abs(Gm) / (2 un Cox Vc), L at least 1 um |
-| w0, BW and Q of H1 (sizing.h1_w0, h1_bw, h1_q; not in the JSON yet) | rad/s, SI inputs | eq. 4.15's denominator: w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C, BW = (1/R1 + 1/R2) / C, Q = w0 / BW |
+| w0, BW and Q of H1 without damping (sizing.h1_w0, h1_bw, h1_q) | rad/s, SI inputs | eq. 4.15's denominator: w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C, BW = (1/R1 + 1/R2) / C, Q = w0 / BW |
+| h1: the chosen design (sizes in params) | | sizing_h1.py: damping for Q 1.3, dynamic scaling, the common-mode window and vcm, the Vc range, the fc floor, each core's CMFB range, Q_sized with the cascode lag and mirror pole |
+| h1: candidates, ledgers, checks | uA, uV | each impedance level and booster current tried; the current ledger at vc_max and the noise ledger at each point's tuned Vc, device by device; the CMFB and chord-Gm checks |
+
+doc/studies/q-tradeoff.md explains each choice and prints the tables of the JSON.
 
 The noise ledger takes each device's noise current by its role and refers it to the input
 through Gm = 2 un Cox (W/L) Vc:
@@ -90,14 +98,17 @@ through Gm = 2 un Cox (W/L) Vc:
 ## Benches
 
 The decks in benches/ run under signoff, which supplies the models, temperature, `{vdd}` and
-cells, or alone through `betweenkitsgmc.benchrun`, which prepends the same. Each deck places
-gm_cell as xdut with a 1 uA reference into ibias from the DUT's own supply, at Vc 0.2 V and
-vcm 0.9 V, and prints `name = number` lines.
+cells, or alone through `betweenkitsgmc.benchrun`, which prepends the same. The gm_cell decks
+place gm_cell as xdut with a 1 uA reference into ibias from the DUT's own supply, at Vc 0.2 V
+and vcm 0.9 V. The core deck takes its Vc and vcm from the sizing's `.param` include, which
+signoff includes through [spice] of signoff/modulator-sky130.toml. Every deck prints
+`name = number` lines.
 
 | deck | signoff bench | figures | method |
 |---|---|---|---|
 | gm_cell_dc.sp | gmcell | idd_ua, out_cm_v, gm_vc200_uav, gm_vc100_uav, rout_mohm, gm_3mhz_uav, gm_3mhz_ph_deg | Gm from the slope of i_outp - i_outn over vd = -5 to +5 mV with the outputs held at vcm; output common mode and output resistance with the outputs free; ports only, so it runs on the extracted netlist |
 | gm_cell_noise.sp | gmnoise | vn_in_3mhz_nvrthz, gm_3mhz_uav, vn_in_band_uvrms | outputs held at vcm, noise referred to v_inp - v_inn, band 2.9 to 3.1 MHz over 201 points, integrated by trapezoid |
+| gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs |
 | gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |
 
 signoff/pending lists everything that is not met or not built yet. doc/design_review.rst maps
@@ -113,6 +124,8 @@ time ledger, and doc/studies/ holds the studies.
       primitives/ mos.py (finger rows), taps.py (strips, rings), vias.py, mim.py, geom.py
       cells/      engine.py (placement and routing), opamp.py, gm_cell.py
       devices.py (device lines) sizing.py netlist.py export.py build.py benchrun.py ledger.py
+      h1.py (H1 algebra) sizing_h1.py (H1's sizing) ledger_h1.py (H1's ledgers)
+      corners.py (the sizing's corner points and ngspice runs)
     benches/      ngspice decks that print `name = number`
     signoff/      NAME.toml (the project's part), NAME.limits.toml (locked copies), pending
     doc/          design_review.rst, ci-time.md, studies/

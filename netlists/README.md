@@ -97,3 +97,218 @@ phase margin of at least 50 deg of the regulated-cascode loop in gm_cell on the 
 layout at tt, ss 125 C 1.62 V and ff -40 C 1.98 V. Over those corners the on-resistance of XM8
 spreads about 4x and 1/gm of XM6 about 2x. The second-stage current and the length of XM8 trade
 these two spreads, and the comments above XM6 and XM8 in opamp.spice give the figures.
+
+## booster
+
+booster is the two-stage Miller amplifier of the regulated cascodes in gm_core1 and gm_core2.
+In a core, each of XA1 to XA4 compares one triode drain with vc and drives the gate of the
+cascode above that drain, so the drain stays at Vc whatever current the groups on it draw. It
+is the opamp of gm_cell with a wider input pair, a tail placed in the core and a poly nulling
+resistor. The instance names follow opamp, whose tail XM5 is here the core's XMTn.
+
+| Port | Kind | Meaning |
+|------|------|---------|
+| inp | input | Non-inverting input (vc in the cores) |
+| inn | input | Inverting input (a triode drain, d1 to d4) |
+| out | output | Drives the cascode gate (g5 to g8) |
+| tail | bias current | Common source of the input pair, fed from vdd by the core's tail device XMT1 to XMT4 |
+| vbp | bias voltage | Gate of the core's PMOS diode XM33, 0.25 uA a PMOS finger of w=1 l=2 |
+| vdd | supply | Positive supply |
+| vss | supply | Ground |
+
+out rises when inp rises, because the first-stage output x is the drain of the inp device.
+
+| Stage | Devices | Current |
+|-------|---------|---------|
+| First | PMOS input pair XM1, XM2 (w=48 l=1 nf=8 each) with the nmos mirror load XM3 (diode) and XM4, w=3 l=6 each | 8 uA, the tail current |
+| Tail | XMTn of the core, one a booster, pmos w=32 l=2 nf=32 as sized | 8 uA |
+| Second | nmos common source XM6 (w=4 l=1 nf=2) with the PMOS load XM7 (w=16 l=2 nf=16) on vbp | 4 uA |
+| Compensation | Miller MIM XC1 (w=l=12, top plate on z, bottom plate on out) with the poly nulling resistor XR8 (w=0.69 l=10) from x to z | None |
+
+The tail width and current are from the sizing of this commit (`python -m betweenkitsgmc.sizing
+--kit sky130`, h1["chosen"]["ib_uA"]), which chose 8 uA for the boosters of both cores. With it
+a booster draws 12 uA. The input pair is large and runs near weak inversion. It is PMOS
+because the inputs sit near Vc (0.0175 to 0.352 V as sized). The nmos loads are long for a low
+gm and wide enough to keep the input pair saturated with vc at vc_min and 125 C.
+
+The nulling element is a poly resistor because its value moves by only about +/-15 % over the
+sizing's five points (2680 to 3630 ohm/um for the 0.69 um strip, measured by the sizing), where
+the on-resistance of the nmos nulling device in opamp spreads about 4x.
+
+## gm_core1 and gm_core2
+
+gm_core1 and gm_core2 are the merged multi-input transconductors of H1 (the thesis's "Gm1-4"
+and "Gm2-3" cores). Each core drives one node of the resonator and holds three triode groups.
+Core 1 holds Gm1, Gm4 and the damping group Gd1, and core 2 holds Gm3, Gm2 and Gd2. A group is
+four nmos devices in triode, wired as the input devices of gm_cell (XM1_k and XM4_k on gate
+gkp, XM2_k and XM3_k on gkn), and all three groups of a core share the four drains d1 to d4.
+One set of regulated cascodes XM5 to XM8, with the boosters XA1 to XA4 and their tail devices
+XMT1 to XMT4, holds these drains at vc. Each group therefore keeps the law of gm_cell, and the
+core adds the groups:
+
+    i_outp - i_outn = sum over k of Gm_k (v_gkp - v_gkn),   Gm_k = 2 un Cox (W/L)_k Vc
+
+Here i_out is the current the core drives into the output node, and k runs over the core's
+three groups. The Vds^2 term of the triode current is common to a drain and cancels
+differentially.
+
+Simple PMOS mirrors copy d1 (through XM5 into the diode XM9) to outp with XM10, and d2
+(through XM6 into the diode XM13) to outn with XM14. The direct branches d3 (XM7) and d4 (XM8)
+draw from outp and outn, so the common-mode current cancels as in gm_cell. The fixed sinks
+XM17 and XM18 add a current on the mirror inputs a1 and a2, which the mirrors carry to the
+outputs. There the CMFB sinks XM29 and XM30 take it back. The CMFB (XM19 to XM30) is the same
+differential-difference CMFB as in gm_cell. XM29 and XM30 are sized like the fixed sinks, so
+with the sense branch balanced at 0.5 uA they take back exactly the fixed current, and the
+CMFB can move them from zero to twice that current. The fixed-sink current is therefore the
+one-sided range of the CMFB.
+
+The instance names follow gm_cell. The cores have no XM11, XM12, XM15 and XM16 (the mirror
+cascodes of gm_cell) and no XM34 and XM35 (their bias).
+
+| Port of gm_core1 | Kind | Meaning | In resonator_h1 |
+|------------------|------|---------|-----------------|
+| gm1p, gm1n | input | Gates of group Gm1 | inp, inn (the input) |
+| gm4p, gm4n | input | Gates of group Gm4 | outn, outp (node 2, crossed) |
+| gd1p, gd1n | input | Gates of group Gd1 | n1n, n1p (node 1, crossed) |
+| outp, outn | output | Differential output current | n1p, n1n (node 1) |
+| vc | input, gates only | Tuning voltage, the level at which XA1 to XA4 hold d1 to d4 | vc |
+| vcm | input, gates only | Output common-mode reference | vcm |
+| ibias | bias current | Takes a 1 uA reference current flowing into the pin, into the nmos diode XM31 | ibias, shared with core 2 |
+| vdd | supply | Positive supply | vdd |
+| vss | supply | Ground and nmos bulk | vss |
+
+| Port of gm_core2 | Kind | Meaning | In resonator_h1 |
+|------------------|------|---------|-----------------|
+| gm3p, gm3n | input | Gates of group Gm3 | inp, inn (the input) |
+| gm2p, gm2n | input | Gates of group Gm2 | n1p, n1n (node 1) |
+| gd2p, gd2n | input | Gates of group Gd2 | outn, outp (node 2, crossed) |
+| outp, outn | output | Differential output current | outp, outn (node 2) |
+| vc, vcm, ibias, vdd, vss | | As in gm_core1 | As in gm_core1 |
+
+The crossed gates set the signs. Core 1 drives -Gm4 v2 into node 1, so Gm4 comes out negative
+as eq. 4.15 of the thesis needs. Each damping group has its gates crossed on the node it drives,
+so it feeds back -Gd v and loads that node like a conductance Gd.
+
+The group sizes below are from the sizing of this commit, written to build/sizing/sky130.json
+by `python -m betweenkitsgmc.sizing --kit sky130`. Every group device has nf=1, and the Gm is the
+target at tt with Vc = 0.170 V, where the sizing measured un Cox = 206 uA/V2 with VGS at vcm.
+
+| Group | Core | W (um) | L (um) | Gm at tt (uA/V) |
+|-------|------|--------|--------|-----------------|
+| Gm1 | 1 | 0.5 | 1.92 | 18.2 |
+| Gm4 | 1 | 0.67 | 1.05 | -46.7 (46.7 in the group, negative by the crossing) |
+| Gd1 | 1 | 0.5 | 2.84 | 12.3 |
+| Gm3 | 2 | 0.87 | 1.07 | 60.6 |
+| Gm2 | 2 | 0.5 | 1.36 | 25.9 |
+| Gd2 | 2 | 0.5 | 2.84 | 12.3 |
+
+Every bias of a core is mirrored from its 1 uA reference. The rows of XMT1 to XMT4, XM17, XM18,
+XM29 and XM30 are from the sizing of this commit (same command), and the others are fixed in
+the netlists.
+
+| Bias device | Core 1 | Core 2 | Use |
+|-------------|--------|--------|-----|
+| XM31 | nmos w=1 l=8 nf=2, 1 uA | The same | Reference diode on ibias |
+| XM23, XM24 | nmos w=0.5 l=8, 0.5 uA each | The same | CMFB tails |
+| XM32, XM33 | nmos w=0.5 l=8 into pmos w=2 l=2 nf=2, 0.5 uA | The same | Booster bias vbp |
+| XMT1 to XMT4 | pmos w=32 l=2 nf=32, 8.00 uA each | The same | Booster tails |
+| XM17, XM18 | nmos w=5 l=8 nf=10, 5.00 uA each | nmos w=6 l=8 nf=12, 6.00 uA each | Fixed sinks on the mirror inputs |
+| XM29, XM30 | As XM17, 5.00 uA each at balance | As XM17, 6.00 uA each at balance | CMFB sinks, range +/-5.00 uA (core 1) and +/-6.00 uA (core 2) |
+
+The sizing checks each CMFB range against four standard deviations of the common-mode current
+that mismatch leaves at the outputs (20 mismatch samples at tt and the tuned Vc, scaled to the
+worst-case drain current). Core 1 needs 4.49 uA and core 2 needs 5.37 uA, so both ranges hold.
+By the sizing's hand estimate, one triode drain carries 16.8 uA in core 1 and 21.2 uA in core 2
+at tt with Vc = 0.170 V, and 38.9 uA and 49.2 uA at ff_low, -40 C, 1.98 V with Vc at 0.350 V.
+Each mirror carries that current plus the fixed sink. The sizing widens the cascodes (nmos
+l=0.5) with this current to w=34 nf=10 in core 1 and w=44 nf=12 in core 2, and the mirrors
+(pmos l=2) to w=14 nf=8 and w=17.4 nf=10.
+
+The mirrors are simple, not cascoded as in gm_cell, because the netlists are kit-neutral and
+the same topology must fit SG13G2 at 1.08 V and 125 C. A probe run on SG13G2 found that the
+cascoded mirrors lost up to 128 mV of saturation margin at the output cascodes, while simple
+mirrors kept every device at least 23 mV in saturation at all three corners (betweenkitsgmc:
+architecture, section 7). One CMFB serves the whole core because every group drives the same
+two outputs through the same cascodes and mirrors, so a core has one output common mode to
+hold. Its range must cover the mismatch of the summed drain current, which is why the fixed
+sinks scale with the core's current.
+
+## resonator_h1
+
+resonator_h1 is the Gm-C resonator H1 of the thesis, section 4.2.3.3, Fig. 4.6 and eq. 4.15.
+It is built from the two merged cores, one a node, with a poly resistor and a MIM capacitor
+across each node. Node 1 is the internal pair n1p, n1n and node 2 is the output outp, outn.
+With vin, v1 and v2 the differential voltages of the input and the nodes, and C the capacitance
+of one side of a node,
+
+    s C v1 = Gm1 vin + Gm4 v2 - G1 v1        G1 = 2/R1 + Gd1
+    s C v2 = Gm3 vin + Gm2 v1 - G2 v2        G2 = 2/R2 + Gd2
+
+with Gm4 negative. Their denominator, s^2 + (G1 + G2) s / C + (G1 G2 - Gm2 Gm4) / C^2, is that of
+eq. 4.15 with the damping groups added to the node conductances. Node 1 is rescaled by the
+thesis's dynamic-scaling rule (section 4.2.3.2), with Gm1 and Gm4 divided by K and Gm2
+multiplied by K, so that both nodes swing alike while H1(s) is unchanged. The sizing sets
+K = 1.48.
+
+| Port | Kind | Meaning |
+|------|------|---------|
+| inp, inn | input | Differential input, on the gates of Gm1 (core 1) and Gm3 (core 2) |
+| outp, outn | output | Node 2, the differential output voltage |
+| vc | input, gates only | Tuning voltage of every group of both cores |
+| vcm | input, gates only | Common-mode reference of both nodes |
+| ibias | bias current | Takes a 2 uA reference current flowing into the pin |
+| vdd | supply | Positive supply |
+| vss | supply | Ground and nmos bulk |
+
+| Instance | Cell or kind | Connection |
+|----------|--------------|------------|
+| XCORE1 | gm_core1 | Drives node 1 (n1p, n1n). Gm1 from the input, Gm4 from node 2 (crossed), Gd1 from node 1 (crossed) |
+| XCORE2 | gm_core2 | Drives node 2 (outp, outn). Gm3 from the input, Gm2 from node 1, Gd2 from node 2 (crossed) |
+| XR1 | rpoly w=0.69 l={l_r1} | Floating across node 1 |
+| XR2 | rpoly w=0.69 l={l_r2} | Floating across node 2 |
+| XC1A, XC1B | mim w=l={w_c1} | Across node 1, top plate of XC1A on n1p and of XC1B on n1n |
+| XC2A, XC2B | mim w=l={w_c2} | Across node 2, top plate of XC2A on outp and of XC2B on outn |
+
+The MIM halves are crossed so that each side of a node carries one bottom plate and the
+bottom-plate parasitic loads both sides alike.
+
+The floating elements map onto eq. 4.15 as follows. A floating resistor R across a node adds
+2/R to the node's conductance. A floating capacitor Cf across a node adds 2 Cf to the node's C.
+The two MIM halves of a node are in parallel, so each half is a quarter of C less the gate
+capacitance Cg that one side of the node carries, (C - Cg) / 4. Cg counts two devices of each
+group whose gates sit on the node (Gm2 and Gd1 on node 1, Gm4 and Gd2 on node 2) and one CMFB
+sense device.
+
+You must source one 2 uA reference into ibias. The pin is the ibias net of both cores, so the
+two reference diodes XM31 split it, 1 uA each, and every bias of both cores is mirrored from
+it. The split relies on the matching of the two diodes.
+
+The sized values below are from the sizing of this commit, written by `python -m
+betweenkitsgmc.sizing --kit sky130` to build/sizing/sky130.json (h1["design"]). The same
+command writes the .param include build/sizing/sky130.param.sp, whose names are given for the
+benches.
+
+| Quantity | Value | Bench parameter |
+|----------|-------|-----------------|
+| C a side of each node (impedance level k = 2.00) | 2.00 pF | h1_c_pf |
+| MIM half, node 1 and node 2 | 486 fF (w=l=15.5 um), with Cg 57.2 fF and 57.6 fF | |
+| R1, R2 | 920 kohm each (w=0.69 l=292 um), 2/R = 2.17 uS of G1 = G2 = 14.5 uS | |
+| vcm | 1.08 V | h1_vcm |
+| Vc range | 0.0175 to 0.352 V | h1_vc_min, h1_vc_max |
+| Vc tuned for 3.0 MHz at tt | 0.170 V | h1_vc_tt |
+| Q_sized | 1.43 | h1_q_sized |
+
+Within the Vc range, by the sizing's model, every one of the five sizing points can be tuned
+from 0.75 to 3.0 MHz. Q_sized includes each core's cascode lag and mirror pole, and without
+them the damping alone gives 1.30.
+
+The sizing also writes a current ledger and a noise ledger (h1["ledgers"]), from schematic runs
+of each core with its outputs held at vcm. They put the supply current of H1 at 290 uA at tt
+with the tuned Vc and at 448 uA at worst (ff_low, -40 C, 1.98 V with Vc at vc_max), against the
+500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 59.7 uV rms
+at tt and 77.5 uV rms at ff_low, -40 C, 1.98 V, above the 60 uV of the noise_3mhz row. None of
+the six candidates of the sizing came under 60 uV at its worst point.
+
+booster, gm_core1, gm_core2 and resonator_h1 have no layout yet. `make netlists` binds them to
+the kit, taking the `{name}` sizes from build/sizing/sky130.json, or you can bind one cell with
+`python -m betweenkitsgmc.netlist --kit sky130 --cell resonator_h1`.
