@@ -94,10 +94,10 @@ datasheet or report figure is affected.
        of benches/gm_cell_noise.sp at tt, 27 C, Vc = 0.2 V (ledger 89 nV/rtHz, .noise
        84 nV/rtHz, within 15 %) and the cell's supply current with the current ledger
        (29.3 uA). For H1, sizing writes both ledgers device by device at five points
-       (doc/studies/q-tradeoff.md): the noise ledger reads 77.5 uV at ff_low/-40 C and
+       (doc/studies/q-tradeoff.md): the noise ledger reads 77.7 uV at ff_low/-40 C and
        59.7 uV at tt, the current ledger 448 uA at ff_low/-40 C at vc_max. No candidate of
        C and booster current holds both rows. ``tests/test_h1_sim.py::test_r1_band_noise_at_ff_cold``
-       compares the ledger with a .noise run of H1 (82.3 uV, +6.2 %). Open:
+       compares the ledger with a .noise run of H1 (82.7 uV, +6.5 %). Open:
        ``modulator-sky130:spec:noise_3mhz``, ``modulator-sky130:spec:supply_current``.
    * - D7
      - The CI time estimate left out the CMFB fault re-runs and the cost of the Vc search.
@@ -166,9 +166,9 @@ datasheet or report figure is affected.
        near 0.15 or below, with more booster gain at 3 MHz. Q_sized is computed from the
        complex Gm and the lag's spread is carried in the Q budget.
      - The cascodes are 2 um a uA of drain current, which gives x = 0.187 in both cores
-       (weak inversion floors x near 0.16 at this Vov and Vc). Q_sized = 1.43 includes the
+       (weak inversion floors x near 0.16 at this Vov and Vc). Q_sized = 1.47 includes the
        lag and the mirror pole. ``tests/test_h1_sim.py::test_r2_q_and_fc_from_ac_fit`` fits
-       H1's AC at tt: Q 1.456 (+1.7 %), fc 3.001 MHz. Open:
+       H1's AC at tt: Q 1.505 (+2.6 %), fc 3.006 MHz. Open:
        ``modulator-sky130:spec:q_3mhz``.
    * - R3
      - The CMFB's correction range does not scale with the drain current. Core 1 at k = 2 has
@@ -235,3 +235,20 @@ ranged from 2.76 to 9.17 dB. The loop gain sits a few dB under 0 dB between 10 a
 above the nulling zero, so a nulling resistance about 20 % higher could move the crossover up.
 No mismatch run was made. The fix in view is a nulling device biased from a replica, which is
 a change of topology. Until then the row stays printed as missed.
+
+Weaknesses found while sizing H1
+--------------------------------
+
+These are not rows of the locked table either. In the sign-off run on the schematics, at vc_max
+over the three corners at -40, 27 and 125 C, the regulated-cascode loops of the cores keep at
+least 59.8 deg of phase margin (benches/gm_core_loop.sp, stretch rows gm_core1_loop_pm and
+gm_core2_loop_pm). Their gain above twice the crossover stays only 3.2 to 6.1 dB under 0 dB in
+core 1 and 4.2 to 7.1 dB in core 2, worst at ff_low/-40 C, against the 6 dB that the stretch
+rows gm_core1_loop_hf_margin and gm_core2_loop_hf_margin ask for. A nulling resistor of 7 um
+and a Miller capacitor of 15 um a side were chosen from a sweep of both on the schematic. A
+longer resistor gave more phase margin at 27 C but let the crossover jump past 100 MHz at
+ss_high/-40 C (31 deg). The extracted cores will show whether the margin holds.
+
+At vc_min (17.5 mV) the boosters leave the triode drains 1.6 mV below vc at ss_high/125 C,
+because their input pair leaves saturation there. The groups' Gm is then about 9 % low, which
+lowers fc at vc_min and so does not threaten fc_075mhz_reach.

@@ -10,6 +10,6 @@ XM4  x    y    vss  vss  nmos w=3 l=6 nf=1
 XM6  out  x    vss  vss  nmos w=4 l=1 nf=2
 XM7  out  vbp  vdd  vdd  pmos w=16 l=2 nf=16
 * Miller capacitor; a poly nulling resistor spreads less over the corners than a MOS one
-XR8  z    x    rpoly w=0.69 l=10
-XC1  z    out  mim w=12 l=12
+XR8  z    x    rpoly w=0.69 l=7
+XC1  z    out  mim w=15 l=15
 .ends booster

@@ -38,7 +38,7 @@ MARGIN = 0.9               # a ledger holds with margin at 90 % of its row's lim
 BOOSTER_PAIR_W = 48.0      # um, each input device of a booster (netlists/booster.spice)
 FIX_SHARE = 0.06           # fixed sink (and CMFB range) as a share of the worst drain current
 MISMATCH_SAMPLES = 20
-BOOSTER_CC_UM = 12.0       # side of the booster's Miller MIM (netlists/booster.spice)
+BOOSTER_CC_UM = 15.0       # side of the booster's Miller MIM (netlists/booster.spice)
 INPUT_VPP = 0.2            # V, differential input of the hd3 row
 
 

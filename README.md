@@ -109,6 +109,7 @@ signoff includes through [spice] of signoff/modulator-sky130.toml. Every deck pr
 | gm_cell_dc.sp | gmcell | idd_ua, out_cm_v, gm_vc200_uav, gm_vc100_uav, rout_mohm, gm_3mhz_uav, gm_3mhz_ph_deg | Gm from the slope of i_outp - i_outn over vd = -5 to +5 mV with the outputs held at vcm; output common mode and output resistance with the outputs free; ports only, so it runs on the extracted netlist |
 | gm_cell_noise.sp | gmnoise | vn_in_3mhz_nvrthz, gm_3mhz_uav, vn_in_band_uvrms | outputs held at vcm, noise referred to v_inp - v_inn, band 2.9 to 3.1 MHz over 201 points, integrated by trapezoid |
 | gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs |
+| gm_core_loop.sp | gmcoreloop | vc_err1_mv, vc_err2_mv, loop_pm1_deg, loop_pm2_deg, loop_ugf1_mhz, loop_ugf2_mhz, loop_hf_margin1_db, loop_hf_margin2_db | both cores at Vc = h1_vc_max, AC source on vc, each core probed in branch 3 as gm_cell_loop.sp probes gm_cell; rows at -40, 27 and 125 C |
 | gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |
 
 signoff/pending lists everything that is not met or not built yet. doc/design_review.rst maps

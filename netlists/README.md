@@ -123,7 +123,7 @@ out rises when inp rises, because the first-stage output x is the drain of the i
 | First | PMOS input pair XM1, XM2 (w=48 l=1 nf=8 each) with the nmos mirror load XM3 (diode) and XM4, w=3 l=6 each | 8 uA, the tail current |
 | Tail | XMTn of the core, one a booster, pmos w=32 l=2 nf=32 as sized | 8 uA |
 | Second | nmos common source XM6 (w=4 l=1 nf=2) with the PMOS load XM7 (w=16 l=2 nf=16) on vbp | 4 uA |
-| Compensation | Miller MIM XC1 (w=l=12, top plate on z, bottom plate on out) with the poly nulling resistor XR8 (w=0.69 l=10) from x to z | None |
+| Compensation | Miller MIM XC1 (w=l=15, top plate on z, bottom plate on out) with the poly nulling resistor XR8 (w=0.69 l=7) from x to z | None |
 
 The tail width and current are from the sizing of this commit (`python -m betweenkitsgmc.sizing
 --kit sky130`, h1["chosen"]["ib_uA"]), which chose 8 uA for the boosters of both cores. With it
@@ -296,7 +296,7 @@ benches.
 | vcm | 1.08 V | h1_vcm |
 | Vc range | 0.0175 to 0.352 V | h1_vc_min, h1_vc_max |
 | Vc tuned for 3.0 MHz at tt | 0.170 V | h1_vc_tt |
-| Q_sized | 1.43 | h1_q_sized |
+| Q_sized | 1.47 | h1_q_sized |
 
 Within the Vc range, by the sizing's model, every one of the five sizing points can be tuned
 from 0.75 to 3.0 MHz. Q_sized includes each core's cascode lag and mirror pole, and without
@@ -306,7 +306,7 @@ The sizing also writes a current ledger and a noise ledger (h1["ledgers"]), from
 of each core with its outputs held at vcm. They put the supply current of H1 at 290 uA at tt
 with the tuned Vc and at 448 uA at worst (ff_low, -40 C, 1.98 V with Vc at vc_max), against the
 500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 59.7 uV rms
-at tt and 77.5 uV rms at ff_low, -40 C, 1.98 V, above the 60 uV of the noise_3mhz row. None of
+at tt and 77.7 uV rms at ff_low, -40 C, 1.98 V, above the 60 uV of the noise_3mhz row. None of
 the six candidates of the sizing came under 60 uV at its worst point.
 
 booster, gm_core1, gm_core2 and resonator_h1 have no layout yet. `make netlists` binds them to

@@ -28,7 +28,7 @@ Q_sized is the Q of the dominant pole pair with each core's regulated-cascode la
 pole included (design review R2). The lag of a core is (s + wu) / (s (1 + x) + wu) with x the
 sum of the triode gds over the cascode's gm and wu the booster's unity-gain frequency, and the
 mirror's pole acts on half of the output current. Both come from hand formulas on the nominal
-sizes. They raise Q from 1.30 to 1.43. The cascodes are widened with each core's current to
+sizes. They raise Q from 1.30 to 1.47. The cascodes are widened with each core's current to
 2 um a uA, which brings x to 0.187. This is above the 0.15 that the review aimed at. In weak
 inversion x cannot fall below about n UT (Vov - Vc) / (Vov Vc - Vc^2 / 2), 0.16 at the tuned
 point at tt, so a wider cascode gains little. The Q budget carries the lag instead.
@@ -75,7 +75,7 @@ No candidate holds the noise row. At its worst point, ff_low at -40 C, the tuned
 and (Vov - Vc) / Vc reaches about 4.3, so the booster noise of core 2, which adds on the shared
 drains, is the largest term. More booster current lowers it (8 uA tails give 6 uV less than
 4 uA at the same k), and a larger k lowers the rest, but each step costs current at vc_max at
-the same point, where the triode current is largest. The chosen design has 77.5 uV at
+the same point, where the triode current is largest. The chosen design has 77.7 uV at
 ff_low/-40 C and 59.7 uV at tt against the 60 uV row, and 448 uA against the 500 uA row. The
 row noise_3mhz stays open in signoff/pending with the ledger's figure until the benches judge
 it on the circuit.
@@ -102,11 +102,11 @@ needed wider loads, which gave back the gain, and reached 501 uA.
 | k (C in pF) | booster tails, core 1 and 2 (uA) | noise, worst point (uV) | current at vc_max, worst point (uA) | current within 450 uA |
 |---|---|---|---|---|
 | 2 | 4, 8 | 83.3 (ff_cold) | 432 (ff_cold) | yes |
-| 2 | 8, 8 | 77.5 (ff_cold) | 448 (ff_cold) | yes |
+| 2 | 8, 8 | 77.7 (ff_cold) | 448 (ff_cold) | yes |
 | 2.25 | 4, 8 | 81.0 (ff_cold) | 470 (ff_cold) | no |
-| 2.25 | 8, 8 | 75.2 (ff_cold) | 486 (ff_cold) | no |
+| 2.25 | 8, 8 | 75.3 (ff_cold) | 486 (ff_cold) | no |
 | 2.5 | 4, 8 | 79.4 (ff_cold) | 509 (ff_cold) | no |
-| 2.5 | 8, 8 | 73.5 (ff_cold) | 523 (ff_cold) | no |
+| 2.5 | 8, 8 | 73.6 (ff_cold) | 523 (ff_cold) | no |
 
 Chosen: k = 2, booster tails 8 and 8 uA.
 
@@ -115,7 +115,7 @@ Chosen: k = 2, booster tails 8 and 8 uA.
 | quantity | value |
 |---|---|
 | Q of the damped denominator, before the lag | 1.300 |
-| Q_sized (cascode lag and mirror pole included) | 1.431 |
+| Q_sized (cascode lag and mirror pole included) | 1.466 |
 | dynamic scaling K of node 1 | 1.476 |
 | peak swing a side at 3.0 MHz, 200 mVpp in (mV) | 121 |
 | C (pF) | 2 |
@@ -127,10 +127,10 @@ Chosen: k = 2, booster tails 8 and 8 uA.
 | R1 = R2, floating (Mohm) | 0.920 |
 | fc floor at ff_hot (MHz) | 0.231 |
 | core 1: x = sum gds / gm of the cascode | 0.187 |
-| core 1: booster unity gain, mirror pole (MHz) | 39, 62 |
+| core 1: booster unity gain, mirror pole (MHz) | 25, 62 |
 | core 1: drain current at tt and worst (uA) | 16.8, 38.9 |
 | core 2: x = sum gds / gm of the cascode | 0.187 |
-| core 2: booster unity gain, mirror pole (MHz) | 39, 62 |
+| core 2: booster unity gain, mirror pole (MHz) | 25, 62 |
 | core 2: drain current at tt and worst (uA) | 21.2, 49.2 |
 
 ### CMFB range (design review R3)
@@ -155,10 +155,10 @@ Chosen: k = 2, booster tails 8 and 8 uA.
 
 | point | tuned Vc (V) | noise (uV, row 60) | current at the tuned Vc (uA) | current at vc_max (uA, row 500) | largest noise terms (uV) |
 |---|---|---|---|---|---|
-| tt | 0.1700 | 59.7 | 290 | 368 | core2 mirror 23.2, core2 triode gm3 22.6, core2 booster d3 17.2 |
+| tt | 0.1700 | 59.7 | 290 | 368 | core2 mirror 23.2, core2 triode gm3 22.6, core2 booster d3 17.3 |
 | ss_hot | 0.3335 | 48.4 | 303 | 307 | core2 triode gm3 24.1, core2 mirror 22.3, core2 sink 15.1 |
 | ss_cold | 0.1405 | 47.7 | 275 | 305 | core2 triode gm3 19.2, core2 mirror 18.6, core2 booster d3 13.4 |
-| ff_cold | 0.0913 | 77.5 | 270 | 448 | core2 booster d3 27.1, core2 booster d4 27.1, core2 booster d1 26.9 |
-| ff_hot | 0.2148 | 73.8 | 303 | 363 | core2 mirror 29.3, core2 triode gm3 27.0, core2 booster d3 21.2 |
+| ff_cold | 0.0913 | 77.7 | 270 | 448 | core2 booster d3 27.1, core2 booster d4 27.1, core2 booster d1 26.9 |
+| ff_hot | 0.2148 | 74.1 | 303 | 363 | core2 mirror 29.3, core2 triode gm3 26.9, core2 booster d3 21.4 |
 
 <!-- end of generated tables -->
