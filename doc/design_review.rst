@@ -105,9 +105,10 @@ datasheet or report figure is affected.
      - medium
      - ``alter`` on the Vc source with secant steps (3 to 5 sweeps), fault runs counted, and
        a measured time ledger with the whole CI timed on 2 cores.
-     - The CI time ledger (doc/ci-time.md) times each bench, the sign-off run and the whole
-       .ci/run on cores 0 and 1 (whole .ci/run: 146 s on a clean clone). It covers what
-       exists. The resonator's benches and faults are timed when they land.
+     - The CI time ledger (doc/ci-time.md) times the sizing, each bench, the sign-off run and
+       the whole .ci/run on cores 0 and 1 (whole .ci/run with H1 sized: 214 s on a clean
+       clone). It covers what exists. The resonator's benches and faults are timed when they
+       land.
    * - D8
      - With Magic's "c" extraction the resarray units keep their drawn w and l, so res_ratio
        is met by construction however the array is wired. The same holds for mirror_ratio.
