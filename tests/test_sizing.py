@@ -142,7 +142,7 @@ def test_uncox_measured_and_cached(tmp_path):
     kit = get_kit("sky130")
     first = measure_uncox(kit, cache_dir=tmp_path)
     assert not first["cached"]
-    assert (tmp_path / "sky130.triode.json").is_file()
+    assert list(tmp_path.glob("*.json")), "no cached run in the cache folder"
     # The developer guide's figure for nfet_01v8 W/L = 1 at VGS 0.9 V, VDS 0.2 V: 217 uA/V2.
     assert first["uncox_uA_V2"] == pytest.approx(217, rel=0.03)
     again = measure_uncox(kit, cache_dir=tmp_path)

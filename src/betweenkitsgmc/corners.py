@@ -56,9 +56,11 @@ def header(kit: Kit, point: str, mismatch: bool = False) -> list:
 
 
 def run(kit: Kit, point: str, title: str, body: list, control: list, includes: tuple = (),
-        cache_dir: Path | str | None = None, timeout_s: int = 600, mismatch: bool = False) -> dict:
+        cache_dir: Path | str | None = None, timeout_s: int = 600, mismatch: bool = False,
+        info: dict | None = None) -> dict:
     """One ngspice run at a point: title, the point's header, the included netlists, body and a
-    .control block that prints `name = number`. Figures are cached by the deck's text."""
+    .control block that prints `name = number`. Figures are cached by the deck's text; info,
+    where given, is told whether they came from the cache."""
     lines = [f"* {title}"] + header(kit, point, mismatch)
     for inc in includes:
         p = Path(inc)
@@ -71,9 +73,13 @@ def run(kit: Kit, point: str, title: str, body: list, control: list, includes: t
     key = hashlib.sha1(texts.encode()).hexdigest()[:16]
     cache = Path(cache_dir) if cache_dir else CACHE
     hit = cache / f"{key}.json"
+    info = {} if info is None else info
+    info["cached"] = False
     if hit.is_file():
         try:
-            return json.loads(hit.read_text())
+            figs = json.loads(hit.read_text())
+            info["cached"] = True
+            return figs
         except json.JSONDecodeError:
             pass
     work = cache / f"run_{key}"

@@ -2,17 +2,12 @@
 from __future__ import annotations
 
 import argparse
-import hashlib
 import json
 import math
-import re
-import shutil
 import sys
 from pathlib import Path
 
 from . import sizing_h1
-from .benchrun import BenchError, ngspice, write_spiceinit
-from .devices import Instance, device_line
 from .kits import Kit, KitError, get_kit
 # The device-by-device current and input-referred noise ledgers of one Gm cell (design review D6).
 from .ledger import Design as GmCellDesign, current_ledger, noise_ledger  # noqa: F401
@@ -129,75 +124,20 @@ def choose_wl(wl: float, w_min: float, l_min: float = 1.0, grid: float = 0.01) -
 # ------------------------------------------------------------------------- un Cox by ngspice
 
 
-def _model_lib(kit: Kit) -> Path:
-    try:
-        lib = Path(kit.pdk_path(kit.model_lib))
-    except KitError as e:
-        raise SizingError(f"kit {kit.name}: {e}: the model library cannot be found") from e
-    if not kit.model_lib or not lib.is_file():
-        raise SizingError(f"kit {kit.name}: model library {lib} not found")
-    return lib
-
-
 def triode_did_dvgs(kit: Kit, sizes: list, vgs: float, vds: float, corner: str = "tt",
                     cache_dir: Path | str | None = None) -> dict:
-    """dId/dVGS (A/V) of the kit's nmos at each (W, L) in um, by one ngspice DC run: source and
-    body at 0, drain at vds, gate swept vgs +- 10 mV, central difference. Results are cached in
-    cache_dir/KIT.triode.json by their inputs; a missing or other entry runs ngspice."""
-    lib = _model_lib(kit)
-    section = kit.model_corner.get(corner)
-    if section is None:
-        raise SizingError(f"kit {kit.name} has no corner '{corner}'")
-    cache_dir = Path(cache_dir) if cache_dir else SIZING_DIR
-    cache_file = cache_dir / f"{kit.name}.triode.json"
-    key_data = {"kit": kit.name, "device": kit.device("nmos"), "lib": str(lib), "section": section,
-                "vgs": vgs, "vds": vds, "sizes": [list(map(float, s)) for s in sizes]}
-    key = hashlib.sha1(json.dumps(key_data, sort_keys=True).encode()).hexdigest()[:16]
-    cache = {}
-    if cache_file.is_file():
-        try:
-            cache = json.loads(cache_file.read_text())
-        except json.JSONDecodeError:
-            cache = {}
-    if key in cache:
-        return {"did_dvgs": cache[key]["did_dvgs"], "cached": True, "deck": cache[key]["deck"]}
-
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice not found on PATH: un Cox cannot be measured")
-
-    run = cache_dir / f"run_{kit.name}"
-    run.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(kit, run)
-    dv = 0.01
-    lines = [f"* dId/dVGS of {kit.name} nmos in triode (betweenkitsgmc.sizing)",
-             f".lib {lib} {section}",
-             f"Vg g 0 {vgs}"]
-    ctrl = [".control", f"dc Vg {vgs - dv:.6g} {vgs + dv:.6g} {dv}"]
-    for i, (w, l) in enumerate(sizes, 1):
-        inst = Instance(f"XM{i}", "nmos", kit.device("nmos"),
-                        {"d": f"d{i}", "g": "g", "s": "0", "b": "0"}, float(w), float(l), 1)
-        lines += [device_line(inst, kit), f"Vd{i} d{i} 0 {vds}"]
-        ctrl += [f"let id{i} = -i(Vd{i})", f"let gm{i} = (id{i}[2] - id{i}[0]) / {2 * dv}",
-                 f"print gm{i}"]
-    ctrl += [".endc"]
-    deck = run / f"triode_{key}.sp"
-    deck.write_text("\n".join(lines + ctrl + [".end"]) + "\n")
+    """dId/dVGS (A/V) of the kit's nmos at each (W, L) in um, source and body at 0, drain at vds,
+    by one ngspice run at the corner's point (corners.POINTS); cached by the deck's text."""
+    if corner not in sizing_h1.POINTS:
+        raise SizingError(f"kit {kit.name} has no sizing point '{corner}' "
+                          f"(the points are {', '.join(sizing_h1.POINTS)})")
+    info = {}
+    devices = {i: (float(w), float(l)) for i, (w, l) in enumerate(sizes)}
     try:
-        rc, log = ngspice(run, deck.name, timeout_s=300)
-    except BenchError as e:
-        raise SizingError(f"{deck}: {e}") from e
-    deck.with_suffix(".log").write_text(log)
-    got = {}
-    for m in re.finditer(r"^gm(\d+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
-        got[int(m.group(1))] = float(m.group(2))
-    if rc != 0 or len(got) != len(sizes):
-        raise SizingError(f"ngspice on {deck} gave {len(got)} of {len(sizes)} results "
-                          f"(exit {rc}); see {deck.with_suffix('.log')}")
-    result = [got[i] for i in range(1, len(sizes) + 1)]
-    cache[key] = {"inputs": key_data, "did_dvgs": result, "deck": str(deck)}
-    cache_file.parent.mkdir(parents=True, exist_ok=True)
-    cache_file.write_text(json.dumps(cache, indent=1) + "\n")
-    return {"did_dvgs": result, "cached": False, "deck": str(deck)}
+        got = sizing_h1.device_check(kit, devices, vgs, vds, corner, cache_dir, info)
+    except (sizing_h1.CornerError, KitError) as e:
+        raise SizingError(f"un Cox cannot be measured: {e}") from e
+    return {"did_dvgs": [got[i]["gm"] / 2 for i in devices], "cached": info["cached"]}
 
 
 # The reference device of the un Cox run: W = L = 1 um, long enough that L is not short.
@@ -214,7 +154,7 @@ def measure_uncox(kit: Kit | str, vc: float = VC0, corner: str = "tt",
     g = r["did_dvgs"][0]
     return {"uncox_uA_V2": g / ((UNCOX_W / UNCOX_L) * vc) * 1e6, "did_dvgs_uA_V": g * 1e6,
             "w_um": UNCOX_W, "l_um": UNCOX_L, "vgs_V": kit.vcm, "vds_V": vc, "corner": corner,
-            "cached": r["cached"], "deck": r["deck"]}
+            "cached": r["cached"]}
 
 
 # ------------------------------------------------------------------------------ the table

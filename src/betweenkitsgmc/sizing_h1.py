@@ -108,8 +108,9 @@ def interp(xs: list, ys: list, x: float) -> float:
     return ys[-1]
 
 
-def device_check(kit: Kit, devices: dict, vgs: float, vds: float) -> dict:
-    """2 dI/dVGS (the group's Gm for four such devices) and gds of each (W, L) at tt."""
+def device_check(kit: Kit, devices: dict, vgs: float, vds: float, point: str = "tt",
+                 cache_dir: Path | str | None = None, info: dict | None = None) -> dict:
+    """2 dI/dVGS (the group's Gm for four such devices) and gds of each (W, L) at a point."""
     nm = kit.device("nmos")
     body, ctrl = [f"vg g 0 {vgs}", f"vd d 0 {vds}"], ["op"]
     for i, (name, (w, l)) in enumerate(devices.items()):
@@ -117,7 +118,7 @@ def device_check(kit: Kit, devices: dict, vgs: float, vds: float) -> dict:
         t = cn.inner(kit, f"x{i}", "nmos")
         ctrl += [f"let g{i} = 2*@{t}[gm]", f"let o{i} = @{t}[gds]",
                  f"echo \"gm{i} = $&g{i}\"", f"echo \"gds{i} = $&o{i}\""]
-    figs = cn.run(kit, "tt", "sizing: the triode groups' devices", body, ctrl)
+    figs = cn.run(kit, point, "sizing: triode devices", body, ctrl, cache_dir=cache_dir, info=info)
     out = {}
     for i, name in enumerate(devices):
         g, o = cn.need(figs, [f"gm{i}", f"gds{i}"], "triode devices")
@@ -413,8 +414,9 @@ def cmfb_check(kit: Kit, cand: dict, nets: dict) -> dict:
         sigma = statistics.stdev(icm)
         mean = statistics.fmean(icm)
         scale = core["i_drain_worst_uA"] / core["i_drain_tt_uA"]
-        ok, need = h1.cmfb_range_ok(core["i_fix_uA"] * 1e-6, core["i_drain_worst_uA"] * 1e-6,
-                                    sigma * scale / (core["i_drain_worst_uA"] * 1e-6))
+        # the mean offset counts too, so the range must cover 4 sigma plus the mean
+        _, need = h1.cmfb_range_ok(0.0, core["i_drain_worst_uA"] * 1e-6,
+                                   sigma * scale / (core["i_drain_worst_uA"] * 1e-6))
         need += abs(mean) * scale
         out[n] = {"sigma_tt_uA": sigma * 1e6, "mean_tt_uA": mean * 1e6, "range_uA": core["i_fix_uA"],
                   "need_worst_uA": need * 1e6, "holds": core["i_fix_uA"] * 1e-6 >= need}
