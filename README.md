@@ -66,7 +66,7 @@ the one written through klayout.db, and each build report says so and why.
 Sizing (`python -m betweenkitsgmc.sizing --kit sky130`) writes build/sizing/KIT.json with the
 quantities below, and KIT.param.sp beside it, the `.param` include of the benches (h1_vcm,
 h1_vc_tt, h1_vc_min, h1_vc_max, h1_q_sized, h1_c_pf, h1_iref and each group's Gm target). On
-SKY130 un Cox of nfet_01v8 reads 218 uA/V2 at VGS 0.9 V and VDS 0.2 V. Eight printed entries
+SKY130 un Cox of nfet_01v8 reads 220 uA/V2 at VGS 0.9 V and VDS 0.2 V (the BSIM gm of a W = L = 1 um device). Eight printed entries
 of Table 5.3 lie outside their rounding of the exact scaling; each is the thesis's row above
 halved and rounded again (tests/test_sizing.py names them). H1's part runs about 300 ngspice
 decks the first time (about 90 s) and keeps their figures in build/sizing/runs/.
