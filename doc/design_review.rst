@@ -38,31 +38,47 @@ datasheet or report figure is affected.
        (benches/gm_core.sp, the sign-off bench gmcore) prints each group's Gm and each node's
        conductance at the three corners on the core schematics.
        ``tests/test_h1_sim.py::test_r2_q_and_fc_from_ac_fit`` fits H1's AC response at tt.
-       Q over the corners is open: ``modulator-sky130:spec:q_3mhz``.
+       On the schematic the sign-off run's bench tune reads Q -4.1 to +4.7 % off Q_sized at the
+       27 points (doc/studies/q-tradeoff.md). The row waits for the layout:
+       ``modulator-sky130:spec:q_3mhz``.
    * - D2
      - The fc read from the peak of abs(H) is not the pole pair's fc. With every Gm at
        0.25 x Table 4.1 the peak sits at 0.731 MHz while the denominator gives 1.051 MHz, so
        fc_075mhz_reach passes falsely.
      - high
      - The fc and Q of a response come from a biquad fit to the complex AC response (the post
-       script benches/polefit.py, not written yet), checked against a .pz run and a hand
+       script benches/polefit.py), checked against a second simulation and a hand
        calculation of eq. 4.15. Sizing asserts that the fc floor 1/(2 pi C sqrt(R1 R2)) is
        at most 0.375 MHz at ff_low/125 C.
-     - Sizing asserts the floor (0.23 MHz at ff_low/125 C for the chosen design);
+     - ``tests/test_benches.py::test_fit_follows_the_pole_where_the_peak_sits_below_it``
+       reproduces this case (peak 0.731 MHz, pole 1.051 MHz) and the fit returns the pole.
+       ``tests/test_h1_sim.py::test_polefit_against_eq_4_15_by_hand`` compares the fit of
+       H1's response at tt with eq. 4.15 at Vc = 0.17 and 0.085 V. ngspice's .pz gave up on
+       H1 (iteration limit, poles at 1e8 rad/s that the response does not have), so
+       ``test_polefit_against_a_ringdown_at_tt`` takes the pole pair from H1's step response
+       as the second simulation. ``tests/test_benches.py::test_tune_on_an_ideal_h1_against_hand_figures``
+       runs benches/tune.sp on a behavioural H1 with known fc, Q, noise and current. Sizing
+       asserts the floor (0.23 MHz at ff_low/125 C), and
        ``tests/test_sizing.py::test_h1_fc_floor_past_its_limit_fails`` shows a design past it
-       refused. ``tests/test_h1_sim.py::test_fit_follows_the_pole_not_the_peak`` checks a
-       biquad fit on a case whose abs(H) peak sits at 2.13 MHz and whose pole pair is at
-       3.00 MHz. polefit.py and the tune bench are open:
-       ``modulator-sky130:spec:fc_3mhz_reach``, ``modulator-sky130:spec:fc_075mhz_reach``.
+       refused. On the schematic fc_3mhz_reach and fc_075mhz_reach are met at the 27 points
+       (3.14 MHz and 0.700 MHz at worst).
    * - D3
      - With the CMFB sense cut, the output sits at a rail, the Vc search finds no 3 MHz and
        ngspice voids the run. signoff records an error, which is no catch, so a planted CMFB
        fault would void runs instead of failing rows.
      - high
-     - The benches keep measuring under a fault (.op and out_cm_v first, search measures in
-       may_fail, tuned-only printing) and come with H1. gm_cell's CMFB has named sense devices
-       XM19 (gate outp) and XM21 (gate outn) for the planned patch.
-     - Open: ``project:cmfb_sense_fault``.
+     - The benches keep measuring under a fault: .op and out_cm_v first, a search that ends
+       where no pole pair is found and leaves the last Vc tried, tuned-only printing, a
+       lower-limit figure of 0 where nothing resonates and no upper-limit figure. The search
+       uses no measure, so the benches list none in may_fail. The post scripts exit non-zero
+       only for a missing or garbled file.
+     - ``tests/test_benches.py`` runs both benches on a behavioural H1 with no Gm
+       (``test_tune_on_a_dead_h1_still_measures``) and one that cannot reach 3.0 MHz
+       (``test_tune_out_of_range_prints_no_tuned_row``, ``test_hd3_out_of_range_prints_no_tuned_row``),
+       and feeds the post scripts garbled and missing files
+       (``test_search_and_post_refuse_garbled_files``). ``tests/test_cmfb_fault.py`` runs
+       both benches on H1 with the CMFB sense cut at three corners with no run voided. The
+       [[fault]] entries come with the layout: ``project:cmfb_sense_fault``.
    * - D4
      - The ring check passes with the input-pair ring deleted, because the block ring still
        encloses the input devices, closed and tied.
@@ -82,7 +98,8 @@ datasheet or report figure is affected.
        and chooses vcm = 1.08 V and Vc = 0.17 V at tt; both binding edges sit at
        ss_high/125 C (doc/studies/q-tradeoff.md). ``tests/test_h1.py`` checks the window just
        inside and just past its edge and the dynamic scaling (K = 1.48) against a direct solve.
-       HD3 is open: ``modulator-sky130:spec:hd3_3mhz``.
+       On the schematic HD3 reads -70.1 dBc at worst (ss_high/125 C/1.62 V), against
+       -50 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz``.
    * - D6
      - Noise near 64-69 uV at ff_low/125 C by a hand estimate, and the plain fix (doubling C
        and every Gm) breaks supply_current.
@@ -94,10 +111,13 @@ datasheet or report figure is affected.
        of benches/gm_cell_noise.sp at tt, 27 C, Vc = 0.2 V (ledger 89 nV/rtHz, .noise
        84 nV/rtHz, within 15 %) and the cell's supply current with the current ledger
        (29.3 uA). For H1, sizing writes both ledgers device by device at five points
-       (doc/studies/q-tradeoff.md): the noise ledger reads 77.7 uV at ff_low/-40 C and
-       59.7 uV at tt, the current ledger 448 uA at ff_low/-40 C at vc_max. No candidate of
+       (doc/studies/q-tradeoff.md): the noise ledger reads 79.4 uV at ff_low/-40 C and
+       61.8 uV at tt, the current ledger 448 uA at ff_low/-40 C at vc_max. No candidate of
        C and booster current holds both rows. ``tests/test_h1_sim.py::test_r1_band_noise_at_ff_cold``
-       compares the ledger with a .noise run of H1 (82.7 uV, +6.5 %). Open:
+       compares the ledger with a .noise run of H1 (84.7 uV, +6.7 %). On the schematic the
+       bench tune reads 49.1 to 83.8 uV over the 27 points, over 60 uV at all of tt and
+       ff_low, and 447 uA at worst against 500 uA. Open:
+       ``modulator-sky130:spec:noise_3mhz/schematic``, and both rows wait for the layout:
        ``modulator-sky130:spec:noise_3mhz``, ``modulator-sky130:spec:supply_current``.
    * - D7
      - The CI time estimate left out the CMFB fault re-runs and the cost of the Vc search.
@@ -105,10 +125,11 @@ datasheet or report figure is affected.
      - medium
      - ``alter`` on the Vc source with secant steps (3 to 5 sweeps), fault runs counted, and
        a measured time ledger with the whole CI timed on 2 cores.
-     - The CI time ledger (doc/ci-time.md) times the sizing, each bench, the sign-off run and
-       the whole .ci/run on cores 0 and 1 (whole .ci/run with H1 sized: 214 s on a clean
-       clone). It covers what exists. The resonator's benches and faults are timed when they
-       land.
+     - benches/tune.sp tunes by ``alter`` on the Vc source and secant steps, 2 to 4 sweeps
+       in the sign-off run. The CI time ledger (doc/ci-time.md) times the sizing, each bench,
+       the sign-off run and the whole .ci/run on cores 0 and 1, now with tune and hd3 at
+       their 27 points and the 10 mismatch samples. The fault runs are timed when the
+       [[fault]] entries land with the layout.
    * - D8
      - With Magic's "c" extraction the resarray units keep their drawn w and l, so res_ratio
        is met by construction however the array is wired. The same holds for mirror_ratio.
@@ -128,14 +149,16 @@ datasheet or report figure is affected.
      - A failed 3.0 MHz search prints hd3_dbc, q_err_pct and vn_in_uvrms that can pass the
        tuned rows.
      - high
-     - Not built yet. tune.sp and hd3.sp print hd3_dbc, q_err_pct and vn_in_uvrms under their
-       row names only when fc is within 0.1 % of 3.0 MHz and Vc is inside (vc_min, vc_max).
-       Otherwise the figures are printed under datasheet-only names, so the rows fail.
+     - tune.sp and hd3.sp print hd3_dbc, q_err_pct and vn_in_uvrms under their row names only
+       when fc is within 0.1 % of 3.0 MHz and Vc is inside (vc_min, vc_max). Otherwise the
+       figures are printed under datasheet-only names, so the rows fail.
      - ``python doc/studies/second_review_case1.py`` (eq. 4.15 with damping, Q = 1.3). Left
        at fc = 2.0 MHz, the 3.0 MHz output swings 0.670 times the tuned one, so HD3 reads
-       6.9 dB lower and the case holds. The rule is listed in the reasons of
-       ``modulator-sky130:spec:hd3_3mhz``, ``modulator-sky130:spec:hd3_3mhz_mismatch``,
-       ``modulator-sky130:spec:q_3mhz`` and ``modulator-sky130:spec:noise_3mhz``.
+       6.9 dB lower and the case holds.
+       ``tests/test_benches.py::test_tuned_only_within_01_percent_and_inside_the_range``
+       checks the rule just inside and just past each edge, and
+       ``test_tune_figures_follow_the_tuned_rule`` and ``test_hd3_figures_tuned_untuned_and_dead``
+       check the printed names.
    * - S2
      - The loop bench omits H1's damping, so loop_snr can read about 30 dB high.
      - medium
@@ -154,10 +177,10 @@ datasheet or report figure is affected.
        input-pair current is a sizing variable, and every corner is ranked at its own tuned Vc.
      - The noise ledger of sizing lists each booster by its drain. At ff_low/-40 C
        (Vc 0.091 V) core 2's four boosters are the largest terms. ``tests/test_h1_sim.py``
-       checks the referral per core at tt (``test_noise_referral_per_core``, within 5.4 % in
+       checks the referral per core at tt (``test_noise_referral_per_core``, within 6.2 % in
        power) and the ledger at ff_low/-40 C (``test_r1_band_noise_at_ff_cold``), and prints
        the points ranked at their own tuned Vc. The row is open:
-       ``modulator-sky130:spec:noise_3mhz``.
+       ``modulator-sky130:spec:noise_3mhz/schematic``.
    * - R2
      - The regulated cascode's lag is common to every group of a core, Gd included, and raises
        Q. Core 1 at k = 2 with gm_cell's cascode gives Q +16 % at tt and +19 % at
@@ -167,10 +190,10 @@ datasheet or report figure is affected.
        near 0.15 or below, with more booster gain at 3 MHz. Q_sized is computed from the
        complex Gm and the lag's spread is carried in the Q budget.
      - The cascodes are 2 um a uA of drain current, which gives x = 0.187 in both cores
-       (weak inversion floors x near 0.16 at this Vov and Vc). Q_sized = 1.47 includes the
+       (weak inversion floors x near 0.16 at this Vov and Vc). Q_sized = 1.52 includes the
        lag and the mirror pole. ``tests/test_h1_sim.py::test_r2_q_and_fc_from_ac_fit`` fits
-       H1's AC at tt: Q 1.505 (+2.6 %), fc 3.006 MHz. Open:
-       ``modulator-sky130:spec:q_3mhz``.
+       H1's AC at tt: Q 1.549 (+1.8 %), fc 2.988 MHz. On the schematic q_3mhz is met at the 27
+       points (-4.1 to +4.7 %). The row waits for the layout: ``modulator-sky130:spec:q_3mhz``.
    * - R3
      - The CMFB's correction range does not scale with the drain current. Core 1 at k = 2 has
        a range of 1.0 sigma of the mismatch between mirrored and direct currents, the chance
@@ -183,7 +206,10 @@ datasheet or report figure is affected.
        current that 20 mismatch samples leave at tt, scales it to the worst drain current and
        sets the range to 1.5 times 4 sigma: 5 and 6 uA against 4.49 and 5.37 uA needed.
        ``tests/test_h1.py::test_cmfb_range_edge`` and
-       ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. Open:
+       ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. The sign-off run
+       holds the schematic to hd3_3mhz_mismatch with 10 fixed-seed samples at tt. Each prints
+       its output common mode (1.067 to 1.087 V at the operating point), and the worst sample
+       reads -79.0 dBc. The row waits for the layout:
        ``modulator-sky130:spec:hd3_3mhz_mismatch``.
    * - R4
      - A patch that ties only one CMFB sense gate to vcm leaves the other output regulated, so
@@ -191,7 +217,9 @@ datasheet or report figure is affected.
      - high
      - The patch ties both sense gates of the output core's CMFB, and its test shows the
        output common mode at a rail before the rows are read.
-     - Open: ``project:cmfb_sense_fault``.
+     - tests/faults/cmfb_sense_cut.patch ties XM19 and XM21 of gm_core2 to vss.
+       ``tests/test_cmfb_fault.py`` applies it to a copy of netlists/ and checks that both
+       gates moved. The [[fault]] entries come with the layout: ``project:cmfb_sense_fault``.
    * - R5
      - At vcm 0.9 V, SKY130 cannot reach 3 MHz at ss_high/125 C/1.62 V. The simple-mirror cell
        gives 33.9 uA/V at Vc 0.4 V against about 35.9 uA/V needed, so fc sits near 2.65 MHz at
@@ -203,8 +231,9 @@ datasheet or report figure is affected.
      - Sizing chooses vcm = 1.08 V, Vc = 0.17 V at tt and the range 0.0175 to 0.352 V. Its run
        at ss_high/125 C/1.62 V with each group's gates swung by the node swing gives every
        chord Gm at vc_max 2 to 5 % above the 3.0 MHz need with C high
-       (``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``). Open:
-       ``modulator-sky130:spec:fc_3mhz_reach``.
+       (``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``). On the schematic
+       the bench tune reads 3.14 MHz at vc_max at ss_high/125 C/1.62 V, the lowest of the 27
+       points. The row waits for the layout: ``modulator-sky130:spec:fc_3mhz_reach``.
    * - R6
      - With simple mirrors and both sense gates tied to vcm, the output common mode stays
        between 0.34 and 0.95 V on SKY130, so the tt points of fc and HD3 pass under the fault
@@ -212,9 +241,15 @@ datasheet or report figure is affected.
      - high
      - The patch ties both sense gates to vss, so the CMFB sinks turn off and the output rises
        toward the PMOS triode edge. The fault's test keeps R4's precondition that the output common
-       mode has left its window toward a rail at every corner. The SKY130 variant to vss was
-       not run.
-     - Open: ``project:cmfb_sense_fault``.
+       mode has left its window toward a rail at every corner.
+     - ``tests/test_cmfb_fault.py`` runs tune and hd3 on the faulty schematic at tt,
+       ss_high/125 C/1.62 V and ff_low/-40 C/1.98 V. out_cm_v reads 1.67, 1.51 and 1.83 V,
+       above the window's 1.134 V, and no run is voided. The search finds no 3.0 MHz, so
+       hd3_3mhz fails at every corner (and q_3mhz and noise_3mhz with it). fc_3mhz_reach does
+       not fail: fc at vc_max reads 6.87, 5.07 and 10.4 MHz, because node 2's PMOS mirrors in
+       triode add conductance to the node, which raises fc while Q falls to 0.6 to 0.9. That
+       case is kept as a listed miss
+       (``misses:test_cmfb_fault::test_fc_reach_row_fails_under_the_fault``).
 
 Weaknesses found while building gm_cell
 ---------------------------------------
@@ -253,3 +288,30 @@ ss_high/-40 C (31 deg). The extracted cores will show whether the margin holds.
 At vc_min (17.5 mV) the boosters leave the triode drains 1.6 mV below vc at ss_high/125 C,
 because their input pair leaves saturation there. The groups' Gm is then about 9 % low, which
 lowers fc at vc_min and so does not threaten fc_075mhz_reach.
+
+Weaknesses found while building H1's benches
+--------------------------------------------
+
+The first transient of H1 (benches/hd3.sp at tt) showed the common mode of both nodes
+oscillating near 2.5 MHz with about 1 V peak to peak, while the differential output was
+clean. No AC run shows this, because the common-mode loop of a core's CMFB sees almost no
+capacitance to ground at the outputs (C is floating across each node), so the pole at vcmfb
+lies inside the loop's bandwidth. Each core now has Miller capacitors XCC1 and XCC2 (mim
+w=l=10) from its outputs to vcmfb. With 0.05 pF and with 0.2 pF a side, a common-mode current
+kick settled within 1 us at all five sizing points, and 0.2 pF was kept for its faster
+settling. The sizing takes their share of C off the MIM halves. The hd3 bench prints the
+output common mode's swing (out_cm_pp_mv) at every point, so a return of the oscillation
+shows there.
+
+The mirror-side cascodes ran out of headroom at ff_low/-40 C/1.62 V near vc_max. The PMOS
+diode needed about 1.38 V of VSG for its 35 uA in an operating-point run of that point (not
+kept in the project), so a1 sat at 0.24 V, below Vc, and fc at
+vc_max read 2.93 MHz in the sign-off bench tune, a miss of fc_3mhz_reach on the schematic.
+A wider mirror lowers VSG only slowly, because the PMOS threshold there is about 1.1 V, so
+doubling the width was taken (1.28 um a uA). fc_3mhz_reach then reads 9.07 MHz at that point,
+but the cascode XM5 still leaves saturation at the top of the range at the low supply. The
+mirrors' noise raised the noise ledger from 59.7 to 61.8 uV at tt and from 77.7 to 79.4 uV at
+ff_low/-40 C.
+
+doc/studies/crossings-sky130.md runs the bench tune at ss with low R and C and at ff with high
+R and C. No row but noise_3mhz misses there.

@@ -1,4 +1,4 @@
-"""Design review table checks."""
+"""Document checks."""
 import re
 import subprocess
 import sys
@@ -114,3 +114,43 @@ def test_q_study_tables_fail_without_sizing(tmp_path):
     garbled.write_text('{"kit": "sky130"}')
     result = print_tables(garbled)
     assert result.returncode != 0 and "no H1 sizing" in result.stderr
+
+
+POINTS_TABLE = ROOT / "doc" / "studies" / "q_points_table.py"
+
+
+def points_table(values, params):
+    result = subprocess.run([sys.executable, str(POINTS_TABLE), str(values), str(params)],
+                            capture_output=True, text=True, cwd=ROOT)
+    print(f"q_points_table {Path(values).name}: exit {result.returncode} {result.stderr.strip()}")
+    return result
+
+
+def test_q_points_table_reads_q_from_the_error(tmp_path):
+    params = tmp_path / "sky130.param.sp"
+    params.write_text(".param h1_q_sized=1.5\n")
+    rows = ["row,where,value,unit,netlist"]
+    for corner in ("tt", "ss_high", "ff_low"):
+        for temp in ("-40", "27", "125"):
+            for vdd in ("1.62", "1.8", "1.98"):
+                error = 10.0 if (corner, temp, vdd) == ("ss_high", "125", "1.62") else -2.0
+                rows.append(f"q_3mhz,{corner} temp={temp} vdd={vdd},{error},%,schematic")
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(rows) + "\n")
+    result = points_table(values, params)
+    assert result.returncode == 0, result.stderr
+    line = next(row for row in result.stdout.splitlines() if row.startswith("| ss_high | 125 |"))
+    assert "1.650 (+10.0 %)" in line and "1.470 (-2.0 %)" in line
+
+
+def test_q_points_table_fails_on_missing_or_garbled_runs(tmp_path):
+    params = tmp_path / "sky130.param.sp"
+    params.write_text(".param h1_q_sized=1.5\n")
+    assert points_table(tmp_path / "none.csv", params).returncode != 0
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nq_3mhz,tt temp=27 vdd=1.8,1.0,%,schematic\n")
+    result = points_table(values, params)
+    assert result.returncode != 0 and "not 27" in result.stderr
+    values.write_text("row,where,value,unit,netlist\nq_3mhz,tt temp=27 vdd=1.8,lots,%,schematic\n")
+    result = points_table(values, params)
+    assert result.returncode != 0 and "garbled" in result.stderr

@@ -1,6 +1,7 @@
 """H1 sizing against simulation."""
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,12 +12,13 @@ from betweenkitsgmc.kits import get_kit
 from betweenkitsgmc.ledger_h1 import NOISE_SPAN, leaf_totals
 from betweenkitsgmc.netlist import load
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import polefit  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = get_kit("sky130")
 F0 = 3.0e6
 BAND = (2.9e6, 3.1e6)
-FIT_SPAN = (1.5e6, 6.0e6)
-FIT_POINTS = 46
 CELL_VC, CELL_VCM = 0.2, 0.9          # gm_cell's design point
 
 
@@ -80,68 +82,6 @@ def report(name, value):
 
 def off_by(value, reference):
     return abs(value / reference - 1)
-
-
-# ---------------------------------------------------------------------------- biquad fit
-
-
-def fit_biquad(freq_hz, response, f_norm=F0, rounds=6):
-    """fc (Hz) and Q of (a1 s + a0) / (s^2 + b1 s + b0) fitted to a complex response."""
-    s = 1j * np.asarray(freq_hz, dtype=float) / f_norm
-    h = np.asarray(response, dtype=complex)
-    weight = np.ones(len(s))
-    for _ in range(rounds):
-        rows = np.column_stack([s, np.ones_like(s), -s * h, -h]) * weight[:, None]
-        target = s * s * h * weight
-        a1, a0, b1, b0 = np.linalg.lstsq(np.vstack([rows.real, rows.imag]),
-                                         np.concatenate([target.real, target.imag]),
-                                         rcond=None)[0]
-        # Reweight by the last denominator (Sanathanan-Koerner), so that the fit converges on
-        # the error of H itself and not of H times the denominator.
-        weight = 1 / np.abs(s * s + b1 * s + b0)
-    assert b0 > 0 and b1 > 0, f"the fit found no stable pole pair (b1 = {b1:g}, b0 = {b0:g})"
-    return math.sqrt(b0) * f_norm, math.sqrt(b0) / b1
-
-
-def test_fit_recovers_a_known_biquad():
-    fc, q = 2.8e6, 1.43
-    w0 = 2 * math.pi * fc
-    freq = np.linspace(*FIT_SPAN, FIT_POINTS)
-    s = 2j * math.pi * freq
-    response = (0.7 * w0 * s + 0.3 * w0 * w0) / (s * s + w0 / q * s + w0 * w0)
-    fc_fit, q_fit = fit_biquad(freq, response)
-    report("synthetic_fc_mhz", fc / 1e6)
-    report("synthetic_fc_fit_mhz", fc_fit / 1e6)
-    report("synthetic_q", q)
-    report("synthetic_q_fit", q_fit)
-    assert fc_fit == pytest.approx(fc, rel=1e-6), f"fit fc {fc_fit:.1f} Hz, true {fc:.1f} Hz"
-    assert q_fit == pytest.approx(q, rel=1e-6), f"fit Q {q_fit:.5f}, true {q}"
-
-
-def test_fit_follows_the_pole_not_the_peak():
-    # equal damping on both nodes and a numerator led by Gm1 Gm2: low-pass around a low Q
-    c, gm2, gm4 = 2e-12, 26e-6, -46.7e-6
-    g = h1.damping_for_q(gm2, gm4, 1.0)
-    section = h1.Section(18e-6, gm2, 1e-6, gm4, g, g, c)
-    w0, _ = h1.w0_q(section)
-    section = section.scaled(2 * math.pi * F0 / w0)
-    w0, q = h1.w0_q(section)
-    fc = w0 / (2 * math.pi)
-
-    # find the |H| peak on a fine grid, then fit the coarse sweep
-    fine = np.linspace(0.5e6, FIT_SPAN[1], 5501)
-    peak = fine[np.argmax([abs(h1.h1_response(section, 2 * math.pi * f)) for f in fine])]
-    freq = np.linspace(*FIT_SPAN, FIT_POINTS)
-    fc_fit, q_fit = fit_biquad(freq, [h1.h1_response(section, 2 * math.pi * f) for f in freq])
-    report("lowpass_peak_mhz", peak / 1e6)
-    report("lowpass_fc_mhz", fc / 1e6)
-    report("lowpass_fc_fit_mhz", fc_fit / 1e6)
-    report("lowpass_q", q)
-    report("lowpass_q_fit", q_fit)
-    assert peak < 0.8 * fc, f"|H| peaks at {peak / 1e6:.3f} MHz, not well below fc {fc / 1e6:.3f} MHz"
-    assert fc_fit == pytest.approx(fc, rel=1e-4), \
-        f"fit fc {fc_fit / 1e6:.4f} MHz, pole {fc / 1e6:.4f} MHz, |H| peak {peak / 1e6:.4f} MHz"
-    assert q_fit == pytest.approx(q, rel=1e-4), f"fit Q {q_fit:.5f}, pole pair Q {q:.5f}"
 
 
 # ------------------------------------------------------------------------------ Gm cores
@@ -286,31 +226,104 @@ def test_r1_band_noise_at_ff_cold(design, bench_params, resonator, sizing_data, 
 # ----------------------------------------------------------------------------- Q and fc
 
 
-def test_r2_q_and_fc_from_ac_fit(design, bench_params, resonator, work):
-    for core, row in design["cores"].items():
-        report(f"core{core}_x", row["x"])
-
-    # print every point of v(outp,outn)/vin, then fit
-    vc = design["vc_tt_V"]
-    control = [f"ac lin {FIT_POINTS} {FIT_SPAN[0]:g} {FIT_SPAN[1]:g}",
-               "let h = v(outp,outn)/v(dp)"]
-    for i in range(FIT_POINTS):
+def ac_response(design, bench_params, vc, point, resonator, work):
+    """Frequency and complex response v(outp,outn)/vin of H1 at one Vc, 40 points a decade."""
+    count = 40 * 2 + 1
+    control = ["ac dec 40 5e5 5e7", "let h = v(outp,outn)/v(dp)"]
+    for i in range(count):
         control += [f"let f = real(frequency[{i}])", f"let re = real(h[{i}])",
                     f"let im = imag(h[{i}])", f"echo \"f{i} = $&f\"", f"echo \"re{i} = $&re\"",
                     f"echo \"im{i} = $&im\""]
-    figs = run("tt", f"resonator_h1 response at Vc {vc:g} V",
+    figs = run(point, f"resonator_h1 response at Vc {vc:.4f} V",
                resonator_body(design, bench_params, vc), control, (resonator,), work)
-    names = [f"{k}{i}" for i in range(FIT_POINTS) for k in ("f", "re", "im")]
-    corners.need(figs, names, "resonator_h1 response")
-    freq = [figs[f"f{i}"] for i in range(FIT_POINTS)]
-    response = [complex(figs[f"re{i}"], figs[f"im{i}"]) for i in range(FIT_POINTS)]
-    fc, q = fit_biquad(freq, response)
+    corners.need(figs, [f"{k}{i}" for i in range(count) for k in ("f", "re", "im")], "H1 response")
+    return (np.array([figs[f"f{i}"] for i in range(count)]),
+            np.array([complex(figs[f"re{i}"], figs[f"im{i}"]) for i in range(count)]))
 
-    report("q_fit", q)
+
+def test_r2_q_and_fc_from_ac_fit(design, bench_params, resonator, work):
+    for core, row in design["cores"].items():
+        report(f"core{core}_x", row["x"])
+    vc = design["vc_tt_V"]
+    fit = polefit.fit_response(*ac_response(design, bench_params, vc, "tt", resonator, work))
+    report("q_fit", fit["q"])
     report("q_sized", design["q_sized"])
-    report("fc_fit_mhz", fc / 1e6)
-    report("fc_target_mhz", F0 / 1e6)
-    assert off_by(q, design["q_sized"]) < 0.08, \
-        f"Q {q:.4f} from the ac fit is {off_by(q, design['q_sized']):.1%} off q_sized " \
-        f"{design['q_sized']:.4f}"
-    assert off_by(fc, F0) < 0.03, f"fc {fc / 1e6:.4f} MHz is {off_by(fc, F0):.1%} off 3.0 MHz"
+    report("fc_fit_mhz", fit["fc"] / 1e6)
+    report("fit_residual_pct", 100 * fit["residual"])
+    assert off_by(fit["q"], design["q_sized"]) < 0.08, \
+        f"Q {fit['q']:.4f} from the ac fit is {off_by(fit['q'], design['q_sized']):.1%} off " \
+        f"q_sized {design['q_sized']:.4f}"
+    assert off_by(fit["fc"], F0) < 0.03, f"fc {fit['fc'] / 1e6:.4f} MHz is {off_by(fit['fc'], F0):.1%} off 3.0 MHz"
+
+
+def hand_section(design, vc):
+    """H1 of eq. 4.15 at Vc by hand: every Gm and damping group in proportion to Vc from the
+    sizing's targets at tt, R1 and R2 fixed."""
+    gm, groups, r = design["gm_uA_V"], design["groups"], design["r_ohm"]
+    k = vc / design["vc_tt_V"] * 1e-6
+    return h1.Section(gm["Gm1"] * k, gm["Gm2"] * k, gm["Gm3"] * k, gm["Gm4"] * k,
+                      groups["gd1"]["gm_target_uA_V"] * k + 2 / r["R1"],
+                      groups["gd2"]["gm_target_uA_V"] * k + 2 / r["R2"], design["c_pF"] * 1e-12)
+
+
+@pytest.mark.parametrize("share", [1.0, 0.5])
+def test_polefit_against_eq_4_15_by_hand(design, bench_params, resonator, work, share):
+    vc = share * design["vc_tt_V"]
+    w0, q = h1.w0_q(hand_section(design, vc))
+    fit = polefit.fit_response(*ac_response(design, bench_params, vc, "tt", resonator, work))
+    report("vc_v", vc)
+    report("fc_hand_mhz", w0 / 2 / math.pi / 1e6)
+    report("fc_fit_mhz", fit["fc"] / 1e6)
+    report("q_hand", q)
+    report("q_fit", fit["q"])
+    assert off_by(fit["fc"], w0 / 2 / math.pi) < 0.05, "the fit's fc is off eq. 4.15 by hand"
+    # The cascode and mirror lags raise Q by about a sixth (R2), which eq. 4.15 leaves out.
+    assert off_by(fit["q"], q) < 0.25, "the fit's Q is off eq. 4.15 by hand"
+
+
+def ringdown(time, values):
+    """sigma and wd (1/s) of C + e^(-sigma t) (A cos wd t + B sin wd t) fitted to a step response."""
+    from scipy.optimize import least_squares
+
+    # fit in units of 3.0 MHz radians and of the largest value
+    w_ref = 2 * math.pi * F0
+    phase = np.asarray(time) * w_ref
+    y = np.asarray(values) / np.max(np.abs(values))
+
+    def misfit(params):
+        sigma, wd = params
+        decay = np.exp(-sigma * phase)
+        basis = np.column_stack([np.ones_like(phase), decay * np.cos(wd * phase),
+                                 decay * np.sin(wd * phase)])
+        coef = np.linalg.lstsq(basis, y, rcond=None)[0]
+        return basis @ coef - y
+
+    found = least_squares(misfit, (0.3, 1.0), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    return found.x[0] * w_ref, found.x[1] * w_ref
+
+
+def test_polefit_against_a_ringdown_at_tt(design, bench_params, resonator, work):
+    # The pole pair from a second simulation: H1's step response in time. ngspice's .pz gives up
+    # on this circuit (iteration limit), so the ringing stands in.
+    vc = design["vc_tt_V"]
+    fit = polefit.fit_response(*ac_response(design, bench_params, vc, "tt", resonator, work))
+    body = resonator_body(design, bench_params, vc)
+    body = [line.replace("vd dp 0 0 ac 1", "vd dp 0 pulse(0 1m 100n 1n 1n 10u 20u)") for line in body]
+    step, start, stop = 2e-9, 150e-9, 1.5e-6
+    count = int(round((stop - start) / step))
+    control = [f"tran {step:g} {stop:g} 0 {step:g}", "linearize v(outp) v(outn)",
+               "let y = v(outp) - v(outn)"]
+    first = int(round(start / step))
+    for i in range(count):
+        control += [f"let y{i} = y[{first + i}]", f"echo \"y{i} = $&y{i}\""]
+    figs = run("tt", f"resonator_h1 step response at Vc {vc:g} V", body, control, (resonator,), work)
+    values = np.array(corners.need(figs, [f"y{i}" for i in range(count)], "H1 step response"))
+    time = np.arange(count) * step
+    sigma, wd = ringdown(time, values)
+    w0 = math.hypot(sigma, wd)
+    report("fc_ring_mhz", w0 / 2 / math.pi / 1e6)
+    report("fc_fit_mhz", fit["fc"] / 1e6)
+    report("q_ring", w0 / 2 / sigma)
+    report("q_fit", fit["q"])
+    assert off_by(fit["fc"], w0 / 2 / math.pi) < 0.02, "the fit's fc is off the ringing's"
+    assert off_by(fit["q"], w0 / 2 / sigma) < 0.08, "the fit's Q is off the ringing's"

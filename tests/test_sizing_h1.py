@@ -200,14 +200,14 @@ def test_limits_max_not_a_number(monkeypatch, tmp_path):
     ("xa1", "booster d1"), ("xa4", "booster d4"), ("xmt2", "booster d2"), ("xmt3", "booster d3"),
     ("xm9", "mirror"), ("xm10", "mirror"), ("xm13", "mirror"), ("xm14", "mirror"),
     ("xm17", "sink"), ("xm18", "sink"), ("xm29", "sink"), ("xm30", "sink"),
-    ("xm19", "cmfb"), ("xm20", "cmfb"), ("xm28", "cmfb"),
+    ("xm19", "cmfb"), ("xm20", "cmfb"), ("xm28", "cmfb"), ("xcc1", "cmfb"), ("xcc2", "cmfb"),
     ("xm31", "bias"), ("xm33", "bias"),
 ])
 def test_role(name, role):
     assert ledger_h1.role(name) == role
 
 
-@pytest.mark.parametrize("name", ["xm11", "xm34", "xm5_gm1", "xm1_gx1", "xa5", "xr1", "xm1"])
+@pytest.mark.parametrize("name", ["xm11", "xm34", "xm5_gm1", "xm1_gx1", "xa5", "xr1", "xm1", "xcc3"])
 def test_role_unknown_fails(name):
     with pytest.raises(LedgerError, match=name):
         ledger_h1.role(name)

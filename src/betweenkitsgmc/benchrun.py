@@ -88,3 +88,44 @@ def run(deck: Path | str, netlists: list, kit_name: str = "sky130", corner: str 
     if not figs:
         raise BenchError(f"{deck.name}: no figure printed (log in {work / 'run.log'})")
     return figs
+
+
+def run_bench(deck: Path | str, header: list, includes: list, folder: Path | str,
+              post: str | None = None, kit_name: str = "sky130", timeout_s: int = 900) -> dict:
+    """Run a bench deck as sign-off does: its title, the corner's header lines, the included
+    cells and parameters, the deck with $ROOT set, then its post script with SIGNOFF_DIR set.
+    Figures of both; an ngspice error line or a failed post script raises."""
+    kit = get_kit(kit_name)
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"{deck}: no such deck")
+    lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck}: the first line must be the title")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(kit, folder)
+    head = [lines[0]] + list(header)
+    for path in includes:
+        path = Path(path).resolve()
+        if not path.is_file():
+            raise BenchError(f"{path}: file not found")
+        head.append(f".include {path}")
+    (folder / "run.sp").write_text("\n".join(head + lines[1:]) + "\n")
+    rc, log = ngspice(folder, "run.sp", timeout_s)
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*Error\b", line, re.I)]
+    if rc != 0 or errors:
+        raise BenchError(f"{deck.name}: ngspice exited {rc}"
+                         f"{', ' + errors[0].strip() if errors else ''} (log in {folder / 'run.log'})")
+    figures = parse_figures(log)
+    if post:
+        env = dict(os.environ, SIGNOFF_DIR=str(folder))
+        p = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post], cwd=ROOT, env=env,
+                           capture_output=True, text=True, timeout=timeout_s)
+        (folder / "post.log").write_text(p.stdout + p.stderr)
+        if p.returncode != 0:
+            raise BenchError(f"{deck.name}: the post script exited {p.returncode}: "
+                             f"{p.stderr.strip() or p.stdout.strip()}")
+        figures.update(parse_figures(p.stdout))
+    return figures

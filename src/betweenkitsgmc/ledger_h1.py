@@ -23,6 +23,7 @@ ROLES = [
     (re.compile(r"^xm(9|10|13|14)$"), "mirror"),
     (re.compile(r"^xm(17|18|29|30)$"), "sink"),
     (re.compile(r"^xm(19|2[0-8])$"), "cmfb"),
+    (re.compile(r"^xcc[12]$"), "cmfb"),
     (re.compile(r"^xm3[1-3]$"), "bias"),
 ]
 # Devices that draw from vdd: (path under the core, kind).

@@ -28,7 +28,10 @@ VC_MIN_MARGIN = 0.90       # fc at vc_min at the fastest point is 0.75 MHz times
 TRIODE_MARGIN = 0.05       # V, vdsat at the swing's trough above Vc
 PMOS_MARGIN = 0.05         # V, the mirror output's vsd above its vdsat at the swing's peak
 L_MIR = 2.0                # um, the PMOS mirrors' length
-MIRROR_UM_PER_UA = 0.64    # um of mirror width a uA at L_MIR
+MIRROR_UM_PER_UA = 0.64    # um of mirror width a uA at L_MIR, for the output's vsd in the window
+# The mirrors are drawn twice as wide. At 0.64 um a uA the diode's VSG at ff_low/-40 C/1.62 V
+# left the mirror-side cascode no VDS near vc_max, and fc fell there.
+MIRROR_DRAWN = 2.0
 VCM_MARGIN = 0.03          # V, vcm above the window's lower edge
 W_GROUP = 0.5              # um, least width of a triode device
 L_GROUP = 1.0              # um, least length of a triode device
@@ -39,6 +42,7 @@ BOOSTER_PAIR_W = 48.0      # um, each input device of a booster (netlists/booste
 FIX_SHARE = 0.06           # fixed sink (and CMFB range) as a share of the worst drain current
 MISMATCH_SAMPLES = 20
 BOOSTER_CC_UM = 15.0       # side of the booster's Miller MIM (netlists/booster.spice)
+CMFB_CC_UM = 10.0          # side of each CMFB Miller MIM, XCC1 and XCC2 of the cores
 INPUT_VPP = 0.2            # V, differential input of the hd3 row
 
 
@@ -333,7 +337,7 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, ib_ua: tuple) ->
         w_fix = math.ceil(i_fix * 1e6 * 2) / 2              # 1 um of width a uA, 0.5 um fingers
         w_casc = max(4.0, 2.0 * math.ceil(i_d[n] * 1e6))  # 2 um a uA: weak inversion, small x
         i_mir = i_d[n] + w_fix * 1e-6
-        w_mir = max(1.0, round(MIRROR_UM_PER_UA * i_mir * 1e6, 1))
+        w_mir = max(1.0, round(MIRROR_DRAWN * MIRROR_UM_PER_UA * i_mir * 1e6, 1))
         p[f"w_fix{n}"], p[f"nf_fix{n}"] = w_fix, int(round(w_fix / 0.5))
         p[f"w_casc{n}"], p[f"nf_casc{n}"] = w_casc, _even(math.ceil(w_casc / 4))
         p[f"w_mir{n}"], p[f"l_mir{n}"], p[f"nf_mir{n}"] = w_mir, L_MIR, _even(math.ceil(w_mir / 2))
@@ -350,13 +354,15 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, ib_ua: tuple) ->
     per_um = meas["tt"]["r_ohm_per_um"]
     for n, r in zip((1, 2), r_ohm):
         p[f"w_r{n}"], p[f"l_r{n}"] = 0.69, round(r / per_um, 2)
-    # C: four MIM halves a node, less the gates that the node carries
+    # C: four MIM halves a node, less the gates and the CMFB Miller cap that the node carries
     cg = gate_cap(kit, groups)
+    c_cmfb = meas["tt"]["c_f_per_um2"] * CMFB_CC_UM ** 2
     c_mim = {}
     for n in (1, 2):
-        c_mim[n] = (s_tt.c - cg[n]) / 4
+        c_mim[n] = (s_tt.c - cg[n] - c_cmfb) / 4
         if c_mim[n] <= 0:
-            raise SizingH1Error(f"node {n}'s gates carry {cg[n] * 1e15:.0f} fF, more than C")
+            raise SizingH1Error(f"node {n}'s gates and CMFB cap carry "
+                                f"{(cg[n] + c_cmfb) * 1e15:.0f} fF, more than C")
         p[f"w_c{n}"] = round(math.sqrt(c_mim[n] / meas["tt"]["c_f_per_um2"]), 2)
     # the allowed Vc range, by the model over every point
     fmax = lambda vc: min(fc_at(s_tt, meas, q, vc, vcm, r_ohm, k, vc_tt) for q in POINTS)
@@ -462,7 +468,7 @@ def set_fixed_sink(cand: dict, n: int, i_fix_ua: float) -> None:
     p, core = cand["params"], cand["cores"][n]
     w_fix = math.ceil(i_fix_ua * 2) / 2
     p[f"w_fix{n}"], p[f"nf_fix{n}"] = w_fix, int(round(w_fix / 0.5))
-    w_mir = max(1.0, round(MIRROR_UM_PER_UA * (core["i_drain_tt_uA"] + w_fix), 1))
+    w_mir = max(1.0, round(MIRROR_DRAWN * MIRROR_UM_PER_UA * (core["i_drain_tt_uA"] + w_fix), 1))
     p[f"w_mir{n}"], p[f"nf_mir{n}"] = w_mir, _even(math.ceil(w_mir / 2))
     core["i_fix_uA"] = w_fix
 

@@ -1,0 +1,71 @@
+* hd3: resonator H1 tuned to 3.0 MHz, third harmonic of a 200 mVpp sine
+vdd vdd 0 {vdd}
+ib vdd ib {h1_iref}
+vvc vc 0 {h1_vc_tt}
+vvcm vcm 0 {h1_vcm}
+vd dp 0 dc 0 ac 1 sin(0 0.1 3meg)
+ep inp vcm dp 0 0.5
+en inn vcm dp 0 -0.5
+xdut inp inn outp outn vc vcm ib vdd 0 resonator_h1
+
+* sizing values, read back by the control block
+vqs qsized 0 {h1_q_sized}
+vvmin vcmin 0 {h1_vc_min}
+vvmax vcmax 0 {h1_vc_max}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+
+* operating point at the sizing's Vc
+op
+let out_cm_v = (v(outp) + v(outn))/2
+let node1_cm_v = (v(xdut.n1p) + v(xdut.n1n))/2
+let vc_start = v(vc)
+let vc_min_v = v(vcmin)
+let vc_max_v = v(vcmax)
+let q_sized = v(qsized)
+echo "out_cm_v = $&out_cm_v"
+echo "node1_cm_v = $&node1_cm_v"
+echo "vc_min_v = $&vc_min_v"
+echo "vc_max_v = $&vc_max_v"
+echo "q_sized = $&q_sized"
+set vc_min = "$&vc_min_v"
+set vc_max = "$&vc_max_v"
+
+* tune Vc by secant steps on the fitted fc
+shell $ROOT/build/venv/bin/python $ROOT/benches/polefit.py search start $&vc_start $&vc_min_v $&vc_max_v
+load search.raw
+set vc_try = "$&vc_next"
+repeat 8
+  alter vvc dc = $vc_try
+  ac dec 100 20k 40meg
+  let hr = real(v(outp,outn))
+  let hi = imag(v(outp,outn))
+  wrdata search.txt hr hi
+  shell $ROOT/build/venv/bin/python $ROOT/benches/polefit.py search search.txt $vc_try
+  load search.raw
+  set vc_tried = "$&vc_tried"
+  set vc_try = "$&vc_next"
+  if searching = 0
+    break
+  end
+end
+let fc_search_mhz = fc_tried/1e6
+let search_steps = steps
+echo "fc_search_mhz = $&fc_search_mhz"
+echo "search_steps = $&search_steps"
+alter vvc dc = $vc_tried
+let vc_tuned_v = $vc_tried
+echo "vc_tuned_v = $&vc_tuned_v"
+
+* 20 periods to settle, 10 saved at 64 points a period
+echo "f_in_hz = 3e6"
+tran 5.208333333n 10u 6.666666667u 1.302083333n
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+let vcm_out = (v(outp) + v(outn))/2
+wrdata tran.txt vout vcm_out
+.endc
+.end

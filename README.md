@@ -60,7 +60,7 @@ the one written through klayout.db, and each build report says so and why.
 | sky130 | opamp (two stages, Miller) | netlists/opamp.spice | yes | signoff run signoff/modulator-sky130.toml |
 | sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
 | sky130 | booster, gm_core1, gm_core2 (the merged Gm cores of H1) | netlists/ | not yet | the cores' group Gm and node conductance on the schematics (bench gmcore) |
-| sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | open in signoff/pending |
+| sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | every binding row but area judged on the schematic (benches tune and hd3) |
 | sky130 | quantizer | not yet | not yet | open in signoff/pending |
 
 Sizing (`python -m betweenkitsgmc.sizing --kit sky130`) writes build/sizing/KIT.json with the
@@ -98,7 +98,8 @@ through Gm = 2 un Cox (W/L) Vc:
 ## Benches
 
 The decks in benches/ run under signoff, which supplies the models, temperature, `{vdd}` and
-cells, or alone through `betweenkitsgmc.benchrun`, which prepends the same. The gm_cell decks
+cells, or alone through `betweenkitsgmc.benchrun`, which prepends the same (`run_bench` also
+sets `$ROOT` and runs the deck's post script as signoff does). The gm_cell decks
 place gm_cell as xdut with a 1 uA reference into ibias from the DUT's own supply, at Vc 0.2 V
 and vcm 0.9 V. The core deck takes its Vc and vcm from the sizing's `.param` include, which
 signoff includes through [spice] of signoff/modulator-sky130.toml. Every deck prints
@@ -110,7 +111,25 @@ signoff includes through [spice] of signoff/modulator-sky130.toml. Every deck pr
 | gm_cell_noise.sp | gmnoise | vn_in_3mhz_nvrthz, gm_3mhz_uav, vn_in_band_uvrms | outputs held at vcm, noise referred to v_inp - v_inn, band 2.9 to 3.1 MHz over 201 points, integrated by trapezoid |
 | gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs |
 | gm_core_loop.sp | gmcoreloop | vc_err1_mv, vc_err2_mv, loop_pm1_deg, loop_pm2_deg, loop_ugf1_mhz, loop_ugf2_mhz, loop_hf_margin1_db, loop_hf_margin2_db | both cores at Vc = h1_vc_max, AC source on vc, each core probed in branch 3 as gm_cell_loop.sp probes gm_cell; rows at -40, 27 and 125 C |
+| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, vn_in_uvrms, idd_max_ua; out_cm_v, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, ngspice's integral in V rms) and the supply current; the response and current at vc_min and vc_max; the largest current of a 17-point sweep of Vc over its range. Post script benches/polefit.py |
+| hd3.sp | hd3 | hd3_dbc; hd2_dbc, fund_vpk, out_swing_vpp, out_cm_mean_v, out_cm_pp_mv for the datasheet | tuned as tune.sp, then a 200 mVpp differential sine at 3.0 MHz, 20 periods to settle and 10 saved at 64 points a period (step at most a quarter of that). Post script benches/spectrum.py: an FFT of the saved periods with no window |
 | gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |
+
+The pole pair, not the peak of abs(H), gives fc and Q. benches/polefit.py fits (a1 s + a0) /
+(s^2 + b1 s + b0) to the complex response over 0.5 to 2 times the peak, then over 0.5 to 2
+times the fitted fc until the window stays, and reads fc = sqrt(b0) / 2 pi and Q = sqrt(b0) /
+b1. The Vc search runs inside the deck: each step `alter`s the Vc source, sweeps, writes the
+response and calls polefit.py through ngspice's `shell`, which leaves the next Vc in a rawfile
+that the deck loads. The first step takes fc in proportion to Vc, and secant steps follow, at
+most 8 sweeps, until fc is within 0.02 % of 3.0 MHz. A step that finds no pole pair ends the
+search, and the deck goes on at the last Vc tried.
+
+q_err_pct, vn_in_uvrms and hd3_dbc are printed under these names only where fc is within
+0.1 % of 3.0 MHz and Vc lies inside (vc_min, vc_max). Otherwise they are printed as
+q_err_untuned_pct, vn_in_untuned_uvrms and hd3_untuned_dbc, which no row reads, so the rows
+fail. Where nothing resonates at vc_max, fc_vcmax_mhz reads 0; fc_vcmin_mhz, an upper limit,
+is then not printed. A dead output prints no harmonic. The post scripts exit non-zero only for
+a missing or garbled file, or a record that does not hold a whole number of periods.
 
 signoff/pending lists everything that is not met or not built yet. doc/design_review.rst maps
 each design-review finding to the test or run that handles it; doc/ci-time.md is the measured
@@ -130,4 +149,5 @@ time ledger, and doc/studies/ holds the studies.
     benches/      ngspice decks that print `name = number`
     signoff/      NAME.toml (the project's part), NAME.limits.toml (locked copies), pending
     doc/          design_review.rst, ci-time.md, studies/
-    tests/        test_*.py; cases/ (inputs the project writes); fixtures/; faults/
+    tests/        test_*.py; cases/ (inputs the project writes, such as the behavioural H1
+                  ideal_h1.spice that the bench tests run); fixtures/; faults/ (planted bugs)

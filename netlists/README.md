@@ -222,7 +222,14 @@ By the sizing's hand estimate, one triode drain carries 16.8 uA in core 1 and 21
 at tt with Vc = 0.170 V, and 38.9 uA and 49.2 uA at ff_low, -40 C, 1.98 V with Vc at 0.350 V.
 Each mirror carries that current plus the fixed sink. The sizing widens the cascodes (nmos
 l=0.5) with this current to w=34 nf=10 in core 1 and w=44 nf=12 in core 2, and the mirrors
-(pmos l=2) to w=14 nf=8 and w=17.4 nf=10.
+(pmos l=2) to w=27.9 nf=14 and w=34.9 nf=18. The mirrors are drawn twice as wide as the
+output's saturation margin needs (1.28 um a uA). At half that width the diode XM9 needs about
+1.38 V of VSG at ff_low, -40 C and 1.62 V near vc_max (an operating-point run, not kept in the
+project), which leaves the cascode XM5 no VDS.
+There fc at vc_max read 2.93 MHz, below the 3.0 MHz that the same run tuned to at Vc = 0.093 V
+(`signoff sim signoff/modulator-sky130.toml tune --corner ff_low --schematic` on the narrower
+mirrors). At the drawn width that point reads 9.07 MHz at vc_max in the sign-off run. XM5 still
+leaves saturation at the top of the range there.
 
 The mirrors are simple, not cascoded as in gm_cell, because the netlists are kit-neutral and
 the same topology must fit SG13G2 at 1.08 V and 125 C. A probe run on SG13G2 found that the
@@ -232,6 +239,14 @@ architecture, section 7). One CMFB serves the whole core because every group dri
 two outputs through the same cascodes and mirrors, so a core has one output common mode to
 hold. Its range must cover the mismatch of the summed drain current, which is why the fixed
 sinks scale with the core's current.
+
+XCC1 and XCC2 (mim w=l=10, about 0.2 pF each, top plate on the output) are Miller capacitors
+from outp and outn to vcmfb. Without them the common-mode loop of H1 oscillates near 2.5 MHz
+with a swing of about 1 V, which no AC run shows: the outputs carry little capacitance to
+ground, because C is floating across each node, and the vcmfb pole falls inside the loop's
+bandwidth. With them a common-mode kick settles within 1 us at all five sizing points. For
+the differential signal vcmfb is quiet, so each capacitor adds its value to C of one side,
+and the sizing takes it off the MIM halves.
 
 ## resonator_h1
 
@@ -275,9 +290,9 @@ bottom-plate parasitic loads both sides alike.
 The floating elements map onto eq. 4.15 as follows. A floating resistor R across a node adds
 2/R to the node's conductance. A floating capacitor Cf across a node adds 2 Cf to the node's C.
 The two MIM halves of a node are in parallel, so each half is a quarter of C less the gate
-capacitance Cg that one side of the node carries, (C - Cg) / 4. Cg counts two devices of each
-group whose gates sit on the node (Gm2 and Gd1 on node 1, Gm4 and Gd2 on node 2) and one CMFB
-sense device.
+capacitance Cg and the CMFB Miller capacitor that one side of the node carries, (C - Cg -
+Ccc) / 4. Cg counts two devices of each group whose gates sit on the node (Gm2 and Gd1 on
+node 1, Gm4 and Gd2 on node 2) and one CMFB sense device.
 
 You must source one 2 uA reference into ibias. The pin is the ibias net of both cores, so the
 two reference diodes XM31 split it, 1 uA each, and every bias of both cores is mirrored from
@@ -291,12 +306,12 @@ benches.
 | Quantity | Value | Bench parameter |
 |----------|-------|-----------------|
 | C a side of each node (impedance level k = 2.00) | 2.00 pF | h1_c_pf |
-| MIM half, node 1 and node 2 | 486 fF (w=l=15.5 um), with Cg 57.2 fF and 57.6 fF | |
+| MIM half, node 1 and node 2 | 435 fF (w=l=14.6 um), with Cg 57.2 fF and 57.6 fF and the CMFB's XCC1 (0.2 pF) | |
 | R1, R2 | 920 kohm each (w=0.69 l=292 um), 2/R = 2.17 uS of G1 = G2 = 14.5 uS | |
 | vcm | 1.08 V | h1_vcm |
 | Vc range | 0.0175 to 0.352 V | h1_vc_min, h1_vc_max |
 | Vc tuned for 3.0 MHz at tt | 0.170 V | h1_vc_tt |
-| Q_sized | 1.47 | h1_q_sized |
+| Q_sized | 1.52 | h1_q_sized |
 
 Within the Vc range, by the sizing's model, every one of the five sizing points can be tuned
 from 0.75 to 3.0 MHz. Q_sized includes each core's cascode lag and mirror pole, and without
@@ -305,8 +320,8 @@ them the damping alone gives 1.30.
 The sizing also writes a current ledger and a noise ledger (h1["ledgers"]), from schematic runs
 of each core with its outputs held at vcm. They put the supply current of H1 at 290 uA at tt
 with the tuned Vc and at 448 uA at worst (ff_low, -40 C, 1.98 V with Vc at vc_max), against the
-500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 59.7 uV rms
-at tt and 77.7 uV rms at ff_low, -40 C, 1.98 V, above the 60 uV of the noise_3mhz row. None of
+500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 61.8 uV rms
+at tt and 79.4 uV rms at ff_low, -40 C, 1.98 V, above the 60 uV of the noise_3mhz row. None of
 the six candidates of the sizing came under 60 uV at its worst point.
 
 booster, gm_core1, gm_core2 and resonator_h1 have no layout yet. `make netlists` binds them to

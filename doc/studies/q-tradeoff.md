@@ -28,7 +28,7 @@ Q_sized is the Q of the dominant pole pair with each core's regulated-cascode la
 pole included (design review R2). The lag of a core is (s + wu) / (s (1 + x) + wu) with x the
 sum of the triode gds over the cascode's gm and wu the booster's unity-gain frequency, and the
 mirror's pole acts on half of the output current. Both come from hand formulas on the nominal
-sizes. They raise Q from 1.30 to 1.47. The cascodes are widened with each core's current to
+sizes. They raise Q from 1.30 to 1.52. The cascodes are widened with each core's current to
 2 um a uA, which brings x to 0.187. This is above the 0.15 that the review aimed at. In weak
 inversion x cannot fall below about n UT (Vov - Vc) / (Vov Vc - Vc^2 / 2), 0.16 at the tuned
 point at tt, so a wider cascode gains little. The Q budget carries the lag instead.
@@ -75,10 +75,10 @@ No candidate holds the noise row. At its worst point, ff_low at -40 C, the tuned
 and (Vov - Vc) / Vc reaches about 4.3, so the booster noise of core 2, which adds on the shared
 drains, is the largest term. More booster current lowers it (8 uA tails give 6 uV less than
 4 uA at the same k), and a larger k lowers the rest, but each step costs current at vc_max at
-the same point, where the triode current is largest. The chosen design has 77.7 uV at
-ff_low/-40 C and 59.7 uV at tt against the 60 uV row, and 448 uA against the 500 uA row. The
-row noise_3mhz stays open in signoff/pending with the ledger's figure until the benches judge
-it on the circuit.
+the same point, where the triode current is largest. The chosen design has 79.4 uV at
+ff_low/-40 C and 61.8 uV at tt against the 60 uV row, and 448 uA against the 500 uA row. The
+mirrors are drawn twice as wide as the window needs, for the headroom of their diodes at
+ff_low/-40 C/1.62 V (netlists/README.md), which adds about 2 uV to the noise ledger at tt.
 
 Other booster designs were tried in probe runs while this sizing was written, none kept in the
 repository. The two-stage opamp of gm_cell as the booster (1.5 uA tail) gave 105 uV at tt at
@@ -101,12 +101,12 @@ needed wider loads, which gave back the gain, and reached 501 uA.
 
 | k (C in pF) | booster tails, core 1 and 2 (uA) | noise, worst point (uV) | current at vc_max, worst point (uA) | current within 450 uA |
 |---|---|---|---|---|
-| 2 | 4, 8 | 83.3 (ff_cold) | 432 (ff_cold) | yes |
-| 2 | 8, 8 | 77.7 (ff_cold) | 448 (ff_cold) | yes |
-| 2.25 | 4, 8 | 81.0 (ff_cold) | 470 (ff_cold) | no |
-| 2.25 | 8, 8 | 75.3 (ff_cold) | 486 (ff_cold) | no |
-| 2.5 | 4, 8 | 79.4 (ff_cold) | 509 (ff_cold) | no |
-| 2.5 | 8, 8 | 73.6 (ff_cold) | 523 (ff_cold) | no |
+| 2 | 4, 8 | 84.9 (ff_cold) | 432 (ff_cold) | yes |
+| 2 | 8, 8 | 79.4 (ff_cold) | 448 (ff_cold) | yes |
+| 2.25 | 4, 8 | 82.5 (ff_cold) | 471 (ff_cold) | no |
+| 2.25 | 8, 8 | 76.8 (ff_cold) | 487 (ff_cold) | no |
+| 2.5 | 4, 8 | 80.7 (ff_cold) | 508 (ff_cold) | no |
+| 2.5 | 8, 8 | 75.0 (ff_cold) | 524 (ff_cold) | no |
 
 Chosen: k = 2, booster tails 8 and 8 uA.
 
@@ -115,7 +115,7 @@ Chosen: k = 2, booster tails 8 and 8 uA.
 | quantity | value |
 |---|---|
 | Q of the damped denominator, before the lag | 1.300 |
-| Q_sized (cascode lag and mirror pole included) | 1.466 |
+| Q_sized (cascode lag and mirror pole included) | 1.522 |
 | dynamic scaling K of node 1 | 1.476 |
 | peak swing a side at 3.0 MHz, 200 mVpp in (mV) | 121 |
 | C (pF) | 2 |
@@ -127,38 +127,68 @@ Chosen: k = 2, booster tails 8 and 8 uA.
 | R1 = R2, floating (Mohm) | 0.920 |
 | fc floor at ff_hot (MHz) | 0.231 |
 | core 1: x = sum gds / gm of the cascode | 0.187 |
-| core 1: booster unity gain, mirror pole (MHz) | 25, 62 |
+| core 1: booster unity gain, mirror pole (MHz) | 25, 41 |
 | core 1: drain current at tt and worst (uA) | 16.8, 38.9 |
 | core 2: x = sum gds / gm of the cascode | 0.187 |
-| core 2: booster unity gain, mirror pole (MHz) | 25, 62 |
+| core 2: booster unity gain, mirror pole (MHz) | 25, 40 |
 | core 2: drain current at tt and worst (uA) | 21.2, 49.2 |
 
 ### CMFB range (design review R3)
 
 | core | sigma at tt (uA) | range (uA) | 4 sigma at the worst current (uA) | holds |
 |---|---|---|---|---|
-| 1 | 0.448 | 5 | 4.49 | yes |
-| 2 | 0.539 | 6 | 5.37 | yes |
+| 1 | 0.447 | 5 | 4.41 | yes |
+| 2 | 0.538 | 6 | 5.26 | yes |
 
 ### Chord Gm at ss_hot and vc_max with the swing (design review R5)
 
 | group | chord Gm (uA/V) | 3.0 MHz need, C high (uA/V) | holds |
 |---|---|---|---|
-| gm1 | 20.95 | 20.52 | yes |
-| gm4 | 54.40 | 52.53 | yes |
-| gd1 | 14.27 | 13.87 | yes |
-| gm3 | 71.49 | 68.22 | yes |
-| gm2 | 29.93 | 29.20 | yes |
-| gd2 | 14.27 | 13.87 | yes |
+| gm1 | 21.06 | 20.52 | yes |
+| gm4 | 54.69 | 52.53 | yes |
+| gd1 | 14.35 | 13.87 | yes |
+| gm3 | 71.88 | 68.22 | yes |
+| gm2 | 30.10 | 29.20 | yes |
+| gd2 | 14.35 | 13.87 | yes |
 
 ### Ledgers at each point
 
 | point | tuned Vc (V) | noise (uV, row 60) | current at the tuned Vc (uA) | current at vc_max (uA, row 500) | largest noise terms (uV) |
 |---|---|---|---|---|---|
-| tt | 0.1700 | 59.7 | 290 | 368 | core2 mirror 23.2, core2 triode gm3 22.6, core2 booster d3 17.3 |
-| ss_hot | 0.3335 | 48.4 | 303 | 307 | core2 triode gm3 24.1, core2 mirror 22.3, core2 sink 15.1 |
-| ss_cold | 0.1405 | 47.7 | 275 | 305 | core2 triode gm3 19.2, core2 mirror 18.6, core2 booster d3 13.4 |
-| ff_cold | 0.0913 | 77.7 | 270 | 448 | core2 booster d3 27.1, core2 booster d4 27.1, core2 booster d1 26.9 |
-| ff_hot | 0.2148 | 74.1 | 303 | 363 | core2 mirror 29.3, core2 triode gm3 26.9, core2 booster d3 21.4 |
+| tt | 0.1700 | 61.8 | 290 | 368 | core2 mirror 26.8, core2 triode gm3 22.6, core2 booster d3 17.3 |
+| ss_hot | 0.3335 | 51.0 | 304 | 308 | core2 mirror 25.9, core2 triode gm3 24.2, core2 sink 15.3 |
+| ss_cold | 0.1405 | 49.7 | 275 | 330 | core2 mirror 21.8, core2 triode gm3 19.3, core2 booster d3 13.4 |
+| ff_cold | 0.0913 | 79.4 | 270 | 448 | core2 mirror 27.9, core2 booster d3 27.1, core2 booster d4 27.1 |
+| ff_hot | 0.2148 | 76.5 | 303 | 363 | core2 mirror 33.5, core2 triode gm3 27.0, core2 booster d3 21.4 |
 
 <!-- end of generated tables -->
+
+## Part two: Q of H1 on its schematic
+
+The bench tune (benches/tune.sp with benches/polefit.py) tunes H1 to 3.0 MHz at each of the 27
+points of the specification, three corners at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V,
+and fits the pole pair there. The table below is from `signoff run
+signoff/modulator-sky130.toml --only spec` on the sources of the commit that holds this file,
+printed by doc/studies/q_points_table.py from the run's spec/values.csv. Each cell is Q with its
+error against Q_sized, the figure of the q_3mhz row (limit +/-20 %).
+
+| corner | temp (C) | Q at 1.62 V (error) | Q at 1.8 V (error) | Q at 1.98 V (error) |
+|---|---|---|---|---|
+| tt | -40 | 1.523 (+0.1 %) | 1.535 (+0.9 %) | 1.542 (+1.3 %) |
+| tt | 27 | 1.532 (+0.6 %) | 1.550 (+1.9 %) | 1.559 (+2.4 %) |
+| tt | 125 | 1.521 (-0.1 %) | 1.549 (+1.8 %) | 1.561 (+2.6 %) |
+| ss_high | -40 | 1.569 (+3.1 %) | 1.580 (+3.8 %) | 1.586 (+4.2 %) |
+| ss_high | 27 | 1.568 (+3.0 %) | 1.585 (+4.1 %) | 1.593 (+4.7 %) |
+| ss_high | 125 | 1.550 (+1.9 %) | 1.575 (+3.5 %) | 1.586 (+4.2 %) |
+| ff_low | -40 | 1.459 (-4.1 %) | 1.472 (-3.3 %) | 1.478 (-2.9 %) |
+| ff_low | 27 | 1.474 (-3.2 %) | 1.493 (-1.9 %) | 1.501 (-1.4 %) |
+| ff_low | 125 | 1.469 (-3.5 %) | 1.498 (-1.6 %) | 1.510 (-0.8 %) |
+
+Q stays within -4.1 % and +4.7 % of Q_sized. It is highest at ss_high and lowest at
+ff_low/-40 C, and at every corner it rises with the supply by 1 to 3 %. The causes were not
+separated. The spread uses about a quarter of what the row allows on the schematic, and what
+the extraction adds is measured with the layout.
+
+What this Q costs the loop's SNR is left open. The loop model that would tell (the loop bench of
+the architecture, with each node's conductance measured) is not written yet, and its row
+loop_snr is not measured.
