@@ -26,17 +26,28 @@ def limits():
 
 
 @pytest.fixture(scope="module")
-def design():
+def sized(tmp_path_factory):
     path = sizing.SIZING_DIR / "sky130.json"
     if not path.is_file():
-        pytest.fail(f"{path} is missing: run python -m betweenkitsgmc.sizing --kit sky130 first")
-    return json.loads(path.read_text())["h1"]
+        # Size into a temporary folder with the shared run cache, as test_h1_sim does.
+        print("\nno build/sizing/sky130.json: sizing sky130 first")
+        path = sizing.write("sky130", tmp_path_factory.mktemp("sizing") / "sky130.json",
+                            cache_dir=sizing.SIZING_DIR)
+    return json.loads(path.read_text())
 
 
 @pytest.fixture(scope="module")
-def faulty(design, tmp_path_factory):
-    """resonator_h1 bound from a copy of netlists/ with the patch applied."""
+def design(sized):
+    return sized["h1"]
+
+
+@pytest.fixture(scope="module")
+def faulty(sized, design, tmp_path_factory):
+    """resonator_h1 bound from a copy of netlists/ with the patch applied, and the sizing's
+    .param lines."""
     work = tmp_path_factory.mktemp("cmfb_fault")
+    params = work / "sky130.param.sp"
+    params.write_text("* sizing parameters\n" + "\n".join(sizing.param_lines(sized)) + "\n")
     shutil.copytree(ROOT / "netlists", work / "netlists")
     head = PATCH.read_text().splitlines()[:10]
     assert any("deliberate test bug" in line.lower() for line in head), \
@@ -51,20 +62,20 @@ def faulty(design, tmp_path_factory):
         assert line.split()[2] == "vss", f"the patch leaves {device}'s gate on {line.split()[2]}"
     path = load("resonator_h1", KIT, design["design"]["params"],
                 netlist_dir=work / "netlists").write(work / "resonator_h1.spice")
-    return work, path
+    return work, path, params
 
 
 @pytest.fixture(scope="module")
 def runs(faulty):
     """tune and hd3 at each corner on the faulty H1; a voided run raises here."""
-    work, path = faulty
+    work, path, params = faulty
     out = {}
     for point in POINTS:
         for bench in ("tune", "hd3"):
             print(f"\nrunning {bench} at {point} with the CMFB sense cut")
             out[bench, point] = benchrun.run_bench(
                 ROOT / "benches" / f"{bench}.sp", corners.header(KIT, point),
-                [path, sizing.SIZING_DIR / "sky130.param.sp"], work / f"{bench}_{point}",
+                [path, params], work / f"{bench}_{point}",
                 post=POST[bench])
             for name in ("out_cm_v", "fc_vcmax_mhz", "fc_search_mhz", "vc_tuned_v", "tuned",
                          "hd3_dbc", "hd3_untuned_dbc", "idd_max_ua"):

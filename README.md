@@ -101,8 +101,9 @@ The decks in benches/ run under signoff, which supplies the models, temperature,
 cells, or alone through `betweenkitsgmc.benchrun`, which prepends the same (`run_bench` also
 sets `$ROOT` and runs the deck's post script as signoff does). The gm_cell decks
 place gm_cell as xdut with a 1 uA reference into ibias from the DUT's own supply, at Vc 0.2 V
-and vcm 0.9 V. The core deck takes its Vc and vcm from the sizing's `.param` include, which
-signoff includes through [spice] of signoff/modulator-sky130.toml. Every deck prints
+and vcm 0.9 V. The core and resonator decks take Vc, vcm, the Vc range, Q_sized and the
+reference current from the sizing's `.param` include, which signoff includes through [spice]
+of signoff/modulator-sky130.toml. Every deck prints
 `name = number` lines.
 
 | deck | signoff bench | figures | method |
@@ -146,7 +147,8 @@ time ledger, and doc/studies/ holds the studies.
       devices.py (device lines) sizing.py netlist.py export.py build.py benchrun.py ledger.py
       h1.py (H1 algebra) sizing_h1.py (H1's sizing) ledger_h1.py (H1's ledgers)
       corners.py (the sizing's corner points and ngspice runs)
-    benches/      ngspice decks that print `name = number`
+    benches/      ngspice decks that print `name = number`, and the post scripts polefit.py and
+                  spectrum.py
     signoff/      NAME.toml (the project's part), NAME.limits.toml (locked copies), pending
     doc/          design_review.rst, ci-time.md, studies/
     tests/        test_*.py; cases/ (inputs the project writes, such as the behavioural H1
