@@ -47,16 +47,16 @@ datasheet or report figure is affected.
        fc_075mhz_reach passes falsely.
      - high
      - The fc and Q of a response come from a biquad fit to the complex AC response (the post
-       script benches/polefit.py), checked against a second simulation and a hand
-       calculation of eq. 4.15. Sizing asserts that the fc floor 1/(2 pi C sqrt(R1 R2)) is
+       script benches/polefit.py), checked against a second simulation and against eq. 4.15
+       evaluated in a test. Sizing asserts that the fc floor 1/(2 pi C sqrt(R1 R2)) is
        at most 0.375 MHz at ff_low/125 C.
      - ``tests/test_benches.py::test_fit_follows_the_pole_where_the_peak_sits_below_it``
        reproduces this case (peak 0.731 MHz, pole 1.051 MHz) and the fit returns the pole.
-       ``tests/test_h1_sim.py::test_polefit_against_eq_4_15_by_hand`` compares the fit of
+       ``tests/test_h1_sim.py::test_polefit_against_eq_4_15`` compares the fit of
        H1's response at tt with eq. 4.15 at Vc = 0.17 and 0.085 V. ngspice's .pz gave up on
        H1 (iteration limit, poles at 1e8 rad/s that the response does not have), so
        ``test_polefit_against_a_ringdown_at_tt`` takes the pole pair from H1's step response
-       as the second simulation. ``tests/test_benches.py::test_tune_on_an_ideal_h1_against_hand_figures``
+       as the second simulation. ``tests/test_benches.py::test_tune_on_an_ideal_h1_against_its_formulas``
        runs benches/tune.sp on a behavioural H1 with known fc, Q, noise and current. Sizing
        asserts the floor (0.23 MHz at ff_low/125 C), and
        ``tests/test_sizing.py::test_h1_fc_floor_past_its_limit_fails`` shows a design past it
@@ -246,9 +246,10 @@ datasheet or report figure is affected.
        ss_high/125 C/1.62 V and ff_low/-40 C/1.98 V. out_cm_v reads 1.67, 1.51 and 1.83 V,
        above the window's 1.134 V, and no run is voided. The search finds no 3.0 MHz, so
        hd3_3mhz fails at every corner (and q_3mhz and noise_3mhz with it). fc_3mhz_reach does
-       not fail: fc at vc_max reads 6.87, 5.07 and 10.4 MHz, because node 2's PMOS mirrors in
-       triode add conductance to the node, which raises fc while Q falls to 0.6 to 0.9. That
-       case is kept as a listed miss
+       not fail: fc at vc_max reads 6.87, 5.07 and 10.4 MHz, with Q 0.6 to 0.9. An
+       operating-point run at tt at vc_max (not kept) found core 2's output PMOS XM10 and XM14
+       in triode (vsd 0.18 V against vdsat 0.25 V). Their conductance adds to node 2's, which
+       raises fc by eq. 4.15. That case is kept as a listed miss
        (``misses:test_cmfb_fault::test_fc_reach_row_fails_under_the_fault``).
 
 Weaknesses found while building gm_cell

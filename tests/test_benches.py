@@ -250,11 +250,11 @@ def run_ideal(bench, tmp_path, *params):
     return figures
 
 
-def test_tune_on_an_ideal_h1_against_hand_figures(tmp_path):
+def test_tune_on_an_ideal_h1_against_its_formulas(tmp_path):
     out = run_ideal("tune", tmp_path)
     # fc = 3.0 MHz x Vc / 0.2 V, Q = 1.5 against q_sized 1.4, two 50 kohm input resistors
     noise = math.sqrt(2 * 4 * BOLTZMANN * 300.15 * 50e3 * 0.2e6) * 1e6
-    report("vn_hand_uvrms", noise)
+    report("vn_formula_uvrms", noise)
     assert out["vc_tuned_v"] == pytest.approx(0.2, rel=1e-3)
     assert out["search_steps"] <= 5
     assert out["fc_vcmax_mhz"] == pytest.approx(3.75, rel=1e-4)
@@ -286,17 +286,17 @@ def test_tune_on_a_dead_h1_still_measures(tmp_path):
     assert out["idd_max_ua"] == pytest.approx(152, rel=1e-4)
 
 
-def test_hd3_on_an_ideal_h1_against_hand_figures(tmp_path):
+def test_hd3_on_an_ideal_h1_against_its_formula(tmp_path):
     out = run_ideal("hd3", tmp_path, ".param fx_a3=1")
     # x = v - v^3 ahead of Gm1 and Gm3: its third harmonic through H1 at 9 MHz
     section = h1.Section(2e-5, 3.5543e-5, 2e-5, -3.5543e-5, 1.25664e-5, 1.25664e-5, 2e-12)
     w, amp = 2 * math.pi * 3e6, 0.1
     fund = abs(h1.h1_response(section, w)) * amp * (1 - 0.75 * amp * amp)
     third = abs(h1.h1_response(section, 3 * w)) * amp ** 3 / 4
-    hand = 20 * math.log10(third / fund)
-    report("hd3_hand_dbc", hand)
+    expected = 20 * math.log10(third / fund)
+    report("hd3_formula_dbc", expected)
     assert out["fund_vpk"] == pytest.approx(fund, rel=1e-3)
-    assert out["hd3_dbc"] == pytest.approx(hand, abs=0.5)
+    assert out["hd3_dbc"] == pytest.approx(expected, abs=0.5)
 
 
 def test_hd3_out_of_range_prints_no_tuned_row(tmp_path):

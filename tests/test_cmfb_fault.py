@@ -1,5 +1,4 @@
 """CMFB sense fault of H1 on the schematic."""
-import json
 import shutil
 import subprocess
 import sys
@@ -26,28 +25,17 @@ def limits():
 
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    path = sizing.SIZING_DIR / "sky130.json"
-    if not path.is_file():
-        # Size into a temporary folder with the shared run cache, as test_h1_sim does.
-        print("\nno build/sizing/sky130.json: sizing sky130 first")
-        path = sizing.write("sky130", tmp_path_factory.mktemp("sizing") / "sky130.json",
-                            cache_dir=sizing.SIZING_DIR)
-    return json.loads(path.read_text())
+def design(sizing_data):
+    return sizing_data["h1"]
 
 
 @pytest.fixture(scope="module")
-def design(sized):
-    return sized["h1"]
-
-
-@pytest.fixture(scope="module")
-def faulty(sized, design, tmp_path_factory):
+def faulty(sizing_data, design, tmp_path_factory):
     """resonator_h1 bound from a copy of netlists/ with the patch applied, and the sizing's
     .param lines."""
     work = tmp_path_factory.mktemp("cmfb_fault")
     params = work / "sky130.param.sp"
-    params.write_text("* sizing parameters\n" + "\n".join(sizing.param_lines(sized)) + "\n")
+    params.write_text("* sizing parameters\n" + "\n".join(sizing.param_lines(sizing_data)) + "\n")
     shutil.copytree(ROOT / "netlists", work / "netlists")
     head = PATCH.read_text().splitlines()[:10]
     assert any("deliberate test bug" in line.lower() for line in head), \
@@ -100,8 +88,8 @@ def test_hd3_row_fails_under_the_fault(runs):
     assert failed, "hd3_3mhz holds at every corner with the CMFB sense cut"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the fc at vc_max stays above 3.0 MHz with the "
-                   "CMFB sense cut, because node 2's mirrors in triode add conductance and raise fc")
+@pytest.mark.xfail(strict=True, reason="listed miss: with the CMFB sense cut, fc at vc_max stays "
+                   "above 3.0 MHz at all three corners")
 def test_fc_reach_row_fails_under_the_fault(runs):
     row = limits()["fc_3mhz_reach"]
     failed = [point for point in POINTS if runs["tune", point]["fc_vcmax_mhz"] < row["min"]]

@@ -1,5 +1,4 @@
 """H1 sizing against simulation."""
-import json
 import math
 import sys
 from pathlib import Path
@@ -20,20 +19,6 @@ KIT = get_kit("sky130")
 F0 = 3.0e6
 BAND = (2.9e6, 3.1e6)
 CELL_VC, CELL_VCM = 0.2, 0.9          # gm_cell's design point
-
-
-@pytest.fixture(scope="module")
-def sizing_data(tmp_path_factory):
-    path = sizing.SIZING_DIR / "sky130.json"
-    if not path.is_file():
-        # Size into a temporary folder, as test_sizing does. Without the run cache this takes
-        # minutes, and test_sizing then finds its runs cached.
-        print("\nno build/sizing/sky130.json: sizing sky130 first")
-        path = sizing.write("sky130", tmp_path_factory.mktemp("sizing") / "sky130.json",
-                            cache_dir=sizing.SIZING_DIR)
-    data = json.loads(path.read_text())
-    assert data.get("h1"), f"{path} holds no H1 design"
-    return data
 
 
 @pytest.fixture(scope="module")
@@ -256,8 +241,8 @@ def test_r2_q_and_fc_from_ac_fit(design, bench_params, resonator, work):
     assert off_by(fit["fc"], F0) < 0.03, f"fc {fit['fc'] / 1e6:.4f} MHz is {off_by(fit['fc'], F0):.1%} off 3.0 MHz"
 
 
-def hand_section(design, vc):
-    """H1 of eq. 4.15 at Vc by hand: every Gm and damping group in proportion to Vc from the
+def formula_section(design, vc):
+    """H1 of eq. 4.15 at Vc: every Gm and damping group in proportion to Vc from the
     sizing's targets at tt, R1 and R2 fixed."""
     gm, groups, r = design["gm_uA_V"], design["groups"], design["r_ohm"]
     k = vc / design["vc_tt_V"] * 1e-6
@@ -267,18 +252,18 @@ def hand_section(design, vc):
 
 
 @pytest.mark.parametrize("share", [1.0, 0.5])
-def test_polefit_against_eq_4_15_by_hand(design, bench_params, resonator, work, share):
+def test_polefit_against_eq_4_15(design, bench_params, resonator, work, share):
     vc = share * design["vc_tt_V"]
-    w0, q = h1.w0_q(hand_section(design, vc))
+    w0, q = h1.w0_q(formula_section(design, vc))
     fit = polefit.fit_response(*ac_response(design, bench_params, vc, "tt", resonator, work))
     report("vc_v", vc)
-    report("fc_hand_mhz", w0 / 2 / math.pi / 1e6)
+    report("fc_eq_4_15_mhz", w0 / 2 / math.pi / 1e6)
     report("fc_fit_mhz", fit["fc"] / 1e6)
-    report("q_hand", q)
+    report("q_eq_4_15", q)
     report("q_fit", fit["q"])
-    assert off_by(fit["fc"], w0 / 2 / math.pi) < 0.05, "the fit's fc is off eq. 4.15 by hand"
+    assert off_by(fit["fc"], w0 / 2 / math.pi) < 0.05, "the fit's fc is off eq. 4.15"
     # The cascode and mirror lags raise Q by about a sixth (R2), which eq. 4.15 leaves out.
-    assert off_by(fit["q"], q) < 0.25, "the fit's Q is off eq. 4.15 by hand"
+    assert off_by(fit["q"], q) < 0.25, "the fit's Q is off eq. 4.15"
 
 
 def ringdown(time, values):
