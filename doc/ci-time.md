@@ -34,10 +34,26 @@ one run on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`).
 | `bash .ci/run` | as above, with the cold sizing inside `make test` | 214 s (one run) |
 
 The core bench is slow for its size because each operating point of the cores goes through
-gmin stepping. What is not in this ledger yet: the resonator's benches tune (27 runs a kit), hd3
-(37), the two CMFB fault entries (27 + 27 more), the ring fault, the primitives' benches and
-the quantizer's (architecture section 13). They are timed here when they land. With 214 s now
-against 3600 s, a small bench costs about 5 to 20 s a run under signoff on 2 cores, and the
-per-run cost of the SKY130 model load is the figure to watch as the run count grows: a
-one-transistor tt deck took 4.0 s wall in ngspice alone (`time ngspice -b`, unpinned, on the
-first day), nearly all of it the model load.
+gmin stepping.
+
+The third set was run on 2026-12-21 on the same AMD EPYC with H1's benches tune and hd3 on the
+schematic. The `.ci/run` is from commit "CMFB fault test sizes first where no sizing exists;
+README bench notes", one run on a clean clone with an empty HOME (`taskset -c 0,1 bash
+.ci/run`). The other steps are from commit "Sizing fixture shared in tests/conftest.py; test
+names and fault notes say what was run", which changes only the tests' fixtures and names.
+
+| step | what runs | wall time (median) |
+|---|---|---|
+| `signoff sim signoff/modulator-sky130.toml tune --corner tt --schematic` | bench tune at the 9 points of tt (temp x vdd), 2 to 4 sweeps each in the Vc search | 49.2 s |
+| `signoff sim signoff/modulator-sky130.toml hd3 --corner tt --schematic` | bench hd3 at the 9 points of tt and the 10 mismatch samples | 113.7 s |
+| `make test`, warm | pytest, 267 tests, with the bench tests on the behavioural H1 and the CMFB fault test (tune and hd3 at three corners on the faulty schematic) | 120.3 s |
+| `bash .ci/run` | a cold sizing inside `make test` (190 s for the tests), then `make`: the sign-off run with tune at 27 points, hd3 at 27 points and 10 samples (its spec check 365 s) | 588 s (one run) |
+
+`signoff sim` exits 1 on tune because the noise_3mhz row misses on the schematic. The time is
+still the whole bench. On 2 cores tune takes about 5.5 s of wall time a point and hd3 about
+6 s (the medians above over their 9 and 19 runs). The sign-off run holds 64 such runs.
+
+What is not in this ledger yet: the two CMFB fault entries (tune and hd3 at 27 points each,
+about 54 more runs, near 5.5 minutes at the same rate), the ring fault, the extraction of H1, the
+primitives' benches and the quantizer's (architecture section 13). They are timed here when
+they land. With 588 s now against 3600 s, there is room for them.
