@@ -1,9 +1,13 @@
 """Shared test fixtures."""
 import json
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from betweenkitsgmc import sizing
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="session")
@@ -19,3 +23,12 @@ def sizing_data(tmp_path_factory):
     data = json.loads(path.read_text())
     assert data.get("h1"), f"{path} holds no H1 design"
     return data
+
+
+@pytest.fixture(scope="session")
+def bench_posts():
+    """Each bench's post script as signoff/modulator-sky130.toml gives it."""
+    config = tomllib.loads((ROOT / "signoff" / "modulator-sky130.toml").read_text())
+    posts = {bench["name"]: bench["post"] for bench in config["bench"] if "post" in bench}
+    assert {"tune", "hd3"} <= set(posts), f"the configuration gives posts for {sorted(posts)} only"
+    return posts

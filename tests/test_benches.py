@@ -18,8 +18,6 @@ import spectrum  # noqa: E402
 
 KIT = get_kit("sky130")
 CASES = ROOT / "tests" / "cases"
-PYTHON = f"{sys.executable}"
-POST = {"tune": f"{PYTHON} benches/polefit.py", "hd3": f"{PYTHON} benches/spectrum.py"}
 BOLTZMANN = 1.380649e-23
 
 
@@ -238,20 +236,20 @@ def test_decks_share_their_tuning():
     assert decks_tuning("tune.sp") == decks_tuning("hd3.sp")
 
 
-def run_ideal(bench, tmp_path, *params):
+def run_ideal(bench, posts, tmp_path, *params):
     extra = tmp_path / "extra.param.sp"
     extra.write_text("* parameters of this case\n" + "\n".join(params) + "\n")
     print(f"\nrunning {bench} on the ideal H1 with {' '.join(params) or 'its defaults'}")
     figures = benchrun.run_bench(ROOT / "benches" / f"{bench}.sp", corners.header(KIT, "tt"),
                                  [CASES / "ideal_h1.spice", CASES / "ideal_h1.param.sp", extra],
-                                 tmp_path / bench, post=POST[bench])
+                                 tmp_path / bench, post=posts[bench])
     for name in sorted(figures):
         report(name, figures[name])
     return figures
 
 
-def test_tune_on_an_ideal_h1_against_its_formulas(tmp_path):
-    out = run_ideal("tune", tmp_path)
+def test_tune_on_an_ideal_h1_against_its_formulas(tmp_path, bench_posts):
+    out = run_ideal("tune", bench_posts, tmp_path)
     # fc = 3.0 MHz x Vc / 0.2 V, Q = 1.5 against q_sized 1.4, two 50 kohm input resistors
     noise = math.sqrt(2 * 4 * BOLTZMANN * 300.15 * 50e3 * 0.2e6) * 1e6
     report("vn_formula_uvrms", noise)
@@ -265,29 +263,29 @@ def test_tune_on_an_ideal_h1_against_its_formulas(tmp_path):
     assert out["idd_max_ua"] == pytest.approx(2 + 100 + 200 * 0.25, rel=1e-4)
 
 
-def test_tune_takes_the_greatest_current_where_it_falls_with_vc(tmp_path):
-    out = run_ideal("tune", tmp_path, ".param fx_slope=-200u")
+def test_tune_takes_the_greatest_current_where_it_falls_with_vc(tmp_path, bench_posts):
+    out = run_ideal("tune", bench_posts, tmp_path, ".param fx_slope=-200u")
     assert out["idd_max_ua"] == pytest.approx(2 + 100 - 200 * 0.04, rel=1e-4)
 
 
-def test_tune_out_of_range_prints_no_tuned_row(tmp_path):
+def test_tune_out_of_range_prints_no_tuned_row(tmp_path, bench_posts):
     # half the Gm: 3.0 MHz needs Vc = 0.4 V, past vc_max
-    out = run_ideal("tune", tmp_path, ".param fx_k=0.5")
+    out = run_ideal("tune", bench_posts, tmp_path, ".param fx_k=0.5")
     assert out["fc_vcmax_mhz"] == pytest.approx(1.875, rel=1e-4)
     assert "q_err_pct" not in out and "vn_in_uvrms" not in out
     assert "q_err_untuned_pct" in out and "vn_in_untuned_uvrms" in out
 
 
-def test_tune_on_a_dead_h1_still_measures(tmp_path):
-    out = run_ideal("tune", tmp_path, ".param fx_k=0")
+def test_tune_on_a_dead_h1_still_measures(tmp_path, bench_posts):
+    out = run_ideal("tune", bench_posts, tmp_path, ".param fx_k=0")
     assert out["fc_vcmax_mhz"] == 0
     for name in ("fc_vcmin_mhz", "q_err_pct", "vn_in_uvrms"):
         assert name not in out, f"{name} printed for a dead H1"
     assert out["idd_max_ua"] == pytest.approx(152, rel=1e-4)
 
 
-def test_hd3_on_an_ideal_h1_against_its_formula(tmp_path):
-    out = run_ideal("hd3", tmp_path, ".param fx_a3=1")
+def test_hd3_on_an_ideal_h1_against_its_formula(tmp_path, bench_posts):
+    out = run_ideal("hd3", bench_posts, tmp_path, ".param fx_a3=1")
     # x = v - v^3 ahead of Gm1 and Gm3: its third harmonic through H1 at 9 MHz
     section = h1.Section(2e-5, 3.5543e-5, 2e-5, -3.5543e-5, 1.25664e-5, 1.25664e-5, 2e-12)
     w, amp = 2 * math.pi * 3e6, 0.1
@@ -299,6 +297,6 @@ def test_hd3_on_an_ideal_h1_against_its_formula(tmp_path):
     assert out["hd3_dbc"] == pytest.approx(expected, abs=0.5)
 
 
-def test_hd3_out_of_range_prints_no_tuned_row(tmp_path):
-    out = run_ideal("hd3", tmp_path, ".param fx_k=0.5 fx_a3=1")
+def test_hd3_out_of_range_prints_no_tuned_row(tmp_path, bench_posts):
+    out = run_ideal("hd3", bench_posts, tmp_path, ".param fx_k=0.5 fx_a3=1")
     assert "hd3_dbc" not in out and "hd3_untuned_dbc" in out

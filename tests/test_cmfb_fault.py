@@ -1,7 +1,6 @@
 """CMFB sense fault of H1 on the schematic."""
 import shutil
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -16,7 +15,6 @@ PATCH = ROOT / "tests" / "faults" / "cmfb_sense_cut.patch"
 KIT = get_kit("sky130")
 # each corner at its own temperature and supply
 POINTS = ("tt", "ss_hot", "ff_cold")
-POST = {"tune": f"{sys.executable} benches/polefit.py", "hd3": f"{sys.executable} benches/spectrum.py"}
 
 
 def limits():
@@ -54,7 +52,7 @@ def faulty(sizing_data, design, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def runs(faulty):
+def runs(faulty, bench_posts):
     """tune and hd3 at each corner on the faulty H1; a voided run raises here."""
     work, path, params = faulty
     out = {}
@@ -64,7 +62,7 @@ def runs(faulty):
             out[bench, point] = benchrun.run_bench(
                 ROOT / "benches" / f"{bench}.sp", corners.header(KIT, point),
                 [path, params], work / f"{bench}_{point}",
-                post=POST[bench])
+                post=bench_posts[bench])
             for name in ("out_cm_v", "fc_vcmax_mhz", "fc_search_mhz", "vc_tuned_v", "tuned",
                          "hd3_dbc", "hd3_untuned_dbc", "idd_max_ua"):
                 if name in out[bench, point]:

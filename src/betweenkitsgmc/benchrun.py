@@ -52,16 +52,35 @@ def ngspice(work: Path, deck_name: str, timeout_s: int = 600) -> tuple:
     return p.returncode, p.stdout + p.stderr
 
 
+def _deck_lines(deck: Path | str) -> tuple:
+    """The deck's path and lines, $ROOT set to the project's root; a deck with no title fails."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"{deck}: no such deck")
+    lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck}: the first line must be the title")
+    return deck, lines
+
+
+def _write_deck(kit, lines: list, header: list, includes: list, folder: Path, name: str) -> None:
+    """The run folder with its .spiceinit and the deck: title, header, includes, the rest."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(kit, folder)
+    head = [lines[0]] + list(header)
+    for path in includes:
+        path = Path(path).resolve()
+        if not path.is_file():
+            raise BenchError(f"{path}: file not found")
+        head.append(f".include {path}")
+    (folder / name).write_text("\n".join(head + lines[1:]) + "\n")
+
+
 def run(deck: Path | str, netlists: list, kit_name: str = "sky130", corner: str = "tt",
         temp: float = 27.0, vdd: float | None = None, workdir: Path | str | None = None,
         timeout_s: int = 600) -> dict:
     kit = get_kit(kit_name)
-    deck = Path(deck)
-    if not deck.is_file():
-        raise BenchError(f"{deck}: no such deck")
-    lines = deck.read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BenchError(f"{deck}: the first line must be the title")
+    deck, lines = _deck_lines(deck)
     section = kit.model_corner.get(corner)
     if section is None:
         raise BenchError(f"kit {kit.name} has no corner '{corner}'")
@@ -69,18 +88,10 @@ def run(deck: Path | str, netlists: list, kit_name: str = "sky130", corner: str 
     if not os.path.isfile(lib):
         raise BenchError(f"{lib}: model library not found")
     work = Path(workdir) if workdir else ROOT / "build" / "bench" / f"{deck.stem}_{corner}_{temp:g}"
-    work.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(kit, work)
-    head = [lines[0], f".lib {lib} {section}", f".temp {temp:g}",
-            f".param vdd={kit.vdd if vdd is None else vdd:g}"]
-    for n in netlists:
-        n = Path(n).resolve()
-        if not n.is_file():
-            raise BenchError(f"{n}: netlist not found")
-        head.append(f".include {n}")
-    run_deck = work / deck.name
-    run_deck.write_text("\n".join(head + lines[1:]) + "\n")
-    rc, log = ngspice(work, run_deck.name, timeout_s)
+    header = [f".lib {lib} {section}", f".temp {temp:g}",
+              f".param vdd={kit.vdd if vdd is None else vdd:g}"]
+    _write_deck(kit, lines, header, netlists, work, deck.name)
+    rc, log = ngspice(work, deck.name, timeout_s)
     (work / "run.log").write_text(log)
     if rc != 0:
         raise BenchError(f"{deck.name}: ngspice exited {rc} (log in {work / 'run.log'})")
@@ -96,22 +107,9 @@ def run_bench(deck: Path | str, header: list, includes: list, folder: Path | str
     cells and parameters, the deck with $ROOT set, then its post script with SIGNOFF_DIR set.
     Figures of both; an ngspice error line or a failed post script raises."""
     kit = get_kit(kit_name)
-    deck = Path(deck)
-    if not deck.is_file():
-        raise BenchError(f"{deck}: no such deck")
-    lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BenchError(f"{deck}: the first line must be the title")
+    deck, lines = _deck_lines(deck)
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(kit, folder)
-    head = [lines[0]] + list(header)
-    for path in includes:
-        path = Path(path).resolve()
-        if not path.is_file():
-            raise BenchError(f"{path}: file not found")
-        head.append(f".include {path}")
-    (folder / "run.sp").write_text("\n".join(head + lines[1:]) + "\n")
+    _write_deck(kit, lines, header, includes, folder, "run.sp")
     rc, log = ngspice(folder, "run.sp", timeout_s)
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*Error\b", line, re.I)]

@@ -302,6 +302,11 @@ def solve_vc(f_target: float, fn, lo: float = 0.002, hi: float = 0.6) -> float:
     return (lo + hi) / 2
 
 
+def mirror_width(i_ua: float) -> float:
+    """Drawn width (um) of a PMOS mirror device that carries i_ua at L_MIR."""
+    return max(1.0, round(MIRROR_DRAWN * MIRROR_UM_PER_UA * i_ua, 1))
+
+
 def size_candidate(kit: Kit, table: dict, meas: dict, k: float, ib_ua: tuple) -> dict:
     """Every size of H1 at impedance level k and booster tail currents ib_ua (core 1, core 2)."""
     s_tt, kds = design_section(table, k)
@@ -337,7 +342,7 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, ib_ua: tuple) ->
         w_fix = math.ceil(i_fix * 1e6 * 2) / 2              # 1 um of width a uA, 0.5 um fingers
         w_casc = max(4.0, 2.0 * math.ceil(i_d[n] * 1e6))  # 2 um a uA: weak inversion, small x
         i_mir = i_d[n] + w_fix * 1e-6
-        w_mir = max(1.0, round(MIRROR_DRAWN * MIRROR_UM_PER_UA * i_mir * 1e6, 1))
+        w_mir = mirror_width(i_mir * 1e6)
         p[f"w_fix{n}"], p[f"nf_fix{n}"] = w_fix, int(round(w_fix / 0.5))
         p[f"w_casc{n}"], p[f"nf_casc{n}"] = w_casc, _even(math.ceil(w_casc / 4))
         p[f"w_mir{n}"], p[f"l_mir{n}"], p[f"nf_mir{n}"] = w_mir, L_MIR, _even(math.ceil(w_mir / 2))
@@ -468,7 +473,7 @@ def set_fixed_sink(cand: dict, n: int, i_fix_ua: float) -> None:
     p, core = cand["params"], cand["cores"][n]
     w_fix = math.ceil(i_fix_ua * 2) / 2
     p[f"w_fix{n}"], p[f"nf_fix{n}"] = w_fix, int(round(w_fix / 0.5))
-    w_mir = max(1.0, round(MIRROR_DRAWN * MIRROR_UM_PER_UA * (core["i_drain_tt_uA"] + w_fix), 1))
+    w_mir = mirror_width(core["i_drain_tt_uA"] + w_fix)
     p[f"w_mir{n}"], p[f"nf_mir{n}"] = w_mir, _even(math.ceil(w_mir / 2))
     core["i_fix_uA"] = w_fix
 
