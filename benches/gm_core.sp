@@ -46,6 +46,20 @@ xn2 vcm vcm vcm vcm n2n n2p n2p n2n vc vcm ib4 vdd 0 gm_core2
 in2p 0 n2p 0 ac 0.5
 in2n n2n 0 0 ac 0.5
 
+* each core's own output conductance: every gate at vcm, the same current in
+ib5 vdd ib5 1u
+xw1 vcm vcm vcm vcm vcm vcm w1p w1n vc vcm ib5 vdd 0 gm_core1
+iw1p 0 w1p 0 ac 0.5
+iw1n w1n 0 0 ac 0.5
+ib6 vdd ib6 1u
+xw2 vcm vcm vcm vcm vcm vcm w2p w2n vc vcm ib6 vdd 0 gm_core2
+iw2p 0 w2p 0 ac 0.5
+iw2n w2n 0 0 ac 0.5
+
+* Find operating points by source stepping: dynamic gmin stepping once settled H1 on a
+* state with a booster's tail 0.8 V above vdd, held there by the model's gate current.
+.option gminsteps=0
+
 .control
 set num_threads=1
 op
@@ -80,5 +94,13 @@ let g1_us = 1/real(v(n1p) - v(n1n))*1e6
 let g2_us = 1/real(v(n2p) - v(n2n))*1e6
 echo "g1_us = $&g1_us"
 echo "g2_us = $&g2_us"
+let g1_own_us = 1/real(v(w1p) - v(w1n))*1e6
+let g2_own_us = 1/real(v(w2p) - v(w2n))*1e6
+let g1_own_pct = g1_own_us/g1_us*100
+let g2_own_pct = g2_own_us/g2_us*100
+echo "g1_own_us = $&g1_own_us"
+echo "g2_own_us = $&g2_own_us"
+echo "g1_own_pct = $&g1_own_pct"
+echo "g2_own_pct = $&g2_own_pct"
 .endc
 .end

@@ -13,6 +13,10 @@ vqs qsized 0 {h1_q_sized}
 vvmin vcmin 0 {h1_vc_min}
 vvmax vcmax 0 {h1_vc_max}
 
+* Find operating points by source stepping: dynamic gmin stepping once settled H1 on a
+* state with a booster's tail 0.8 V above vdd, held there by the model's gate current.
+.option gminsteps=0
+
 .control
 set wr_singlescale
 set wr_vecnames

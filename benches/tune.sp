@@ -16,6 +16,10 @@ vvmax vcmax 0 {h1_vc_max}
 * Shunt every node with 1e12 ohm: without it the noise of the symmetric bias devices reads nan.
 .option rshunt=1e12
 
+* Find operating points by source stepping: dynamic gmin stepping once settled H1 on a
+* state with a booster's tail 0.8 V above vdd, held there by the model's gate current.
+.option gminsteps=0
+
 .control
 set wr_singlescale
 set wr_vecnames

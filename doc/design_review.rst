@@ -9,8 +9,9 @@ signoff/modulator-sky130.toml`` whole, unless the row says otherwise.
 
 Rows D1 to D9 come from the *Design review of the architecture*. Rows S1 and S2 are cases 1
 and 2 of the second review of the architecture. R1 to R4 come from the section "Review of the
-merged-core amendment" of the *Design review of the architecture*, and R5 and R6 from its
-section "Review of the one-topology amendment".
+merged-core amendment" of the *Design review of the architecture*, R5 and R6 from its
+section "Review of the one-topology amendment", and Q1 to Q6 from its section "Review of the
+quiet-cascode amendment".
 
 A case is rated high when, left unfixed, it would make a row of the locked table pass falsely
 or fail, or would let a planted fault go uncaught. It is rated medium when it touches a stretch
@@ -37,10 +38,10 @@ datasheet or report figure is affected.
        node's conductance and R1 and R2 15 % at the tuned point at tt. The core bench
        (benches/gm_core.sp, the sign-off bench gmcore) prints each group's Gm and each node's
        conductance at the three corners on the core schematics.
-       ``tests/test_h1_sim.py::test_r2_q_and_fc_from_ac_fit`` fits H1's AC response at tt.
-       On the schematic the sign-off run's bench tune reads Q -4.1 to +4.7 % off Q_sized at the
-       27 points (doc/studies/q-tradeoff.md). The row waits for the layout:
-       ``modulator-sky130:spec:q_3mhz``.
+       ``tests/test_h1_sim.py::test_q_sized_against_the_tune_bench_at_tt`` holds the bench tune's Q at
+       tt within 5 % of Q_sized. On the schematic the sign-off run's bench tune reads Q -7.8 to
+       +11.1 % off Q_sized at the 27 points (doc/studies/q-tradeoff.md). The row waits for the
+       layout: ``modulator-sky130:spec:q_3mhz``.
    * - D2
      - The fc read from the peak of abs(H) is not the pole pair's fc. With every Gm at
        0.25 x Table 4.1 the peak sits at 0.731 MHz while the denominator gives 1.051 MHz, so
@@ -52,16 +53,16 @@ datasheet or report figure is affected.
        at most 0.375 MHz at ff_low/125 C.
      - ``tests/test_benches.py::test_fit_follows_the_pole_where_the_peak_sits_below_it``
        reproduces this case (peak 0.731 MHz, pole 1.051 MHz) and the fit returns the pole.
-       ``tests/test_h1_sim.py::test_polefit_against_eq_4_15`` compares the fit of
-       H1's response at tt with eq. 4.15 at Vc = 0.17 and 0.085 V. ngspice's .pz gave up on
-       H1 (iteration limit, poles at 1e8 rad/s that the response does not have), so
-       ``test_polefit_against_a_ringdown_at_tt`` takes the pole pair from H1's step response
-       as the second simulation. ``tests/test_benches.py::test_tune_on_an_ideal_h1_against_its_formulas``
-       runs benches/tune.sp on a behavioural H1 with known fc, Q, noise and current. Sizing
-       asserts the floor (0.23 MHz at ff_low/125 C), and
+       ``tests/test_h1_sim.py::test_polefit_against_eq_4_15`` compares the fit of H1's response at tt
+       with eq. 4.15 (each Gm by the law with x, each node's whole conductance) at the tuned Vc and
+       half of it. ngspice's .pz gave up on H1 (iteration limit, poles at 1e8 rad/s that the response
+       does not have), so ``test_polefit_against_a_ringdown_at_tt`` takes the pole pair from H1's step
+       response as the second simulation. ``tests/test_benches.py::test_tune_on_an_ideal_h1_against_its_formulas``
+       runs benches/tune.sp on a behavioural H1 with known fc, Q, noise and current. Sizing asserts
+       the floor at every ff_low point with R at its lowest (0.262 MHz), and
        ``tests/test_sizing.py::test_h1_fc_floor_past_its_limit_fails`` shows a design past it
        refused. On the schematic fc_3mhz_reach and fc_075mhz_reach are met at the 27 points
-       (3.14 MHz and 0.700 MHz at worst).
+       (3.159 MHz and 0.676 MHz at worst).
    * - D3
      - With the CMFB sense cut, the output sits at a rail, the Vc search finds no 3 MHz and
        ngspice voids the run. signoff records an error, which is no catch, so a planted CMFB
@@ -94,11 +95,12 @@ datasheet or report figure is affected.
      - high
      - The window inequality in sizing.py, with node 1's swing at both extreme corners, and
        node 1 rescaled by the thesis's dynamic-scaling rule. It comes with H1's sizing.
-     - Sizing writes the window at five points with the node swing (121 mV a side at Q 1.3)
-       and chooses vcm = 1.08 V and Vc = 0.17 V at tt; both binding edges sit at
-       ss_high/125 C (doc/studies/q-tradeoff.md). ``tests/test_h1.py`` checks the window just
-       inside and just past its edge and the dynamic scaling (K = 1.48) against a direct solve.
-       On the schematic HD3 reads -70.1 dBc at worst (ss_high/125 C/1.62 V), against
+     - Sizing writes the window at all 27 points with the node swing (121 mV a side at Q 1.3),
+       chooses vcm = 1.08 V and Vc = 0.18 V at tt, and judges the window again with the tuned Vc and
+       vc_max that the cores' x gives: the edges bind at ss_high/125 C/1.98 V (1.044 V) and
+       ss_high/125 C/1.62 V (1.134 V) (doc/studies/q-tradeoff.md). ``tests/test_h1.py`` checks the
+       window just inside and just past its edge and the dynamic scaling (K = 1.48) against a direct
+       solve. On the schematic HD3 reads -66.8 dBc at worst (ss_high/-40 C/1.62 V), against
        -50 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz``.
    * - D6
      - Noise near 64-69 uV at ff_low/125 C by a hand estimate, and the plain fix (doubling C
@@ -110,15 +112,14 @@ datasheet or report figure is affected.
      - For one gm_cell, tests/test_ledger.py compares the noise ledger with a fresh .noise run
        of benches/gm_cell_noise.sp at tt, 27 C, Vc = 0.2 V (ledger 89 nV/rtHz, .noise
        84 nV/rtHz, within 15 %) and the cell's supply current with the current ledger
-       (29.3 uA). For H1, sizing writes both ledgers device by device at five points
-       (doc/studies/q-tradeoff.md): the noise ledger reads 79.4 uV at ff_low/-40 C and
-       61.8 uV at tt, the current ledger 448 uA at ff_low/-40 C at vc_max. No candidate of
-       C and booster current holds both rows. ``tests/test_h1_sim.py::test_r1_band_noise_at_ff_cold``
-       compares the ledger with a .noise run of H1 (84.7 uV, +6.7 %). On the schematic the
-       bench tune reads 49.1 to 83.8 uV over the 27 points, over 60 uV at all of tt and
-       ff_low, and 447 uA at worst against 500 uA. Open:
-       ``modulator-sky130:spec:noise_3mhz/schematic``, and both rows wait for the layout:
-       ``modulator-sky130:spec:noise_3mhz``, ``modulator-sky130:spec:supply_current``.
+       (29.3 uA). For H1, sizing writes both ledgers device by device at six points
+       (doc/studies/q-tradeoff.md): 54.6 uV at ff_low/125 C/1.98 V and 449 uA at ff_low/-40 C/1.98 V
+       at vc_max for the chosen k = 2.375, margins of 9.1 and 10.2 %; no candidate leaves 10 % on
+       both. ``tests/test_h1_sim.py::test_noise_ledger_against_h1`` compares the ledger with .noise
+       runs of H1 at ff_low/125 C/1.62 V and ff_low/-40 C/1.62 V, within 15 %. On the schematic the
+       bench tune reads 34.4 to 55.3 uV over the 27 points and 437 uA at worst, margins of 7.8 and
+       12.5 %. Both rows wait for the layout: ``modulator-sky130:spec:noise_3mhz``,
+       ``modulator-sky130:spec:supply_current``.
    * - D7
      - The CI time estimate left out the CMFB fault re-runs and the cost of the Vc search.
        With them it came to 55-70 min on 2 cores, past the 60-minute limit.
@@ -175,25 +176,31 @@ datasheet or report figure is affected.
      - high
      - The ledger carries booster noise per drain as v_op times the sum of gds, the booster
        input-pair current is a sizing variable, and every corner is ranked at its own tuned Vc.
-     - The noise ledger of sizing lists each booster by its drain. At ff_low/-40 C
-       (Vc 0.091 V) core 2's four boosters are the largest terms. ``tests/test_h1_sim.py``
-       checks the referral per core at tt (``test_noise_referral_per_core``, within 6.2 % in
-       power) and the ledger at ff_low/-40 C (``test_r1_band_noise_at_ff_cold``), and prints
-       the points ranked at their own tuned Vc. The row is open:
-       ``modulator-sky130:spec:noise_3mhz/schematic``.
+       After the schematic benches, the boosters left the signal path: one replica loop a core
+       sets the cascodes' gate line through an RC low-pass (architecture section 7, "Quiet cascode
+       bias"; rows Q1 to Q6).
+     - With the per-drain boosters the sign-off run on the schematic read 83.8 uV at
+       ff_low/-40 C/1.62 V, the boosters 60.9 of 79.4 uV in the ledger there. With the quiet
+       cascode bias the booster, the replica and the gate line reach the output only as common
+       mode: the noise ledger gives them no share in the nominal run, and the mismatch check bounds
+       the differential share by the drains' Gm sigma (1.6 and 1.75 % at the tuned Vc).
+       ``tests/test_h1_sim.py`` checks the referral per core at tt (``test_noise_referral_per_core``)
+       and the ledger at two ff_low points (``test_noise_ledger_against_h1``), which print the three
+       largest terms. The sign-off run reads 55.3 uV at worst on the schematic. The row waits for
+       the layout: ``modulator-sky130:spec:noise_3mhz``.
    * - R2
      - The regulated cascode's lag is common to every group of a core, Gd included, and raises
        Q. Core 1 at k = 2 with gm_cell's cascode gives Q +16 % at tt and +19 % at
        ff_low/-40 C, the whole margin that D1 left beyond the R C spread.
      - high
      - The cascode is widened with the summed current so that the sum of gds over its gm stays
-       near 0.15 or below, with more booster gain at 3 MHz. Q_sized is computed from the
-       complex Gm and the lag's spread is carried in the Q budget.
-     - The cascodes are 2 um a uA of drain current, which gives x = 0.187 in both cores
-       (weak inversion floors x near 0.16 at this Vov and Vc). Q_sized = 1.52 includes the
-       lag and the mirror pole. ``tests/test_h1_sim.py::test_r2_q_and_fc_from_ac_fit`` fits
-       H1's AC at tt: Q 1.549 (+1.8 %), fc 2.988 MHz. On the schematic q_3mhz is met at the 27
-       points (-4.1 to +4.7 %). The row waits for the layout: ``modulator-sky130:spec:q_3mhz``.
+       near 0.15 or below, and Q_sized is computed from the complex Gm. With the quiet cascode
+       bias the lag is the static degeneration 1 / (1 + x) and the mirror pole.
+     - The cascodes are 2 um a uA of drain current, which gives x = 0.160 in both cores at tt's
+       tuned Vc. Q_sized = 1.319 includes x and the mirror pole.
+       ``tests/test_h1_sim.py::test_q_sized_against_the_tune_bench_at_tt`` runs the bench tune at tt
+       against it. On the schematic q_3mhz is met at the 27 points (-7.8 to +11.1 %). The row waits
+       for the layout: ``modulator-sky130:spec:q_3mhz``.
    * - R3
      - The CMFB's correction range does not scale with the drain current. Core 1 at k = 2 has
        a range of 1.0 sigma of the mismatch between mirrored and direct currents, the chance
@@ -203,14 +210,12 @@ datasheet or report figure is affected.
      - The CMFB's correction range scales with each core's current, and sizing checks it
        against the worst-corner drain current plus 4 sigma of the mirror and triode mismatch.
      - Each core's fixed sink is its CMFB's one-sided range. Sizing measures the common-mode
-       current that 20 mismatch samples leave at tt, scales it to the worst drain current and
-       sets the range to 1.5 times 4 sigma: 5 and 6 uA against 4.49 and 5.37 uA needed.
+       current that 20 mismatch samples leave at tt, scales it to the worst drain current and sets
+       the range to 1.25 times 4 sigma: 5.5 and 5 uA against 5.02 and 4.26 uA needed.
        ``tests/test_h1.py::test_cmfb_range_edge`` and
-       ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. The sign-off run
-       holds the schematic to hd3_3mhz_mismatch with 10 fixed-seed samples at tt. Each prints
-       its output common mode (1.067 to 1.087 V at the operating point), and the worst sample
-       reads -79.0 dBc. The row waits for the layout:
-       ``modulator-sky130:spec:hd3_3mhz_mismatch``.
+       ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. The sign-off run holds the
+       schematic to hd3_3mhz_mismatch with 10 fixed-seed samples at tt, and the worst sample reads
+       -70.2 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz_mismatch``.
    * - R4
      - A patch that ties only one CMFB sense gate to vcm leaves the other output regulated, so
        nothing drifts and the fc and HD3 rows pass under the fault.
@@ -228,12 +233,12 @@ datasheet or report figure is affected.
      - Sizing chooses SKY130's vcm from the window inequality at ss_high/125 C with the node
        swing, sizes the groups for a lower Vc at tt and restates the Vc range. A run at
        ss_high/125 C with the swing is to show the chord Gm at vc_max above the 3 MHz need.
-     - Sizing chooses vcm = 1.08 V, Vc = 0.17 V at tt and the range 0.0175 to 0.352 V. Its run
-       at ss_high/125 C/1.62 V with each group's gates swung by the node swing gives every
-       chord Gm at vc_max 2 to 5 % above the 3.0 MHz need with C high
-       (``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``). On the schematic
-       the bench tune reads 3.14 MHz at vc_max at ss_high/125 C/1.62 V, the lowest of the 27
-       points. The row waits for the layout: ``modulator-sky130:spec:fc_3mhz_reach``.
+     - Sizing chooses vcm = 1.08 V, Vc = 0.18 V at tt and the range 0.0299 to 0.347 V with the cores'
+       x in the model. Its run at ss_high/125 C/1.62 V with each group's gates swung by the node
+       swing gives every chord Gm at vc_max 1 to 5 % above the 3.0 MHz need with C high
+       (``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``). On the schematic the
+       bench tune reads 3.159 MHz at vc_max at ss_high/125 C/1.98 V, the lowest of the 27 points.
+       The row waits for the layout: ``modulator-sky130:spec:fc_3mhz_reach``.
    * - R6
      - With simple mirrors and both sense gates tied to vcm, the output common mode stays
        between 0.34 and 0.95 V on SKY130, so the tt points of fc and HD3 pass under the fault
@@ -243,14 +248,93 @@ datasheet or report figure is affected.
        toward the PMOS triode edge. The fault's test keeps R4's precondition that the output common
        mode has left its window toward a rail at every corner.
      - ``tests/test_cmfb_fault.py`` runs tune and hd3 on the faulty schematic at tt,
-       ss_high/125 C/1.62 V and ff_low/-40 C/1.98 V. out_cm_v reads 1.67, 1.51 and 1.83 V,
+       ss_high/125 C/1.62 V and ff_low/-40 C/1.98 V. out_cm_v reads 1.61, 1.46 and 1.76 V,
        above the window's 1.134 V, and no run is voided. The search finds no 3.0 MHz, so
        hd3_3mhz fails at every corner (and q_3mhz and noise_3mhz with it). fc_3mhz_reach does
-       not fail: fc at vc_max reads 6.87, 5.07 and 10.4 MHz, with Q 0.6 to 0.9. An
-       operating-point run at tt at vc_max (not kept) found core 2's output PMOS XM10 and XM14
-       in triode (vsd 0.18 V against vdsat 0.25 V). Their conductance adds to node 2's, which
-       raises fc by eq. 4.15. That case is kept as a listed miss
+       not fail: fc at vc_max reads 5.72, 3.49 and 8.96 MHz. An operating-point run at tt at
+       vc_max (not kept, on the cores with per-drain boosters) found core 2's output PMOS XM10
+       and XM14 in triode (vsd 0.18 V against vdsat 0.25 V). Their conductance adds to node 2's,
+       which raises fc by eq. 4.15. That case is kept as a listed miss
        (``misses:test_cmfb_fault::test_fc_reach_row_fails_under_the_fault``).
+
+   * - Q1
+     - The window gate can zero a healthy fc row: with vcm near the window's lower edge at
+       ss_high/125 C and the output common mode a few mV below vcm at vc_max, fc_vcmax_mhz
+       would read 0 on a healthy H1.
+     - high
+     - Reach judged in the small-signal window (the inequalities at zero swing), vcm inside it
+       by at least the largest measured common-mode error, and a test of both reach figures on
+       the healthy bench at both binding points.
+     - Not built yet: the tune bench still prints both reach figures at every point, and the
+       window gate, its test and the listed miss of the CMFB fault
+       (``misses:test_cmfb_fault::test_fc_reach_row_fails_under_the_fault``) come with the
+       next change of the benches. The sign-off run's output common mode at the operating point
+       reads 1.073 to 1.079 V against vcm = 1.08 V.
+   * - Q2
+     - The bottom of the range may bind elsewhere than the probe says: the probe read fc at
+       vc_min 0.43 MHz at ff_low/-40 C and 0.732 MHz at 125 C, against the law's 2.07 times
+       more at -40 C.
+     - high
+     - vc_min from the largest fc at vc_min over all nine ff_low points, each with its own x,
+       un Cox and R; the replica and signal drains printed against Vc at vc_min.
+     - The sizing runs the cores over Vc at all 27 points and takes vc_min from all nine ff_low
+       points with R both over temperature and as simulated
+       (``tests/test_sizing_h1.py::test_vc_range_binds_at_the_extreme_points``,
+       ``test_vc_range_takes_the_worse_resistor_model``). It binds at ff_low/-40 C/1.62 V, and
+       the sign-off run reads fc at vc_min highest there (0.676 MHz). The probe's low figure at
+       -40 C was not found again with the replica's load as built (netlists/README.md).
+       ``tests/test_h1_sim.py::test_drains_at_vc_min`` runs the bench replicaloop at
+       ff_low/-40 C/1.98 V, ff_low/125 C/1.98 V and ff_low/125 C/1.62 V: the replica drains
+       within 0.62 mV of Vc, the signal drains within 2 mV (the mirror side about 1.6 to
+       2.0 mV low), a Gm 3.7 to 5.5 % below the law at vc_min.
+   * - Q3
+     - The budgets predate their own follow-ups: the raised vc_max and vcm leave no k more
+       than 1 to 2 % of margin on current and noise before extraction.
+     - high
+     - The joint ledger redone with the re-derived vc_max and vcm before k is chosen, each
+       row's margin stated, and current that bypasses the signal drains cut first.
+     - The replica draws a twelfth and a fourteenth of a drain, each booster's tail 4 uA, each
+       fixed sink 1.25 times its need. Of six candidates (k 2.25 to 2.5, two mirror widths), the
+       ledgers give k = 2.375 9.1 % on noise and 10.2 % on current; none leaves 10 % on both,
+       and doc/studies/q-tradeoff.md names the next lever with its estimate. The sign-off run
+       on the schematic reads 55.3 uV and 437 uA, margins of 7.8 and 12.5 %.
+   * - Q4
+     - A law test that takes x from the same run would absorb the law's own error, and a
+       model with k = Gm / Vc from the tuned point puts Gm at vc_min 1.8 to 2.5 times high.
+     - medium
+     - x computed by the sizing code and compared with a core bench run at vc_min, the tuned
+       Vc and vc_max; x at each point's tuned Vc at most 0.35.
+     - ``tests/test_h1_sim.py::test_gm_law_with_x_against_the_core_bench`` compares every
+       group's Gm by the sizing's law (raw Gm and x from the sizing's own runs of the cores)
+       with the bench gmcore at vc_min, the tuned Vc and vc_max at tt and
+       ss_high/125 C/1.62 V, within 5 %; the ratio to the thesis's law (0.42 to 0.97) is in the
+       README's sizing table. The sizing refuses an x above 0.35 at a tuned Vc; the largest is
+       0.265. The Verilog-A model's Gm(Vc) comes with the hand-over views
+       (``project:handover_sky130``).
+   * - Q5
+     - The freed area is overstated: three boosters fewer a core is 4,893 um2, and the replica
+       and the RC take some back.
+     - medium
+     - The area budget recounted with one booster, the replica branch and the RC a core; the
+       RC's MIM over core devices where no m3 or m4 track runs.
+     - Each core keeps one booster, the replica devices (XMR1 w=0.5 l=4.3 to 4.6, XMR2 one
+       cascode finger, XMR3 w=1 l=1) and the gate line's RC: a 0.69 x 240.7 um poly strip and
+       a 25 x 25 um MIM. The cores are not laid out yet, so no area is measured; the row waits
+       for the layout: ``modulator-sky130:spec:area``.
+   * - Q6
+     - The poly resistance does not follow temperature in sign-off runs: the combined
+       library's res_xhigh_po body keeps its value at -40 and 125 C, where the kit's ngspice
+       library moves it by +11.0 and -11.8 %.
+     - medium
+     - The sizing takes R(T) from the model's tc1 and tc2; an own short run of tune with R1
+       and R2 scaled by their tc stands in, under a 'tool:' row.
+     - The sizing reads tc1 and tc2 from the kit's ngspice library and takes R(T) for the Vc
+       range (each end with R both over temperature and as simulated), the fc floor and the
+       resistors' noise. ``tests/test_rpoly_temp.py`` holds R(T) to a strip run under that
+       library at -40 and 125 C (within 0.3 %) and shows the combined library's strip flat. The
+       same library gives the body no noise in .noise, so the sign-off runs leave out R1 and
+       R2's thermal noise; the ledger counts it (README). The bench's own stand-in and its
+       'tool:' row come with the next change of the benches.
 
 Weaknesses found while building gm_cell
 ---------------------------------------
@@ -276,19 +360,30 @@ a change of topology. Until then the row stays printed as missed.
 Weaknesses found while sizing H1
 --------------------------------
 
-These are not rows of the locked table either. In the sign-off run on the schematics, at vc_max
-over the three corners at -40, 27 and 125 C, the regulated-cascode loops of the cores keep at
-least 59.8 deg of phase margin (benches/gm_core_loop.sp, stretch rows gm_core1_loop_pm and
-gm_core2_loop_pm). Their gain above twice the crossover stays only 3.2 to 6.1 dB under 0 dB in
-core 1 and 4.2 to 7.1 dB in core 2, worst at ff_low/-40 C, against the 6 dB that the stretch
-rows gm_core1_loop_hf_margin and gm_core2_loop_hf_margin ask for. A nulling resistor of 7 um
-and a Miller capacitor of 15 um a side were chosen from a sweep of both on the schematic. A
-longer resistor gave more phase margin at 27 C but let the crossover jump past 100 MHz at
-ss_high/-40 C (31 deg). The extracted cores will show whether the margin holds.
+These are not rows of the locked table either. With the quiet cascode bias the signal drains
+sit near Vc only to the cascodes' drain-voltage sensitivity: the output-side drains d3 and d4,
+whose cascodes see the output common mode, read 2 to 6 mV above Vc at the tuned Vc and vc_max,
+and the mirror side d1 and d2 up to 2 mV below at vc_min, in the sizing's runs of the cores.
+Gm follows the mean of the four, so the law's error stays under 6 % (the bench gmcore against
+the law, ``tests/test_h1_sim.py``). A cascode of 1 um instead of 0.5 um cut the output side's
+offset by about a third in a probe run (not kept), for twice the gate area; it was not taken.
 
-At vc_min (17.5 mV) the boosters leave the triode drains 1.6 mV below vc at ss_high/125 C,
-because their input pair leaves saturation there. The groups' Gm is then about 9 % low, which
-lowers fc at vc_min and so does not threaten fc_075mhz_reach.
+Under mismatch the drains spread by 3.2 to 3.5 mV (sigma) at the tuned Vc and 2.0 to 2.2 mV at
+vc_min, mostly the replica cascode's own offset, one finger wide. As a Gm error that is 1.6 to
+1.75 % at the tuned Vc and 6.5 to 7.3 % at vc_min (the sizing's mismatch check); the tune bench
+takes it out by Vc, and at vc_min it moves fc by about half as much.
+
+Near vc_max at -40 C and 1.62 V the mirrors' diodes leave XM5 and XM6 no vds (a1 near 0.27 V),
+so d1 and d2 sag below Vc there and Gm falls on their side; fc at vc_max still reads 5.8 MHz or
+more at those points in the sign-off run. A PMOS diode as the replica's load collapsed the
+whole core there (netlists/README.md); the nmos follower keeps the replica and d3 and d4 held.
+
+Dynamic gmin stepping once found an operating point of H1 with core 1's booster tail 0.8 V
+above vdd (ff_low, 27 C, 1.98 V, Vc 0.150 V), held there by the kit model's gate current; the
+tune run then printed a supply current of -2.2 mA and no tuned figures. Every deck of the
+cores and of H1 and every sizing run now finds its operating point by source stepping
+(``.option gminsteps=0``), as a supply coming up would; the bench powerup shows the drains
+settling from a cold start at every corner.
 
 Weaknesses found while building H1's benches
 --------------------------------------------

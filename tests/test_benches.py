@@ -240,7 +240,7 @@ def run_ideal(bench, posts, tmp_path, *params):
     extra = tmp_path / "extra.param.sp"
     extra.write_text("* parameters of this case\n" + "\n".join(params) + "\n")
     print(f"\nrunning {bench} on the ideal H1 with {' '.join(params) or 'its defaults'}")
-    figures = benchrun.run_bench(ROOT / "benches" / f"{bench}.sp", corners.header(KIT, "tt"),
+    figures = benchrun.run_bench(ROOT / "benches" / f"{bench}.sp", corners.header(KIT, corners.TT),
                                  [CASES / "ideal_h1.spice", CASES / "ideal_h1.param.sp", extra],
                                  tmp_path / bench, post=posts[bench])
     for name in sorted(figures):
@@ -300,3 +300,41 @@ def test_hd3_on_an_ideal_h1_against_its_formula(tmp_path, bench_posts):
 def test_hd3_out_of_range_prints_no_tuned_row(tmp_path, bench_posts):
     out = run_ideal("hd3", bench_posts, tmp_path, ".param fx_k=0.5 fx_a3=1")
     assert "hd3_dbc" not in out and "hd3_untuned_dbc" in out
+
+
+# ------------------------------------------------------------------ power-up bench
+
+
+def run_settle(tmp_path, dmv):
+    extra = tmp_path / "extra.param.sp"
+    extra.write_text(f"* parameters of this case\n.param h1_vcm=0.9 h1_vc_min=0.03 h1_iref=2e-6 "
+                     f"fx_dmv={dmv}\n")
+    print(f"\nrunning power_up on the settling H1 with d4 of core 2 {dmv} mV off")
+    figures = benchrun.run_bench(ROOT / "benches" / "power_up.sp", corners.header(KIT, corners.TT),
+                                 [CASES / "settle_h1.spice", extra], tmp_path / f"power_up_{dmv}")
+    for name in sorted(figures):
+        report(name, figures[name])
+    return figures
+
+
+def test_power_up_settling_against_its_time_constant(tmp_path):
+    # each drain steps to vc = 30 mV at the ramp's end, 10 us, and follows it through 1 us:
+    # within 2 mV after 10 us + 1 us x ln(30 / 2) = 12.708 us
+    out = run_settle(tmp_path, 0)
+    assert out["drain_settle_vcmin_us"] == pytest.approx(10 + math.log(30 / 2), abs=0.03)
+    assert out["drain_err_vcmin_mv"] < 0.01
+    assert out["out_cm_end_v"] == pytest.approx(0.9, abs=1e-6)
+    assert out["node1_cm_end_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("dmv, settles", [(1.95, True), (2.05, False)])
+def test_power_up_drain_just_inside_and_past_2_mv(tmp_path, dmv, settles):
+    # one drain ending 1.95 mV above vc passes within 2 mV on its way and stays, so the other
+    # drains set the time as before; 2.05 mV above it never stays, and the figure is the end of
+    # the run
+    out = run_settle(tmp_path, dmv)
+    assert out["drain_err_vcmin_mv"] == pytest.approx(dmv, abs=0.01)
+    if settles:
+        assert out["drain_settle_vcmin_us"] == pytest.approx(10 + math.log(30 / 2), abs=0.03)
+    else:
+        assert out["drain_settle_vcmin_us"] == pytest.approx(out["t_end_us"], abs=0.05)

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "cmfb_sense_cut.patch"
 KIT = get_kit("sky130")
 # each corner at its own temperature and supply
-POINTS = ("tt", "ss_hot", "ff_cold")
+POINTS = (corners.TT, corners.SS_HOT, corners.FF_COLD)
 
 
 def limits():
@@ -61,7 +61,7 @@ def runs(faulty, bench_posts):
             print(f"\nrunning {bench} at {point} with the CMFB sense cut")
             out[bench, point] = benchrun.run_bench(
                 ROOT / "benches" / f"{bench}.sp", corners.header(KIT, point),
-                [path, params], work / f"{bench}_{point}",
+                [path, params], work / f"{bench}_{point.replace('/', '_')}",
                 post=bench_posts[bench])
             for name in ("out_cm_v", "fc_vcmax_mhz", "fc_search_mhz", "vc_tuned_v", "tuned",
                          "hd3_dbc", "hd3_untuned_dbc", "idd_max_ua"):

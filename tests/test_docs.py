@@ -8,7 +8,8 @@ ROOT = Path(__file__).parents[1]
 REVIEW = ROOT / "doc" / "design_review.rst"
 PENDING = ROOT / "signoff" / "pending"
 
-IDS = [f"D{n}" for n in range(1, 10)] + [f"R{n}" for n in range(1, 7)]
+IDS = ([f"D{n}" for n in range(1, 10)] + [f"R{n}" for n in range(1, 7)]
+       + [f"Q{n}" for n in range(1, 7)])
 
 
 def render(source: Path, out: Path) -> subprocess.CompletedProcess:

@@ -59,3 +59,18 @@ def test_garbled_figure_fails():
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(benchrun.BenchError, match="no such deck"):
         benchrun.run(tmp_path / "nodeck.sp", [], "sky130")
+
+
+def test_parse_sections():
+    log = "a = 1\nsection: core 1 noise\nb = 2\nsection: core 2 noise\nb = 3\nc = 4\n"
+    got = benchrun.parse_sections(log)
+    assert got["all"] == {"a": 1.0, "b": 3.0, "c": 4.0}
+    assert got["core 1 noise"] == {"b": 2.0}
+    assert got["core 2 noise"] == {"b": 3.0, "c": 4.0}
+
+
+def test_parse_sections_refuses_a_section_twice_or_a_garbled_line():
+    with pytest.raises(benchrun.BenchError, match="section 'core 1 noise' is printed twice"):
+        benchrun.parse_sections("section: core 1 noise\nb = 2\nsection: core 1 noise\n")
+    with pytest.raises(benchrun.BenchError, match="line 2"):
+        benchrun.parse_sections("section: core 1 noise\nb = two\n")

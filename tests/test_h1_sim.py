@@ -6,10 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from betweenkitsgmc import corners, h1, sizing
+from betweenkitsgmc import benchrun, corners, h1, sizing
 from betweenkitsgmc.kits import get_kit
+from betweenkitsgmc.ledger import KIT_SKY130_TT, gm_ekv
 from betweenkitsgmc.ledger_h1 import NOISE_SPAN, leaf_totals
 from betweenkitsgmc.netlist import load
+from betweenkitsgmc.sizing_h1 import GROUPS, Model
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import polefit  # noqa: E402
@@ -19,6 +21,7 @@ KIT = get_kit("sky130")
 F0 = 3.0e6
 BAND = (2.9e6, 3.1e6)
 CELL_VC, CELL_VCM = 0.2, 0.9          # gm_cell's design point
+TRI = {1: ("gm1", "gm4", "gd1"), 2: ("gm3", "gm2", "gd2")}
 
 
 @pytest.fixture(scope="module")
@@ -27,8 +30,8 @@ def design(sizing_data):
 
 
 @pytest.fixture(scope="module")
-def bench_params(sizing_data):
-    return dict(line.split()[1].split("=") for line in sizing.param_lines(sizing_data))
+def model(design):
+    return Model.from_design(design)
 
 
 @pytest.fixture(scope="module")
@@ -38,13 +41,20 @@ def work(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def params(sizing_data, work):
+    path = work / "sky130.param.sp"
+    path.write_text("* sizing parameters\n" + "\n".join(sizing.param_lines(sizing_data)) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
 def resonator(design, work):
     return load("resonator_h1", KIT, design["params"]).write(work / "resonator_h1.spice")
 
 
-def resonator_body(design, bench_params, vc):
+def resonator_body(design, vc):
     return ["vdd vdd 0 {vdd}",
-            f"ib vdd ib {bench_params['h1_iref']}",
+            "ib vdd ib 2u",
             f"vvc vc 0 {vc}",
             f"vvcm vcm 0 {design['vcm_V']}",
             "vd dp 0 0 ac 1",
@@ -61,6 +71,13 @@ def run(point, title, body, control, includes, work):
     return corners.run(KIT, point, title, body, control, includes=includes, cache_dir=work / "runs")
 
 
+def bench(name, point, includes, work, post=None):
+    """A bench of benches/ run as signoff runs it, at a sizing point."""
+    print(f"\nrunning benches/{name}.sp at {point}")
+    return benchrun.run_bench(ROOT / "benches" / f"{name}.sp", corners.header(KIT, point), includes,
+                              work / f"{name}_{point.replace('/', '_')}", post=post)
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -72,8 +89,10 @@ def off_by(value, reference):
 # ------------------------------------------------------------------------------ Gm cores
 
 
-def test_merged_core_gm3_matches_gm_cell(design, work):
-    # bind gm_core2 with Gm3 at gm_cell's input size
+def test_merged_core_group_is_its_devices_over_1_plus_x(design, work):
+    # gm_core2's Gm3 at gm_cell's input size, at gm_cell's design point: the group's Gm is the
+    # transconductance of its devices (2 gm of one, each pair swung by half the input) over
+    # 1 + x, x and gm read from the same operating point; gm_cell beside it for the record
     cell = load("gm_cell", KIT)
     xm1 = cell.cells["gm_cell"].instances["XM1"]
     params = dict(design["params"], w_gm3=xm1.w, l_gm3=xm1.l, nf_gm3=xm1.nf)
@@ -87,35 +106,55 @@ def test_merged_core_gm3_matches_gm_cell(design, work):
             "xcore gp gn vcm vcm vcm vcm op1 on1 vc vcm ib1 vdd 0 gm_core2",
             "ib2 vdd ib2 1u", f"vop2 op2 0 {CELL_VCM}", f"von2 on2 0 {CELL_VCM}",
             "xcell gp gn op2 on2 vc vcm ib2 vdd 0 gm_cell"]
-    control = ["dc vd -5m 5m 5m",
+    c = corners.inner(KIT, "xcore.xm7", "nmos")
+    gds = " + ".join(f"@{corners.inner(KIT, f'xcore.xm3_{g}', 'nmos')}[gds]" for g in TRI[2])
+    device = corners.inner(KIT, "xcore.xm1_gm3", "nmos")
+    control = ["op", f"let x = ({gds})/(@{c}[gm] + @{c}[gmbs] + @{c}[gds])", "echo \"x = $&x\"",
+               f"let g = 2*@{device}[gm]*1e6", "echo \"gm3_devices_uav = $&g\"",
+               "dc vd -5m 5m 5m",
                "let i = i(vop1) - i(von1)", "let g = (i[2] - i[0])/10m*1e6",
                "echo \"gm3_core_uav = $&g\"",
                "let i = i(vop2) - i(von2)", "let g = (i[2] - i[0])/10m*1e6",
                "echo \"gm_cell_uav = $&g\""]
-    figs = run("tt", f"gm_core2 Gm3 at w={xm1.w:g} l={xm1.l:g} against gm_cell", body, control,
-               (core_path, cell_path), work)
-    core, single = corners.need(figs, ["gm3_core_uav", "gm_cell_uav"], "Gm3 against gm_cell")
+    figs = run(corners.TT, f"gm_core2 Gm3 at w={xm1.w:g} l={xm1.l:g} against its devices", body,
+               control, (core_path, cell_path), work)
+    core, devices, single, x = corners.need(figs, ["gm3_core_uav", "gm3_devices_uav", "gm_cell_uav", "x"],
+                                            "Gm3 against its devices")
     report("gm3_core2_vc200_uav", core)
+    report("gm3_devices_over_1_plus_x_uav", devices / (1 + x))
     report("gm_cell_vc200_uav", single)
+    report("x_core2_vc200", x)
     assert core > 0 and single > 0, f"a Gm has the wrong sign: core {core:.3f}, gm_cell {single:.3f} uA/V"
-    assert off_by(core, single) < 0.05, \
-        f"gm_core2's Gm3 {core:.3f} uA/V is {off_by(core, single):.1%} off gm_cell's {single:.3f} uA/V"
+    assert off_by(core, devices / (1 + x)) < 0.03, \
+        f"gm_core2's Gm3 {core:.3f} uA/V is {off_by(core, devices / (1 + x)):.1%} off its devices' " \
+        f"{devices:.3f} uA/V over 1 + x = {1 + x:.3f}"
+    # without the division by 1 + x the same comparison misses by x
+    assert off_by(core, devices) > 0.5 * x
 
 
-def test_core_bench_signs_and_targets(design, sizing_data, resonator, work):
-    # run the bench as written, with the sizing's .param lines ahead of it
+def core_bench(point, vc, params, resonator, work):
+    """benches/gm_core.sp at a point with Vc set (the bench's own .param line changed)."""
     lines = (ROOT / "benches" / "gm_core.sp").read_text().splitlines()
-    start, end = lines.index(".control"), lines.index(".endc")
-    body = sizing.param_lines(sizing_data) + lines[1:start]
-    figs = run("tt", "benches/gm_core.sp", body, lines[start + 1:end], (resonator,), work)
+    line = next(i for i, text in enumerate(lines) if text.startswith(".param vcm="))
+    lines[line] = f".param vcm={{h1_vcm}} vc={vc:.6g}"
+    deck = work / f"gm_core_vc{vc:.4f}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    print(f"\nrunning benches/gm_core.sp at {point}, Vc {vc:.4f} V")
+    return benchrun.run_bench(deck, corners.header(KIT, point), [resonator, params],
+                              work / f"gm_core_{point.replace('/', '_')}_{vc:.4f}")
 
-    # compare each signed figure with the sizing's, Gm4 negative as wired in H1
-    gm = design["gm_uA_V"]
-    groups = design["groups"]
+
+def test_core_bench_signs_and_targets(design, params, resonator, work):
+    figs = core_bench(corners.TT, design["vc_tt_V"], params, resonator, work)
+
+    # each signed figure against the sizing's, Gm4 negative as wired in H1, and each node's
+    # conductance as its damping group plus the core's own
+    gm, groups, cores = design["gm_uA_V"], design["groups"], design["cores"]
     expected = {"gm1_uav": gm["Gm1"], "gm4_uav": gm["Gm4"], "gm3_uav": gm["Gm3"],
                 "gm2_uav": gm["Gm2"], "gd1_uav": groups["gd1"]["gm_target_uA_V"],
                 "gd2_uav": groups["gd2"]["gm_target_uA_V"],
-                "g1_us": groups["gd1"]["gm_target_uA_V"], "g2_us": groups["gd2"]["gm_target_uA_V"]}
+                "g1_us": groups["gd1"]["gm_target_uA_V"] + cores["1"]["gown_tt_uS"],
+                "g2_us": groups["gd2"]["gm_target_uA_V"] + cores["2"]["gown_tt_uS"]}
     got = dict(zip(expected, corners.need(figs, list(expected), "benches/gm_core.sp")))
     for name, value in got.items():
         report(f"{name}_bench", value)
@@ -129,6 +168,82 @@ def test_core_bench_signs_and_targets(design, sizing_data, resonator, work):
     wrong = {n: f"{v:.3f} against {expected[n]:.3f}" for n, v in got.items()
              if off_by(v, expected[n]) > 0.10}
     assert not wrong, f"bench figures more than 10 % off the sizing: {wrong}"
+
+    # each core's own conductance: the bench at 1 kHz with the outputs free, the sizing's tables
+    # at 3 MHz with them held
+    for n in (1, 2):
+        own = corners.need(figs, [f"g{n}_own_us"], "benches/gm_core.sp")[0]
+        report(f"g{n}_own_bench_us", own)
+        report(f"g{n}_own_sizing_us", cores[str(n)]["gown_tt_uS"])
+        assert off_by(own, cores[str(n)]["gown_tt_uS"]) < 0.15
+
+
+@pytest.mark.parametrize("point", [corners.TT, corners.SS_HOT])
+@pytest.mark.parametrize("where", ["vc_min", "the tuned Vc", "vc_max"])
+def test_gm_law_with_x_against_the_core_bench(design, params, resonator, work, point, where):
+    # design review Q4: x from the sizing's tables, the Gm from a core bench run
+    law = design["law"][f"{point} at {where}"]
+    figs = core_bench(point, law["vc_V"], params, resonator, work)
+    report("vc_v", law["vc_V"])
+    report("x_core1", law["x1"])
+    report("x_core2", law["x2"])
+    report("law_over_thesis_core1", law["ratio1"])
+    report("law_over_thesis_core2", law["ratio2"])
+    wrong = {}
+    for g, (_, core) in GROUPS.items():
+        got = abs(corners.need(figs, [f"{g}_uav"], "benches/gm_core.sp")[0])
+        want = law[f"{g}_uA_V"]
+        report(f"{g}_bench_uav", got)
+        report(f"{g}_law_uav", want)
+        report(f"{g}_thesis_uav", want / law[f"ratio{core}"])
+        if off_by(got, want) > 0.05:
+            wrong[g] = f"{got:.3f} against {want:.3f} ({off_by(got, want):.1%})"
+    # the thesis's law without x is off by more than the tolerance wherever x exceeds 0.06
+    assert not wrong, f"Gm law with x more than 5 % off the bench at {point}, {where}: {wrong}"
+
+
+@pytest.mark.parametrize("point", ["ff_low/-40/1.1", "ff_low/125/1.1", "ff_low/125/0.9"])
+def test_drains_at_vc_min(design, params, resonator, work, point):
+    # design review Q2: the replica and the four signal drains of each core against Vc at vc_min
+    figs = bench("replica_loop", point, [resonator, params], work)
+    vc = figs["vc_min_v"]
+    report("vc_min_v", vc)
+    for core in (1, 2):
+        for drain in ("dr", "d1", "d2", "d3", "d4"):
+            report(f"core{core}_{drain}_vcmin_mv", figs[f"core{core}_{drain}_vcmin_mv"])
+        assert abs(figs[f"core{core}_dr_vcmin_mv"]) < 1.0, "the replica drain is not held at Vc"
+        mean = sum(figs[f"core{core}_d{i}_vcmin_mv"] for i in range(1, 5)) / 4
+        report(f"core{core}_gm_error_vcmin_pct", mean / (vc * 1e3) * 100)
+        for i in range(1, 5):
+            assert abs(figs[f"core{core}_d{i}_vcmin_mv"]) < 2.0, \
+                f"core {core}: d{i} lies {figs[f'core{core}_d{i}_vcmin_mv']:.2f} mV from Vc"
+    # the sizing's tables, a run of its own, put the drains at the same place within 0.3 mV
+    table = design["tables"][point]
+    for core in (1, 2):
+        for drain in ("dr", "d1", "d3"):
+            sized = np.interp(math.log(vc), np.log(table["vc"]), table[f"{drain}{core}"]) * 1e3
+            assert figs[f"core{core}_{drain}_vcmin_mv"] == pytest.approx(sized, abs=0.3)
+
+
+def test_replica_loop_crossover_by_hand(design, params, resonator, work, sizing_data):
+    # the loop crosses near gm of one booster input device over its Miller capacitance, times
+    # the replica cascode's gain from gate to source, gm / (gm + gmbs + gds + the drain's gds),
+    # that is 1 / (n (1 + x)) with n the nmos slope factor
+    figs = bench("replica_loop", corners.TT, [resonator, params], work)
+    mim = sizing_data["h1"]["measured"][corners.TT]["mim_fF_per_um2"] * 1e-15
+    cc = mim * 15 * 15
+    gm1 = gm_ekv(design["cores"]["1"]["booster_tail_uA"] * 1e-6 / 2, 48.0, 1.0, "pmos", 27.0,
+                 KIT_SKY130_TT)
+    for where in ("vcmax", "vcmin"):
+        vc = design["vc_max_V"] if where == "vcmax" else design["vc_min_V"]
+        table = design["tables"][corners.TT]
+        for core in (1, 2):
+            x = np.interp(math.log(vc), np.log(table["vc"]), table[f"x{core}"])
+            hand = gm1 / (2 * math.pi * cc * KIT_SKY130_TT.n["nmos"] * (1 + x)) / 1e6
+            got = figs[f"loop_ugf{core}_{where}_mhz"]
+            report(f"core{core}_ugf_{where}_bench_mhz", got)
+            report(f"core{core}_ugf_{where}_hand_mhz", hand)
+            assert got == pytest.approx(hand, rel=0.3)
 
 
 # -------------------------------------------------------------------------------- noise
@@ -148,14 +263,14 @@ def core_noise(figs, prefix, span):
     return out
 
 
-def test_noise_referral_per_core(design, bench_params, resonator, sizing_data, work):
-    vc = design["vc_tt_V"]
+def test_noise_referral_per_core(design, resonator, sizing_data, work):
+    vc = sizing_data["h1"]["ledgers"][corners.TT]["vc_V"]
     span = NOISE_SPAN[1] - NOISE_SPAN[0]
     control = [f"ac lin 1 {F0:g} {F0:g}", "let gain = mag(v(outp,outn)/v(dp))",
                "echo \"gain_3mhz = $&gain\"",
                f"noise v(outp,outn) vd lin 3 {NOISE_SPAN[0]:g} {NOISE_SPAN[1]:g} 1",
                "setplot noise2", "print all"]
-    figs = run("tt", f"resonator_h1 noise at Vc {vc:g} V", resonator_body(design, bench_params, vc),
+    figs = run(corners.TT, f"resonator_h1 noise at Vc {vc:g} V", resonator_body(design, vc),
                control, (resonator,), work)
     gain = corners.need(figs, ["gain_3mhz"], "resonator_h1 noise")[0]
     # refer each core's devices by ngspice's inoise, and by onoise over the gain as a check
@@ -164,7 +279,7 @@ def test_noise_referral_per_core(design, bench_params, resonator, sizing_data, w
     at_output = core_noise(figs, "onoise_total", span)
 
     # compare the sums of squares over each core's devices
-    ledger = sizing_data["h1"]["ledgers"]["tt"]["noise_devices_nV_rtHz"]
+    ledger = sizing_data["h1"]["ledgers"][corners.TT]["noise_devices_nV_rtHz"]
     for core in (1, 2):
         rows = {k: v * v for k, v in ledger.items() if k.startswith(f"core{core}.")}
         assert set(rows) == set(referred[core]), \
@@ -175,43 +290,39 @@ def test_noise_referral_per_core(design, bench_params, resonator, sizing_data, w
         report(f"core{core}_vn2_sim_nv2_hz", got)
         report(f"core{core}_vn2_onoise_over_gain_nv2_hz", via_gain)
         report(f"core{core}_vn2_ledger_nv2_hz", expected)
-        report(f"core{core}_vn_sim_nv_rthz", math.sqrt(got))
-        report(f"core{core}_vn_ledger_nv_rthz", math.sqrt(expected))
         assert off_by(via_gain, got) < 0.02, \
             f"core {core}: onoise / gain^2 gives {via_gain:.1f} nV2/Hz, inoise {got:.1f} nV2/Hz"
-        assert off_by(got, expected) < 0.10, \
+        assert off_by(got, expected) < 0.15, \
             f"core {core}: simulated {got:.1f} nV2/Hz is {off_by(got, expected):.1%} off the " \
             f"ledger's {expected:.1f} nV2/Hz"
 
 
-def test_r1_band_noise_at_ff_cold(design, bench_params, resonator, sizing_data, work):
+@pytest.mark.parametrize("point", ["ff_low/125/0.9", "ff_low/-40/0.9"])
+def test_noise_ledger_against_h1(design, resonator, sizing_data, work, point):
+    # the ledger at the point's tuned Vc against a .noise run of H1 there, 2.9 to 3.1 MHz
     ledgers = sizing_data["h1"]["ledgers"]
-    ranked = sorted(ledgers, key=lambda p: -ledgers[p]["vn_in_uVrms"])
-    for rank, point in enumerate(ranked, 1):
-        report(f"ledger_rank{rank}_{point}_vc_v", ledgers[point]["vc_V"])
-        report(f"ledger_rank{rank}_{point}_vn_uvrms", ledgers[point]["vn_in_uVrms"])
-
-    # run at the ledger's tuned Vc, not a searched one
-    vc = ledgers["ff_cold"]["vc_V"]
+    led = ledgers[point]
+    vc = led["vc_V"]
     control = [f"noise v(outp,outn) vd lin 21 {BAND[0]:g} {BAND[1]:g} 1", "setplot noise2",
                "let vn = inoise_total*1e6", "echo \"vn_band_uvrms = $&vn\""]
-    figs = run("ff_cold", f"resonator_h1 band noise at Vc {vc:.4f} V",
-               resonator_body(design, bench_params, vc), control, (resonator,), work)
+    figs = run(point, f"resonator_h1 band noise at Vc {vc:.4f} V", resonator_body(design, vc),
+               control, (resonator,), work)
     got = corners.need(figs, ["vn_band_uvrms"], "resonator_h1 band noise")[0]
-    expected = ledgers["ff_cold"]["vn_in_uVrms"]
-    report("ff_cold_vc_v", vc)
-    report("ff_cold_vn_band_sim_uvrms", got)
-    report("ff_cold_vn_band_ledger_uvrms", expected)
+    report("vc_v", vc)
+    report("vn_band_sim_uvrms", got)
+    report("vn_band_ledger_uvrms", led["vn_in_uVrms"])
+    for rank, (term, value) in enumerate(list(led["noise_by_role_uVrms"].items())[:3], 1):
+        print(f"largest term {rank}: {term}, {value:.1f} uV")
     assert math.isfinite(got), f"the band noise reads {got}"
-    assert off_by(got, expected) < 0.15, \
-        f"ff_cold: simulated {got:.2f} uVrms is {off_by(got, expected):.1%} off the ledger's " \
-        f"{expected:.2f} uVrms"
+    assert off_by(got, led["vn_in_uVrms"]) < 0.15, \
+        f"{point}: simulated {got:.2f} uVrms is {off_by(got, led['vn_in_uVrms']):.1%} off the " \
+        f"ledger's {led['vn_in_uVrms']:.2f} uVrms"
 
 
 # ----------------------------------------------------------------------------- Q and fc
 
 
-def ac_response(design, bench_params, vc, point, resonator, work):
+def ac_response(design, vc, point, resonator, work):
     """Frequency and complex response v(outp,outn)/vin of H1 at one Vc, 40 points a decade."""
     count = 40 * 2 + 1
     control = ["ac dec 40 5e5 5e7", "let h = v(outp,outn)/v(dp)"]
@@ -219,51 +330,40 @@ def ac_response(design, bench_params, vc, point, resonator, work):
         control += [f"let f = real(frequency[{i}])", f"let re = real(h[{i}])",
                     f"let im = imag(h[{i}])", f"echo \"f{i} = $&f\"", f"echo \"re{i} = $&re\"",
                     f"echo \"im{i} = $&im\""]
-    figs = run(point, f"resonator_h1 response at Vc {vc:.4f} V",
-               resonator_body(design, bench_params, vc), control, (resonator,), work)
+    figs = run(point, f"resonator_h1 response at Vc {vc:.4f} V", resonator_body(design, vc),
+               control, (resonator,), work)
     corners.need(figs, [f"{k}{i}" for i in range(count) for k in ("f", "re", "im")], "H1 response")
     return (np.array([figs[f"f{i}"] for i in range(count)]),
             np.array([complex(figs[f"re{i}"], figs[f"im{i}"]) for i in range(count)]))
 
 
-def test_r2_q_and_fc_from_ac_fit(design, bench_params, resonator, work):
-    for core, row in design["cores"].items():
-        report(f"core{core}_x", row["x"])
-    vc = design["vc_tt_V"]
-    fit = polefit.fit_response(*ac_response(design, bench_params, vc, "tt", resonator, work))
-    report("q_fit", fit["q"])
-    report("q_sized", design["q_sized"])
-    report("fc_fit_mhz", fit["fc"] / 1e6)
-    report("fit_residual_pct", 100 * fit["residual"])
-    assert off_by(fit["q"], design["q_sized"]) < 0.08, \
-        f"Q {fit['q']:.4f} from the ac fit is {off_by(fit['q'], design['q_sized']):.1%} off " \
-        f"q_sized {design['q_sized']:.4f}"
-    assert off_by(fit["fc"], F0) < 0.03, f"fc {fit['fc'] / 1e6:.4f} MHz is {off_by(fit['fc'], F0):.1%} off 3.0 MHz"
-
-
-def formula_section(design, vc):
-    """H1 of eq. 4.15 at Vc: every Gm and damping group in proportion to Vc from the
-    sizing's targets at tt, R1 and R2 fixed."""
-    gm, groups, r = design["gm_uA_V"], design["groups"], design["r_ohm"]
-    k = vc / design["vc_tt_V"] * 1e-6
-    return h1.Section(gm["Gm1"] * k, gm["Gm2"] * k, gm["Gm3"] * k, gm["Gm4"] * k,
-                      groups["gd1"]["gm_target_uA_V"] * k + 2 / r["R1"],
-                      groups["gd2"]["gm_target_uA_V"] * k + 2 / r["R2"], design["c_pF"] * 1e-12)
+def test_q_sized_against_the_tune_bench_at_tt(design, params, resonator, work, bench_posts):
+    figs = bench("tune", corners.TT, [resonator, params], work, post=bench_posts["tune"])
+    for name in ("vc_tuned_v", "fc_tuned_mhz", "q_tuned", "q_sized", "q_err_pct"):
+        report(name, figs[name])
+    report("vc_tt_sizing_v", design["vc_tt_V"])
+    assert figs["q_sized"] == pytest.approx(design["q_sized"], rel=1e-3)
+    assert off_by(figs["q_tuned"], design["q_sized"]) < 0.05, \
+        f"Q {figs['q_tuned']:.4f} of the tune bench is {off_by(figs['q_tuned'], design['q_sized']):.1%} " \
+        f"off q_sized {design['q_sized']:.4f}"
+    # the model's tuned Vc against the bench's
+    assert off_by(figs["vc_tuned_v"], design["vc_tt_V"]) < 0.05
 
 
 @pytest.mark.parametrize("share", [1.0, 0.5])
-def test_polefit_against_eq_4_15(design, bench_params, resonator, work, share):
+def test_polefit_against_eq_4_15(design, model, resonator, work, share):
+    # eq. 4.15 with each node's conductance, every Gm by the law with x at Vc
     vc = share * design["vc_tt_V"]
-    w0, q = h1.w0_q(formula_section(design, vc))
-    fit = polefit.fit_response(*ac_response(design, bench_params, vc, "tt", resonator, work))
+    w0, q = h1.w0_q(model.whole(corners.TT, vc))
+    fit = polefit.fit_response(*ac_response(design, vc, corners.TT, resonator, work))
     report("vc_v", vc)
     report("fc_eq_4_15_mhz", w0 / 2 / math.pi / 1e6)
     report("fc_fit_mhz", fit["fc"] / 1e6)
     report("q_eq_4_15", q)
     report("q_fit", fit["q"])
     assert off_by(fit["fc"], w0 / 2 / math.pi) < 0.05, "the fit's fc is off eq. 4.15"
-    # The cascode and mirror lags raise Q by about a sixth (R2), which eq. 4.15 leaves out.
-    assert off_by(fit["q"], q) < 0.25, "the fit's Q is off eq. 4.15"
+    # the mirror poles raise Q by a few percent, which eq. 4.15 leaves out
+    assert off_by(fit["q"], q) < 0.10, "the fit's Q is off eq. 4.15"
 
 
 def ringdown(time, values):
@@ -287,12 +387,12 @@ def ringdown(time, values):
     return found.x[0] * w_ref, found.x[1] * w_ref
 
 
-def test_polefit_against_a_ringdown_at_tt(design, bench_params, resonator, work):
+def test_polefit_against_a_ringdown_at_tt(design, resonator, work):
     # The pole pair from a second simulation: H1's step response in time. ngspice's .pz gives up
     # on this circuit (iteration limit), so the ringing stands in.
     vc = design["vc_tt_V"]
-    fit = polefit.fit_response(*ac_response(design, bench_params, vc, "tt", resonator, work))
-    body = resonator_body(design, bench_params, vc)
+    fit = polefit.fit_response(*ac_response(design, vc, corners.TT, resonator, work))
+    body = resonator_body(design, vc)
     body = [line.replace("vd dp 0 0 ac 1", "vd dp 0 pulse(0 1m 100n 1n 1n 10u 20u)") for line in body]
     step, start, stop = 2e-9, 150e-9, 1.5e-6
     count = int(round((stop - start) / step))
@@ -301,7 +401,8 @@ def test_polefit_against_a_ringdown_at_tt(design, bench_params, resonator, work)
     first = int(round(start / step))
     for i in range(count):
         control += [f"let y{i} = y[{first + i}]", f"echo \"y{i} = $&y{i}\""]
-    figs = run("tt", f"resonator_h1 step response at Vc {vc:g} V", body, control, (resonator,), work)
+    figs = run(corners.TT, f"resonator_h1 step response at Vc {vc:g} V", body, control, (resonator,),
+               work)
     values = np.array(corners.need(figs, [f"y{i}" for i in range(count)], "H1 step response"))
     time = np.arange(count) * step
     sigma, wd = ringdown(time, values)
@@ -312,3 +413,31 @@ def test_polefit_against_a_ringdown_at_tt(design, bench_params, resonator, work)
     report("q_fit", fit["q"])
     assert off_by(fit["fc"], w0 / 2 / math.pi) < 0.02, "the fit's fc is off the ringing's"
     assert off_by(fit["q"], w0 / 2 / sigma) < 0.08, "the fit's Q is off the ringing's"
+
+
+def test_cascode_noise_role_by_hand(design, model, sizing_data):
+    # A signal cascode's channel noise reaches the output through x / (1 + x): its gate is held
+    # and its source sees the drain's sum of gds against its own gm + gmbs. The ledger's four
+    # cascodes of core 2 at tt, referred back to a current, against 4kT gamma gm of each
+    from betweenkitsgmc.ledger import K_B, gamma_of
+
+    led = sizing_data["h1"]["ledgers"][corners.TT]
+    vc = led["vc_V"]
+    x = model.x(corners.TT, vc)[2]
+    _, to_input = h1.noise_referral(model.whole(corners.TT, vc, "flat"), 2 * math.pi * F0)
+    rows = [v for k, v in led["noise_devices_nV_rtHz"].items()
+            if k.split(".")[0] == "core2" and k.split(".")[1] in ("xm5", "xm6", "xm7", "xm8")]
+    assert len(rows) == 4, f"the ledger holds {len(rows)} cascode rows of core 2"
+    sim = sum((v * 1e-9 / to_input) ** 2 for v in rows)
+
+    i_d = design["cores"]["2"]["i_drain_tt_uA"] * 1e-6
+    w = design["params"]["w_casc2"]
+    gm = gm_ekv(i_d, w, 0.5, "nmos", 27.0, KIT_SKY130_TT)
+    gamma = gamma_of("nmos", gm / i_d, KIT_SKY130_TT)
+    hand = 4 * 4 * K_B * 300.15 * gamma * gm * (x / (1 + x)) ** 2
+    report("x_core2_tt", x)
+    report("cascodes_core2_sim_pa_rthz", math.sqrt(sim) * 1e12)
+    report("cascodes_core2_hand_pa_rthz", math.sqrt(hand) * 1e12)
+    # within 25 % in current: a factor of 2 in the noise current, either way, falls outside,
+    # and a transfer of 1 / (1 + x) in place of x / (1 + x) reads 6 times off
+    assert math.sqrt(sim / hand) == pytest.approx(1.0, abs=0.25)

@@ -189,7 +189,7 @@ def _h1_data():
 def test_h1_cmfb_range_and_chord_checks_hold():
     # design review R3 and R5 on the chosen design
     h1 = _h1_data()
-    for core, r in h1["checks"]["cmfb"].items():
+    for core, r in h1["checks"]["mismatch"].items():
         print(f"core{core}_cmfb_range_ua = {r['range_uA']:g}  need = {r['need_worst_uA']:.2f}")
         assert r["holds"] and r["range_uA"] >= r["need_worst_uA"]
     for group, r in h1["checks"]["chord_ss_hot_vc_max"].items():
@@ -208,11 +208,12 @@ def test_h1_ledgers_name_their_worst_points():
         assert sum(r["current_devices_uA"].values()) + 2.0 == pytest.approx(r["idd_vcmax_uA"], abs=0.5)
 
 
-def test_h1_fc_floor_past_its_limit_fails(monkeypatch):
+def test_h1_fc_floor_past_its_limit_fails(monkeypatch, tmp_path):
     # R1 and R2 carrying 30 % of the conductance hold fc up past 0.375 MHz at ff_low/125 C
-    from betweenkitsgmc import sizing_h1
+    from betweenkitsgmc import corners, sizing_h1
     kit = get_kit("sky130")
-    meas = {p: sizing_h1.measure_point(kit, p) for p in sizing_h1.POINTS}
+    tc = sizing_h1.rpoly_tc(kit)
+    meas = {p: sizing_h1.measure_point(kit, p, tc=tc) for p in corners.POINTS}
     monkeypatch.setattr(sizing_h1, "R_SHARE", 0.3)
     with pytest.raises(sizing_h1.SizingH1Error, match="floor fc at"):
-        sizing_h1.size_candidate(kit, sizing.GM_AFTER_DS, meas, 2.0, (8.0, 8.0))
+        sizing_h1.size_candidate(kit, sizing.GM_AFTER_DS, meas, 2.25, 1.5, tmp_path)

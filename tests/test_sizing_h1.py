@@ -110,16 +110,79 @@ def test_group_targets():
                                "gd1": 3.4e-6, "gd2": 5.1e-6})
 
 
-def test_fc_at_tuned_point():
+def flat_model(x=0.0, gown=0.0, points=None):
+    """The model of the k = 2 section sized at 0.2 V with every point at tt's values unless
+    points says otherwise: each group's raw Gm in proportion to Vc, x and the own conductance
+    the same at every Vc."""
     s, _ = sizing_h1.design_section(GM_AFTER_DS, 2.0)
-    meas = {"tt": {"uncox": [200.0] * len(sizing_h1.VGS_GRID), "r_ohm_per_um": 300.0,
-                   "c_f_per_um2": 2e-15}}
     r_ohm = tuple(2 / (sizing_h1.R_SHARE * g) for g in (s.g1, s.g2))
+    grid = list(sizing_h1.VC_GRID)
+    target = sizing_h1.group_targets(s)
+    base = {"uncox": 200.0, "cfac": 1.0, "r_t": 1.0, "r_flat": 1.0}
+    pts = {q: dict(base, **(points or {}).get(q, {})) for q in corners.POINTS}
+    tables = {}
+    for q in corners.POINTS:
+        u = pts[q]["uncox"] / 200.0
+        table = {"vc": grid}
+        for n in (1, 2):
+            table[f"x{n}"] = [x] * len(grid)
+            table[f"gown{n}"] = [gown] * len(grid)
+        for g, v in target.items():
+            table[f"raw_{g}"] = [v * (1 + x) * u * vc / 0.2 for vc in grid]
+        tables[q] = table
+    return sizing_h1.Model(s.c, pts, tables, r_ohm), r_ohm
 
-    # damping group and resistor add back to G at the tuned Vc
-    fc = sizing_h1.fc_at(s, meas, "tt", 0.2, 0.9, r_ohm, 2.0, 0.2)
-    assert fc == pytest.approx(3e6, rel=1e-9)
-    assert sizing_h1.fc_at(s, meas, "tt", 0.1, 0.9, r_ohm, 2.0, 0.2) < 2e6
+
+def test_model_at_the_sized_point():
+    model, _ = flat_model()
+
+    # damping group and resistor add back to G at the sized Vc
+    assert model.fc(corners.TT, 0.2) == pytest.approx(3e6, rel=1e-9)
+    assert model.fc(corners.TT, 0.1) < 2e6
+    assert model.tuned(corners.TT) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_model_degenerates_gm_by_x():
+    model, _ = flat_model(x=0.25)
+    s, _ = sizing_h1.design_section(GM_AFTER_DS, 2.0)
+    target = sizing_h1.group_targets(s)
+    assert model.fc(corners.TT, 0.2) == pytest.approx(3e6, rel=1e-9)
+    assert model.gm(corners.TT, 0.1) == pytest.approx({g: v / 2 for g, v in target.items()}, rel=1e-9)
+
+    # x = 1 at 0.1 V and 0.25 at 0.2 V: 1.25 / 2 of half the target is 0.3125 of it
+    grid = list(sizing_h1.VC_GRID)
+    for n in (1, 2):
+        model.tables[corners.TT][f"x{n}"] = [1.0 if v <= 0.1 else 0.25 for v in grid]
+    assert model.gm(corners.TT, 0.1)["gm3"] == pytest.approx(0.3125 * target["gm3"], rel=1e-9)
+
+
+def test_model_own_conductance_and_resistors():
+    # 1 uS of own conductance a node adds to 2/R, unlagged; R 20 % low adds a quarter of 2/R
+    model, r_ohm = flat_model(gown=1e-6, points={"ss_high/125/0.9": {"r_t": 0.8}})
+    core, extra = model.section(corners.TT, 0.2)
+    assert extra == pytest.approx((2 / r_ohm[0] + 1e-6, 2 / r_ohm[1] + 1e-6), rel=1e-12)
+    _, hot = model.section("ss_high/125/0.9", 0.2)
+    _, flat = model.section("ss_high/125/0.9", 0.2, "flat")
+    assert hot[0] == pytest.approx(2 / (0.8 * r_ohm[0]) + 1e-6, rel=1e-12)
+    assert flat[0] == pytest.approx(extra[0], rel=1e-12)
+
+
+@pytest.mark.parametrize("slow, fast", [("ss_high/125/0.9", "ff_low/-40/1.1"),
+                                        ("ss_high/-40/0.9", "ff_low/125/0.9")])
+def test_vc_range_binds_at_the_extreme_points(slow, fast):
+    # one ss_high point 30 % slow and one ff_low point 30 % fast, each in turn
+    model, _ = flat_model(points={slow: {"uncox": 140.0}, fast: {"uncox": 260.0}})
+    rng = sizing_h1.vc_range(model)
+    assert rng["vc_max_binds"].startswith(slow)
+    assert rng["vc_min_binds"].startswith(fast)
+    assert model.fc(slow, rng["vc_max"]) == pytest.approx(3e6 * sizing_h1.VC_MAX_MARGIN, rel=1e-6)
+    assert model.fc(fast, rng["vc_min"]) == pytest.approx(0.75e6 * sizing_h1.VC_MIN_MARGIN, rel=1e-6)
+
+
+def test_vc_range_takes_the_worse_resistor_model():
+    # R over temperature 40 % low at one point raises fc there: vc_min binds on it
+    model, _ = flat_model(points={"ff_low/125/1.1": {"r_t": 0.6}})
+    assert sizing_h1.vc_range(model)["vc_min_binds"] == "ff_low/125/1.1 (t)"
 
 
 def test_drain_current_by_hand():
@@ -136,10 +199,11 @@ def test_gate_cap_by_hand():
               "gd1": {"w_um": 0.5, "l_um": 1.0}, "gm3": {"w_um": 9.0, "l_um": 9.0},
               "gm4": {"w_um": 2.0, "l_um": 1.0}, "gd2": {"w_um": 1.0, "l_um": 1.0}}
 
-    # node 1: 2 (2 + 0.5) + 8/3 = 7.667 Cox um2; node 2: 2 (2 + 1) + 8/3 = 8.667 Cox um2
+    # node 1: 2 (2 + 0.5) = 5 Cox um2; node 2: 2 (2 + 1) = 6 Cox um2; the core's own outputs
+    # (the CMFB's sense gates among them) are measured with the core, not counted here
     c = sizing_h1.gate_cap(KIT, groups)
-    assert c[1] == pytest.approx(7.6667 * KIT.cox_f_per_um2, rel=1e-4)
-    assert c[2] == pytest.approx(8.6667 * KIT.cox_f_per_um2, rel=1e-4)
+    assert c[1] == pytest.approx(5 * KIT.cox_f_per_um2, rel=1e-12)
+    assert c[2] == pytest.approx(6 * KIT.cox_f_per_um2, rel=1e-12)
 
 
 # limits of the locked specification
@@ -197,7 +261,8 @@ def test_limits_max_not_a_number(monkeypatch, tmp_path):
     ("xm1_gm1", "triode gm1"), ("xm4_gm4", "triode gm4"), ("xm2_gd1", "triode gd1"),
     ("xm3_gm3", "triode gm3"), ("xm1_gm2", "triode gm2"), ("xm4_gd2", "triode gd2"),
     ("xm5", "cascode"), ("xm8", "cascode"),
-    ("xa1", "booster d1"), ("xa4", "booster d4"), ("xmt2", "booster d2"), ("xmt3", "booster d3"),
+    ("xmr1", "replica"), ("xmr2", "replica"), ("xmr3", "replica"),
+    ("xa1", "booster"), ("xmt1", "booster"), ("xrg", "gate line"), ("xcg", "gate line"),
     ("xm9", "mirror"), ("xm10", "mirror"), ("xm13", "mirror"), ("xm14", "mirror"),
     ("xm17", "sink"), ("xm18", "sink"), ("xm29", "sink"), ("xm30", "sink"),
     ("xm19", "cmfb"), ("xm20", "cmfb"), ("xm28", "cmfb"), ("xcc1", "cmfb"), ("xcc2", "cmfb"),
@@ -207,7 +272,8 @@ def test_role(name, role):
     assert ledger_h1.role(name) == role
 
 
-@pytest.mark.parametrize("name", ["xm11", "xm34", "xm5_gm1", "xm1_gx1", "xa5", "xr1", "xm1", "xcc3"])
+@pytest.mark.parametrize("name", ["xm11", "xm34", "xm5_gm1", "xm1_gx1", "xa2", "xmt2", "xmr4", "xr1",
+                                  "xm1", "xcc3"])
 def test_role_unknown_fails(name):
     with pytest.raises(LedgerError, match=name):
         ledger_h1.role(name)
@@ -238,21 +304,20 @@ def test_leaf_totals():
         "m.x1.xm1.mn": 4.0, "m.x1.xm10.mn": 2.0, "r.x1.xr1": 0.5, "m.x1.xm9.mp.id": 0.25}
 
 
-def test_section_at_keeps_w0_and_q():
-    sec = h1.Section(10e-6, 20e-6, 30e-6, -40e-6, 4e-6, 6e-6, 1e-12)
-    moved = ledger_h1.section_at(sec, 1.1)
-    assert moved.c == pytest.approx(1.1e-12)
-    assert h1.w0_q(moved) == pytest.approx(h1.w0_q(sec), rel=1e-12)
-
-
 # corner points
 
 def test_points():
-    for corner, temp, supply in corners.POINTS.values():
+    # every corner at every temperature and supply of the rows, each once
+    assert len(corners.POINTS) == 27
+    assert len(set(corners.POINTS.values())) == 27
+    for name, (corner, temp, supply) in corners.POINTS.items():
         assert corner in KIT.corner_models
         assert temp in (-40.0, 27.0, 125.0) and supply in (0.9, 1.0, 1.1)
-    assert corners.point_vdd(KIT, "ss_hot") == 1.62
-    assert corners.point_vdd(KIT, "ff_cold") == 1.98
+        assert name == corners.point_name(corner, temp, supply)
+    assert corners.point_vdd(KIT, corners.SS_HOT) == 1.62
+    assert corners.point_vdd(KIT, corners.FF_COLD) == 1.98
+    assert len(corners.SS_ALL) == len(corners.FF_ALL) == 9
+    assert set(corners.LEDGER_POINTS) <= set(corners.POINTS)
 
 
 def fake_kit(models):
@@ -267,9 +332,11 @@ def test_header(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path) + "/")
     kit = fake_kit("nokit/models.spice")
 
-    assert corners.header(kit, "tt") == [KIT.mismatch_off, f".include {tmp_path}/nokit/models.spice",
-                                         ".temp 27", ".param vdd=1.8"]
-    assert corners.header(kit, "tt", mismatch=True)[0] == KIT.mismatch_on
+    assert corners.header(kit, "tt/27/1") == [KIT.mismatch_off,
+                                              f".include {tmp_path}/nokit/models.spice",
+                                              ".temp 27", ".param vdd=1.8", ".option gminsteps=0"]
+    assert corners.header(kit, "tt/-40/0.9")[-3:-1] == [".temp -40", ".param vdd=1.62"]
+    assert corners.header(kit, corners.TT, mismatch=True)[0] == KIT.mismatch_on
 
 
 def test_header_unknown_point():
@@ -280,19 +347,19 @@ def test_header_unknown_point():
 def test_header_missing_model_file(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(CornerError, match="nokit/models.spice not found"):
-        corners.header(fake_kit("nokit/models.spice"), "tt")
+        corners.header(fake_kit("nokit/models.spice"), corners.TT)
 
 
 def test_header_corner_without_models(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(CornerError, match="ss_high"):
-        corners.header(fake_kit("nokit/models.spice"), "ss_hot")
+        corners.header(fake_kit("nokit/models.spice"), corners.SS_HOT)
 
 
 def test_header_without_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(CornerError, match="PDK_ROOT"):
-        corners.header(fake_kit("nokit/models.spice"), "tt")
+        corners.header(fake_kit("nokit/models.spice"), corners.TT)
 
 
 def test_need():
@@ -300,3 +367,157 @@ def test_need():
     assert corners.need(figs, ["vth", "idd_vc"], "devices") == [0.5, 1e-4]
     with pytest.raises(CornerError, match="'c400' was not printed"):
         corners.need(figs, ["vth", "c400"], "devices at tt")
+
+
+# poly resistance over temperature
+
+def tc_kit(monkeypatch, tmp_path, text):
+    """The kit with its poly model replaced by text under a PDK_ROOT of tmp_path."""
+    (tmp_path / "nokit").mkdir(exist_ok=True)
+    if text is not None:
+        (tmp_path / "nokit" / "res.spice").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return dataclasses.replace(KIT, rpoly_tc_model="nokit/res.spice")
+
+
+def test_rpoly_tc_read(monkeypatch, tmp_path):
+    kit = tc_kit(monkeypatch, tmp_path, ".subckt r a b\n+ rsheet = 2000\nr1 a b r = 1\n"
+                                        "+ tc1 = -1.47e-3\n+ tc2 = 2.7e-6\n*+tnom = 30.0\n.ends\n")
+    tc = sizing_h1.rpoly_tc(kit)
+    assert (tc["tc1"], tc["tc2"], tc["tnom_C"]) == (-1.47e-3, 2.7e-6, 27.0)
+
+
+def test_rpoly_tc_of_the_kit_by_hand():
+    # the kit's ngspice library: -11.8 % at 125 C and +11.1 % at -40 C against 27 C
+    # 1 - 1.47e-3 * 98 + 2.7e-6 * 98^2 = 0.88187; 1 + 1.47e-3 * 67 + 2.7e-6 * 67^2 = 1.11061
+    tc = sizing_h1.rpoly_tc(KIT)
+    assert sizing_h1.r_factor(tc, 125.0) == pytest.approx(0.88187, abs=1e-5)
+    assert sizing_h1.r_factor(tc, -40.0) == pytest.approx(1.11061, abs=1e-5)
+    assert sizing_h1.r_factor(tc, 27.0) == 1.0
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "missing"),
+    ("+ tc1 = -1.47e-3\n", "not both found"),
+    ("+ tc1 = -1.47e-3\n+ tc1 = -1.5e-3\n+ tc2 = 2.7e-6\n", "tc1 is given twice"),
+    ("+ tc1 = minus one\n+ tc2 = 2.7e-6\n", "not both found"),
+])
+def test_rpoly_tc_refuses(monkeypatch, tmp_path, text, says):
+    kit = tc_kit(monkeypatch, tmp_path, text)
+    with pytest.raises(SizingH1Error, match=says):
+        sizing_h1.rpoly_tc(kit)
+
+
+# hand formulas
+
+def test_x_hand_by_hand():
+    # n UT (Vov - Vc) / (Vov Vc - Vc^2 / 2) = 1.24 * 25.865 mV * 0.4 / 0.045 = 0.28509
+    assert sizing_h1.x_hand(0.5, 27.0, 0.1) == pytest.approx(0.28509, rel=1e-4)
+    assert sizing_h1.x_hand(0.3, 27.0, 0.3) == math.inf
+
+
+def test_interp_log():
+    # halfway between 0.01 and 0.1 in log is 0.0316
+    assert sizing_h1.interp_log([0.01, 0.1, 1.0], [0.0, 1.0, 2.0], math.sqrt(0.001)) == pytest.approx(0.5)
+    with pytest.raises(SizingH1Error, match="outside"):
+        sizing_h1.interp_log([0.01, 0.1, 1.0], [0.0, 1.0, 2.0], 0.005)
+
+
+def test_resistor_noise_by_hand():
+    # 16 k T / R at 27 C, 1 Mohm: 16 * 1.380649e-23 * 300.15 / 1e6 = 6.6304e-26 A2/Hz
+    assert ledger_h1.resistor_noise(1e6, 27.0) == pytest.approx(6.6304e-26, rel=1e-4)
+
+
+# bias length and replica hold
+
+def bias_case(room):
+    """Tables whose nodes sit at room (V) at every Vc, and units whose vdsat grows with L."""
+    grid = [0.01, 1.0]
+    tables, meas = {}, {}
+    for q in ("ss_high/125/0.9", "ff_low/-40/0.9"):
+        t = {"vc": grid}
+        for n in (1, 2):
+            for node in ("a1", "tcp", "vbp"):
+                t[f"{node}{n}"] = [room.get((q, n, node), 0.9)] * 2
+        tables[q] = t
+        meas[q] = {"unit_vdsat": dict(zip(sizing_h1.L_BIAS_CANDIDATES, (0.20, 0.25, 0.30, 0.35)))}
+    return meas, tables, {q: 0.2 for q in tables}
+
+
+@pytest.mark.parametrize("vdsat, past, length", [(0.25, 0.0, 12.0), (0.25, -1e-4, 8.0),
+                                                (0.35, 0.0, 20.0), (0.35, -1e-4, 16.0)])
+def test_bias_length_at_its_edges(vdsat, past, length):
+    # L = 12 has vdsat 0.25 V and needs 0.30 V with the 50 mV margin, L = 20 0.40 V
+    vds = vdsat + sizing_h1.BIAS_MARGIN + past
+    meas, tables, vcs = bias_case({("ff_low/-40/0.9", 2, "a1"): vds})
+    chosen, room = sizing_h1.bias_length(meas, tables, vcs)
+    assert chosen == length
+    assert room["least_vds_V"] == pytest.approx(vds) and "a1 of core 2 at ff_low/-40/0.9" in room["where"]
+
+
+@pytest.mark.parametrize("first, second", [(0.31, 0.36), (0.36, 0.31)])
+def test_bias_length_takes_the_least_room(first, second):
+    meas, tables, vcs = bias_case({("ss_high/125/0.9", 1, "tcp"): first,
+                                   ("ff_low/-40/0.9", 1, "vbp"): second})
+    chosen, room = sizing_h1.bias_length(meas, tables, vcs)
+    assert chosen == 12.0 and room["least_vds_V"] == pytest.approx(0.31)
+
+
+def test_bias_length_without_room_fails():
+    meas, tables, vcs = bias_case({("ss_high/125/0.9", 2, "vbp"): 0.2})
+    with pytest.raises(SizingH1Error, match="vbp of core 2 at ss_high/125/0.9"):
+        sizing_h1.bias_length(meas, tables, vcs)
+
+
+@pytest.mark.parametrize("one, two", [(1.5e-3, -2.5e-3), (-2.5e-3, 1.5e-3)])
+def test_replica_hold_takes_the_largest(one, two):
+    grid = [0.01, 0.1, 0.5]
+    tables = {"a": {"vc": grid, "dr1": [0.0, one, 0.0], "dr2": [0.0, 0.0, 0.0]},
+              "b": {"vc": grid, "dr1": [0.0, 0.0, 0.0], "dr2": [0.0, two, 0.0]}}
+    worst = sizing_h1.replica_hold(tables, 0.02, 0.3)
+    assert worst["error_mV"] == pytest.approx(2.5)
+    assert (worst["point"], worst["core"]) == (("b", 2) if abs(two) > abs(one) else ("a", 1))
+    assert worst["vc_V"] == pytest.approx(0.1)
+
+
+def test_replica_hold_ends_are_interpolated():
+    # the error of 4 mV lies past vc_max; at vc_max = 0.3 V the log interpolation gives
+    # 4 mV * ln(3) / ln(5) = 2.73 mV
+    grid = [0.01, 0.1, 0.5]
+    tables = {"a": {"vc": grid, "dr1": [0.0, 0.0, 4e-3], "dr2": [0.0, 0.0, 0.0]}}
+    assert sizing_h1.replica_hold(tables, 0.02, 0.3)["error_mV"] == pytest.approx(
+        4 * math.log(3) / math.log(5), rel=1e-9)
+
+
+def test_table_at_log_log_and_log():
+    # a figure in proportion to Vc comes out exact between grid points; one with a zero in it
+    # is read in log Vc: halfway in log between 0.01 and 0.1 is 0.0316, halfway between 0 and 2
+    table = {"vc": [0.01, 0.1, 1.0], "gm": [1e-6, 1e-5, 1e-4], "dr": [0.0, 2e-3, 0.0]}
+    assert sizing_h1.table_at(table, "gm", 0.05) == pytest.approx(5e-6, rel=1e-12)
+    assert sizing_h1.table_at(table, "dr", math.sqrt(0.001)) == pytest.approx(1e-3, rel=1e-12)
+    with pytest.raises(SizingH1Error, match="outside"):
+        sizing_h1.table_at(table, "gm", 2.0)
+
+
+@pytest.mark.parametrize("x, fails", [(sizing_h1.X_MAX, False), (sizing_h1.X_MAX + 1e-4, True)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_x_at_its_limit(x, fails, order):
+    # the largest x of either point, whichever comes first
+    x_tuned = dict(list({"tt/27/1": {1: 0.1, 2: 0.2}, "ff_low/-40/1.1": {1: x, 2: 0.3}}.items())[::order])
+    tuned = {"tt/27/1": 0.18, "ff_low/-40/1.1": 0.11}
+    if fails:
+        with pytest.raises(SizingH1Error, match="ff_low/-40/1.1"):
+            sizing_h1.check_x(x_tuned, tuned)
+    else:
+        sizing_h1.check_x(x_tuned, tuned)
+
+
+@pytest.mark.parametrize("error, fails", [(sizing_h1.REPLICA_HOLD * 1e3, False),
+                                          (sizing_h1.REPLICA_HOLD * 1e3 + 0.01, True)])
+def test_check_hold_at_its_limit(error, fails):
+    hold = {"error_mV": error, "point": "tt/-40/0.9", "core": 2, "vc_V": 0.34}
+    if fails:
+        with pytest.raises(SizingH1Error, match="core 2 lies 2.01 mV"):
+            sizing_h1.check_hold(hold)
+    else:
+        sizing_h1.check_hold(hold)

@@ -18,62 +18,89 @@ def tables(data: dict) -> str:
     h = data["h1"]
     d = h["design"]
     lim = h["limits"]
-    lines = ["### Device and passive figures at each point", ""]
-    rows = [[p, f"{m['uncox_at_vcm_uA_V2']:.0f}", f"{m['vth_V']:.3f}", f"{m['vdsat_p_V']:.3f}",
-             f"{m['mim_fF_per_um2']:.3f}", f"{m['rpoly_ohm_per_um']:.0f}"]
-            for p, m in h["measured"].items()]
-    lines += table(["point", "un Cox at vcm (uA/V2)", "Vt (V)", "mirror vdsat (V)",
-                    "MIM (fF/um2)", "poly, 0.69 um strip (ohm/um)"], rows)
+    lines = ["### Device and passive figures at each corner and temperature", ""]
+    rows = [[p.rsplit("/", 1)[0], f"{m['uncox_at_vcm_uA_V2']:.0f}", f"{m['vth_V']:.3f}",
+             f"{m['vdsat_p_V']:.3f}", f"{m['mim_fF_per_um2']:.3f}",
+             f"{m['rpoly_flat_ohm_per_um']:.0f}", f"{m['rpoly_ohm_per_um']:.0f}"]
+            for p, m in h["measured"].items() if p.endswith("/1")]
+    lines += table(["corner/temp", "un Cox at vcm (uA/V2)", "Vt (V)", "mirror vdsat (V)",
+                    "MIM (fF/um2)", "poly, 0.69 um strip, as simulated (ohm/um)",
+                    "the same over temperature (ohm/um)"], rows)
     lines += ["### Candidates", ""]
     rows = []
     for c in h["candidates"]:
         if "error" in c:
-            rows.append([f"{c['k']:g}", f"{c['ib_uA'][0]:g}, {c['ib_uA'][1]:g}", "not sized", "", c["error"]])
+            rows.append([f"{c['k']:g}", f"{c['mirror_drawn']:g}", "not sized", "", "", c["error"]])
             continue
         np_, vn = c["noise_worst"]
         ip, idd = c["current_worst"]
-        rows.append([f"{c['k']:g}", f"{c['ib_uA'][0]:g}, {c['ib_uA'][1]:g}",
-                     f"{vn:.1f} ({np_})", f"{idd:.0f} ({ip})",
-                     "yes" if c["current_holds"] else "no"])
-    lines += table(["k (C in pF)", "booster tails, core 1 and 2 (uA)", "noise, worst point (uV)",
-                    "current at vc_max, worst point (uA)",
-                    f"current within {0.9 * lim['idd_max_ua']:.0f} uA"], rows)
-    lines += [f"Chosen: k = {h['chosen']['k']:g}, booster tails {h['chosen']['ib_uA'][0]:g} and "
-              f"{h['chosen']['ib_uA'][1]:g} uA.", ""]
+        rows.append([f"{c['k']:g}", f"{c['mirror_drawn']:g}",
+                     f"{vn:.1f} ({np_}), {c['noise_margin_pct']:.1f} %",
+                     f"{idd:.0f} ({ip}), {c['current_margin_pct']:.1f} %",
+                     "yes" if c["noise_holds"] and c["current_holds"] else "no"])
+    lines += table(["k (C in pF)", "mirror width over the window's need",
+                    f"noise, worst point (uV, row {lim['vn_max_uv']:g}), margin",
+                    f"current at vc_max, worst point (uA, row {lim['idd_max_ua']:g}), margin",
+                    "both within 90 %"], rows)
+    lines += [f"Chosen: k = {h['chosen']['k']:g}, mirrors {h['chosen']['mirror_drawn']:g} times "
+              "as wide as the window needs.", ""]
 
     lines += ["### The chosen design", ""]
-    w = d["window"]
-    cores = d["cores"]
+    w, rng, gate = d["window"], d["vc_range"], d["gate_line"]
     rows = [
-        ["Q of the damped denominator, before the lag", f"{d['q_unlagged']:.3f}"],
-        ["Q_sized (cascode lag and mirror pole included)", f"{d['q_sized']:.3f}"],
+        ["Q of the damped denominator (eq. 4.15 with the damping)", f"{d['q_unlagged']:.3f}"],
+        ["Q_sized (x and mirror pole included)", f"{d['q_sized']:.3f}"],
         ["dynamic scaling K of node 1", f"{d['ds_K']:.3f}"],
         ["peak swing a side at 3.0 MHz, 200 mVpp in (mV)", f"{d['swing_mV']:.0f}"],
         ["C (pF)", f"{d['c_pF']:g}"],
-        ["Vc for 3.0 MHz at tt (V)", f"{d['vc_tt_V']:g}"],
-        ["vc_min, vc_max (V)", f"{d['vc_min_V']:g}, {d['vc_max_V']:g}"],
+        ["Vc the groups are sized at, at tt (V)", f"{d['vc_sized_V']:g}"],
+        ["Vc for 3.0 MHz at tt by the model (V)", f"{d['vc_tt_V']:g}"],
+        ["vc_min (V) and where it binds", f"{d['vc_min_V']:g} ({rng['vc_min_binds']})"],
+        ["vc_max (V) and where it binds", f"{d['vc_max_V']:g} ({rng['vc_max_binds']})"],
         ["vcm (V)", f"{d['vcm_V']:g}"],
-        ["window, lower edge (V)", f"{w['lo']:.3f}"],
+        ["window, lower edge (V) and where", f"{w['lo']:.3f} ({w['lo_edge']})"],
         ["window, upper edge (V) and where", f"{w['hi']:.3f} ({w['hi_edge']})"],
-        ["R1 = R2, floating (Mohm)", f"{2 * d['r_ohm']['R1'] / 2e6:.3f}"],
-        ["fc floor at ff_hot (MHz)", f"{d['fc_floor_ff_hot_MHz']:.3f}"],
+        ["R1 = R2, floating (Mohm)", f"{d['r_ohm']['R1'] / 1e6:.3f}"],
+        ["fc floor of the resistors, ff_low (MHz)", f"{d['fc_floor_MHz']:.3f}"],
+        ["gate line: R (Mohm), C (pF), pole at tt and at its fastest (kHz)",
+         f"{gate['r_ohm'] / 1e6:.3f}, {gate['c_F'] * 1e12:.2f}, {gate['pole_tt_kHz']:.0f}, "
+         f"{gate['pole_max_kHz']:.0f} ({gate['fastest']})"],
+        ["bias unit length (um), least vds and where",
+         f"{d['bias']['l_um']:g}, {d['bias']['least_vds_V']:.3f} V ({d['bias']['where']})"],
+        ["replica drain from Vc over the range, worst (mV)",
+         f"{d['replica_hold']['error_mV']:.2f} ({d['replica_hold']['point']}, core "
+         f"{d['replica_hold']['core']})"],
     ]
     for n in ("1", "2"):
-        c = cores[n]
-        rows += [[f"core {n}: x = sum gds / gm of the cascode", f"{c['x']:.3f}"],
-                 [f"core {n}: booster unity gain, mirror pole (MHz)",
-                  f"{c['booster_wu_MHz']:.0f}, {c['mirror_wp_MHz']:.0f}"],
+        c = d["cores"][n]
+        rows += [[f"core {n}: x at tt's tuned Vc", f"{c['x_tt']:.3f}"],
+                 [f"core {n}: own conductance (uS) and capacitance (fF) at its outputs",
+                  f"{c['gown_tt_uS']:.2f}, {d['core_cap_fF'][n]:.0f}"],
+                 [f"core {n}: mirror pole (MHz)", f"{c['mirror_wp_MHz']:.0f}"],
                  [f"core {n}: drain current at tt and worst (uA)",
-                  f"{c['i_drain_tt_uA']:.1f}, {c['i_drain_worst_uA']:.1f}"]]
+                  f"{c['i_drain_tt_uA']:.1f}, {c['i_drain_worst_uA']:.1f}"],
+                 [f"core {n}: replica share, fixed sink (uA)",
+                  f"1/{1 / c['replica_share']:.0f}, {c['i_fix_uA']:g}"]]
     lines += table(["quantity", "value"], rows)
 
-    lines += ["### CMFB range (design review R3)", ""]
-    rows = [[n, f"{r['sigma_tt_uA']:.3f}", f"{r['range_uA']:g}", f"{r['need_worst_uA']:.2f}",
-             "yes" if r["holds"] else "no"] for n, r in h["checks"]["cmfb"].items()]
-    lines += table(["core", "sigma at tt (uA)", "range (uA)", "4 sigma at the worst current (uA)",
-                    "holds"], rows)
+    lines += ["### The Gm law with x (design review Q4)", ""]
+    rows = [[key.replace(" at ", ", "), f"{r['vc_V']:.4f}", f"{r['x1']:.3f}", f"{r['x2']:.3f}",
+             f"{r['ratio1']:.3f}, {r['ratio2']:.3f}", f"{r['over_thesis1']:.3f}, {r['over_thesis2']:.3f}"]
+            for key, r in d["law"].items()]
+    lines += table(["point, Vc", "Vc (V)", "x, core 1", "x, core 2", "1 / (1 + x), cores 1 and 2",
+                    "Gm over the thesis's 2 un Cox (W/L) Vc, cores 1 and 2"], rows)
 
-    lines += ["### Chord Gm at ss_hot and vc_max with the swing (design review R5)", ""]
+    lines += ["### Mismatch: CMFB range (design review R3) and the drains' offsets", ""]
+    rows = [[n, f"{r['sigma_tt_uA']:.3f}", f"{r['range_uA']:g}", f"{r['need_worst_uA']:.2f}",
+             "yes" if r["holds"] else "no",
+             f"{r['drain_sigma_tuned_mV']:.2f}, {r['drain_sigma_vc_min_mV']:.2f}",
+             f"{r['gm_sigma_tuned_pct']:.2f}, {r['gm_sigma_vc_min_pct']:.2f}"]
+            for n, r in h["checks"]["mismatch"].items()]
+    lines += table(["core", "sigma at tt (uA)", "range (uA)", "4 sigma at the worst current (uA)",
+                    "holds", "drain sigma, tuned Vc and vc_min (mV)",
+                    "Gm sigma, tuned Vc and vc_min (%)"], rows)
+
+    lines += ["### Chord Gm at ss_high/125 C/1.62 V and vc_max with the swing (design review R5)", ""]
     rows = [[g, f"{r['chord_uA_V']:.2f}", f"{r['need_uA_V']:.2f}", "yes" if r["holds"] else "no"]
             for g, r in h["checks"]["chord_ss_hot_vc_max"].items()]
     lines += table(["group", "chord Gm (uA/V)", "3.0 MHz need, C high (uA/V)", "holds"], rows)

@@ -31,6 +31,27 @@ def parse_figures(text: str) -> dict:
     return out
 
 
+SECTION = re.compile(r"^\s*section:\s*(.+?)\s*$")
+
+
+def parse_sections(text: str) -> dict:
+    """Figures of the whole log under "all", and those after each `section: NAME` line up to
+    the next under NAME; a section named twice fails."""
+    out = {"all": parse_figures(text)}
+    name, lines = None, []
+    for line in text.splitlines() + ["section: "]:
+        m = SECTION.match(line)
+        if not m:
+            lines.append(line)
+            continue
+        if name is not None:
+            if name in out:
+                raise BenchError(f"section '{name}' is printed twice")
+            out[name] = parse_figures("\n".join(lines))
+        name, lines = m.group(1), []
+    return out
+
+
 def write_spiceinit(kit, work: Path) -> None:
     """The kit's .spiceinit in a run folder, with one thread for every ngspice run."""
     init = list(kit.spiceinit)

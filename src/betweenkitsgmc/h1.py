@@ -54,32 +54,26 @@ def damping_for_q(gm2: float, gm4: float, q: float) -> float:
     return math.sqrt(p / (4 * q * q - 1))
 
 
-def cascode_lag(w: float, x: float, wu: float) -> complex:
-    """Current gain of a regulated cascode at w (rad/s): (s + wu) / (s (1 + x) + wu), with
-    x = sum of the triode gds over the cascode's gm and wu the booster's unity-gain frequency."""
-    s = 1j * w
-    return (s + wu) / (s * (1 + x) + wu)
-
-
-def core_lag(x: float, wu: float, wp: float | None = None) -> tuple:
-    """A core's lag as polynomials (numerator, denominator) in s: the regulated cascode
-    (s + wu) / (s (1 + x) + wu), and with wp the mirror's pole on half of the output current,
-    (s + 2 wp) / (2 (s + wp))."""
-    n, d = np.poly1d([1.0, wu]), np.poly1d([1.0 + x, wu])
+def core_lag(x: float, wp: float | None = None) -> tuple:
+    """A core's lag as polynomials (numerator, denominator) in s: the cascode's static
+    degeneration 1 / (1 + x), x = sum of the triode gds over the cascode's source transconductance,
+    and with wp the mirror's pole on half of the output current, (s + 2 wp) / (2 (s + wp))."""
+    n, d = np.poly1d([1.0]), np.poly1d([1.0 + x])
     if wp is not None:
         n, d = n * np.poly1d([1.0, 2 * wp]), d * np.poly1d([2.0, 2 * wp])
     return n, d
 
 
-def w0_q_lagged(s: Section, lag1: tuple, lag2: tuple) -> tuple:
-    """w0 and Q of the dominant pole pair with each core's groups lagged alike (R2):
+def w0_q_lagged(s: Section, lag1: tuple, lag2: tuple, r1: float = 0.0, r2: float = 0.0) -> tuple:
+    """w0 and Q of the dominant pole pair with each core's groups lagged alike:
     (s C + G1 L1)(s C + G2 L2) - Gm2 L2 Gm4 L1 = 0, with Lk of core_lag(*lagk): lag1 of core 1
-    (node 1), lag2 of core 2 (node 2). Cleared of the lags' denominators it is a polynomial;
-    the pair is its complex root nearest the origin."""
+    (node 1), lag2 of core 2 (node 2). G1 and G2 here hold only what the core drives; a
+    resistor's share goes in r1 and r2 (its 2/R, not lagged). Cleared of the lags' denominators
+    it is a polynomial; the pair is its complex root nearest the origin."""
     n1, d1 = core_lag(*lag1)
     n2, d2 = core_lag(*lag2)
     sc = np.poly1d([s.c, 0.0])
-    poly = (sc * d1 + s.g1 * n1) * (sc * d2 + s.g2 * n2) - s.gm2 * s.gm4 * n1 * n2
+    poly = ((sc + r1) * d1 + s.g1 * n1) * ((sc + r2) * d2 + s.g2 * n2) - s.gm2 * s.gm4 * n1 * n2
     roots = [r for r in poly.r if r.imag > 0]
     if not roots:
         raise H1Error("H1 with the cascode lags has no complex pole pair")

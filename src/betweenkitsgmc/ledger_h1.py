@@ -8,6 +8,7 @@ from pathlib import Path
 from . import corners as cn
 from . import h1
 from .kits import Kit
+from .ledger import K_B
 from .netlist import load
 
 NOISE_SPAN = (2.99e6, 3.01e6)      # Hz, the span whose integral gives each device's density
@@ -18,8 +19,9 @@ BAND_HZ = 2.0e5                    # the noise row's band, 2.9 to 3.1 MHz
 ROLES = [
     (re.compile(r"^xm[1-4]_(g[md]\d)$"), "triode {0}"),
     (re.compile(r"^xm[5-8]$"), "cascode"),
-    (re.compile(r"^xa([1-4])$"), "booster d{0}"),
-    (re.compile(r"^xmt([1-4])$"), "booster d{0}"),
+    (re.compile(r"^xmr[1-3]$"), "replica"),
+    (re.compile(r"^(xa1|xmt1)$"), "booster"),
+    (re.compile(r"^(xrg|xcg)$"), "gate line"),
     (re.compile(r"^xm(9|10|13|14)$"), "mirror"),
     (re.compile(r"^xm(17|18|29|30)$"), "sink"),
     (re.compile(r"^xm(19|2[0-8])$"), "cmfb"),
@@ -28,8 +30,7 @@ ROLES = [
 ]
 # Devices that draw from vdd: (path under the core, kind).
 FROM_VDD = ([(f"xm{n}", "pmos") for n in (9, 10, 13, 14, 25, 26, 27, 33)]
-            + [(f"xmt{d}", "pmos") for d in (1, 2, 3, 4)]
-            + [(f"xa{d}.xm7", "pmos") for d in (1, 2, 3, 4)])
+            + [("xmr3", "nmos"), ("xmt1", "pmos"), ("xa1.xm7", "pmos")])
 
 
 class LedgerError(RuntimeError):
@@ -68,81 +69,98 @@ def leaf_totals(figs: dict, prefix: str) -> dict:
     return out
 
 
-def core_run(kit: Kit, point: str, core: int, netlist: Path, vcm: float, vc: float,
-             vc_max: float) -> dict:
-    """One core with its outputs held at vcm, its first group driven: the supply current at vc
-    and at vc_max, each vdd device's current at vc_max, and each device's share of the
-    differential output noise current density at 3 MHz (A2/Hz) at vc."""
-    body = ["vdd vdd 0 {vdd}", f"vvc vc 0 {vc}", f"vvcm vcm 0 {vcm}", "ib vdd ib 1u",
+def cores_run(kit: Kit, point: str, netlists: dict, vcm: float, vc: float, vc_max: float) -> dict:
+    """Both cores in one deck, each with its outputs held at vcm and its first group driven: the
+    supply current of each at vc and at vc_max, each vdd device's current at vc_max, and each
+    device's share of the core's differential output noise current density at 3 MHz (A2/Hz)
+    at vc. Core n is instance xn with its own reference source."""
+    body = ["vdd vdd 0 {vdd}", f"vvc vc 0 {vc}", f"vvcm vcm 0 {vcm}",
             "vd sd 0 0 ac 1", "ep gp vcm sd 0 0.5", "en gn vcm sd 0 -0.5",
-            f"vop op 0 {vcm}", f"von on 0 {vcm}",
-            f"x1 gp gn vcm vcm vcm vcm op on vc vcm ib vdd 0 gm_core{core}",
-            "hp no nm vop 1e6", "hn nm 0 von -1e6",
             # a 1e12 ohm shunt a node: without it the bias devices' noise reads nan at 125 C
             ".option rshunt=1e12"]
-    ctrl = ["op", "let idd = -i(vdd)", "echo \"idd_vc = $&idd\"",
-            f"noise v(no) vd lin 3 {NOISE_SPAN[0]:g} {NOISE_SPAN[1]:g} 1", "setplot noise1",
-            # the spectrum by trapezoid: a second sum for the devices' integrals
-            "let s2 = onoise_spectrum*onoise_spectrum",
-            f"let trap = (s2[0]/2 + s2[1] + s2[2]/2)*{(NOISE_SPAN[1] - NOISE_SPAN[0]) / 2:g}",
-            "echo \"onoise_trap_v2 = $&trap\"", "setplot noise2", "print all", "setplot op1", f"alter vvc dc = {vc_max}", "op", "let idd = -i(vdd)",
-            "echo \"idd_vcmax = $&idd\""]
-    for path, kind in FROM_VDD:
-        dev = cn.inner(kit, f"x1.{path}", kind)
-        ctrl += [f"let id = abs(@{dev}[id])", f"echo \"id_{cn.safe(path)} = $&id\""]
-    figs = cn.run(kit, point, f"ledger: gm_core{core} at Vc {vc:.4f} V", body, ctrl,
-                  includes=(netlist,))
-    idd_vc, idd_max = cn.need(figs, ["idd_vc", "idd_vcmax"], f"gm_core{core} at {point}")
+    for n in (1, 2):
+        body += [f"vdd{n} vdd{n} 0 {{vdd}}", f"ib{n} vdd{n} ib{n} 1u",
+                 f"vop{n} op{n} 0 {vcm}", f"von{n} on{n} 0 {vcm}",
+                 f"x{n} gp gn vcm vcm vcm vcm op{n} on{n} vc vcm ib{n} vdd{n} 0 gm_core{n}",
+                 f"hp{n} no{n} nm{n} vop{n} 1e6", f"hn{n} nm{n} 0 von{n} -1e6"]
     span = NOISE_SPAN[1] - NOISE_SPAN[0]
-    noise, unread = {}, []
-    for k, v in leaf_totals(figs, "onoise_total").items():
-        parts = k.split(".")
-        if len(parts) < 4 or parts[1] != "x1":
-            raise LedgerError(f"cannot read the noise name onoise_total.{k}")
-        dev = ".".join(parts[2:-1])
-        if math.isfinite(v):
-            noise[dev] = (v / 1e6) ** 2 / span
-        else:
-            unread.append(dev)
-    if not noise:
-        raise LedgerError(f"gm_core{core} at {point}: no device noise printed")
-    # ngspice's integral reads nan for a device whose contribution is exactly zero (a bias
-    # device of the symmetric core); such a device is counted as zero only where the devices
-    # read add up to the trapezoid of the spectrum within 2 %
-    trap = cn.need(figs, ["onoise_trap_v2"], f"gm_core{core} at {point}")[0]
-    summed = sum(noise.values()) * span * 1e12
-    if not (math.isfinite(trap) and trap > 0 and abs(summed - trap) <= 0.02 * trap):
-        raise LedgerError(f"gm_core{core} at {point}: the devices' noise ({summed:.4g} V2) does "
-                          f"not add up to the spectrum's ({trap:.4g} V2); unread: {unread}")
-    for dev in unread:
-        noise[dev] = 0.0
-    vdd_devs = {path: figs[f"id_{cn.safe(path)}"] for path, _ in FROM_VDD
-                if f"id_{cn.safe(path)}" in figs}
-    if len(vdd_devs) != len(FROM_VDD):
-        raise LedgerError(f"gm_core{core} at {point}: a vdd device's current was not printed")
-    return {"idd_vc_a": idd_vc, "idd_vcmax_a": idd_max, "vdd_devices_a": vdd_devs,
-            "noise_a2_hz": noise, "noise_unread": unread}
+    ctrl = ["op"] + [line for n in (1, 2) for line in
+                     (f"let idd = -i(vdd{n})", f"echo \"idd{n}_vc = $&idd\"")]
+    for n, plots in ((1, ("noise1", "noise2")), (2, ("noise3", "noise4"))):
+        ctrl += [f"noise v(no{n}) vd lin 3 {NOISE_SPAN[0]:g} {NOISE_SPAN[1]:g} 1",
+                 f"setplot {plots[0]}",
+                 # the spectrum by trapezoid: a second sum for the devices' integrals
+                 "let s2 = onoise_spectrum*onoise_spectrum",
+                 f"let trap = (s2[0]/2 + s2[1] + s2[2]/2)*{span / 2:g}",
+                 f"echo \"onoise{n}_trap_v2 = $&trap\"", f"setplot {plots[1]}",
+                 f"echo \"section: core {n} noise\"", "print all", "setplot op1"]
+    ctrl += [f"alter vvc dc = {vc_max}", "op"]
+    for n in (1, 2):
+        ctrl += [f"let idd = -i(vdd{n})", f"echo \"idd{n}_vcmax = $&idd\""]
+        for path, kind in FROM_VDD:
+            dev = cn.inner(kit, f"x{n}.{path}", kind)
+            ctrl += [f"let id = abs(@{dev}[id])", f"echo \"id{n}_{cn.safe(path)} = $&id\""]
+    figs = cn.run(kit, point, f"ledger: both cores at Vc {vc:.4f} V", body, ctrl,
+                  includes=(netlists[1], netlists[2]), sections=True)
+    out = {}
+    for n in (1, 2):
+        where = f"gm_core{n} at {point}"
+        idd_vc, idd_max = cn.need(figs["all"], [f"idd{n}_vc", f"idd{n}_vcmax"], where)
+        noise, unread = {}, []
+        for k, v in leaf_totals(figs[f"core {n} noise"], "onoise_total").items():
+            parts = k.split(".")
+            if len(parts) < 4 or parts[1] not in ("x1", "x2"):
+                raise LedgerError(f"cannot read the noise name onoise_total.{k}")
+            if parts[1] != f"x{n}":
+                continue
+            dev = ".".join(parts[2:-1])
+            if math.isfinite(v):
+                noise[dev] = (v / 1e6) ** 2 / span
+            else:
+                unread.append(dev)
+        if not noise:
+            raise LedgerError(f"{where}: no device noise printed")
+        # ngspice's integral reads nan for a device whose contribution is exactly zero (a bias
+        # device of the symmetric core); such a device is counted as zero only where the devices
+        # read add up to the trapezoid of the spectrum within 2 %
+        trap = cn.need(figs["all"], [f"onoise{n}_trap_v2"], where)[0]
+        summed = sum(noise.values()) * span * 1e12
+        if not (math.isfinite(trap) and trap > 0 and abs(summed - trap) <= 0.02 * trap):
+            raise LedgerError(f"{where}: the devices' noise ({summed:.4g} V2) does not add up "
+                              f"to the spectrum's ({trap:.4g} V2); unread: {unread}")
+        for dev in unread:
+            noise[dev] = 0.0
+        vdd_devs = {path: figs["all"][f"id{n}_{cn.safe(path)}"] for path, _ in FROM_VDD
+                    if f"id{n}_{cn.safe(path)}" in figs["all"]}
+        if len(vdd_devs) != len(FROM_VDD):
+            raise LedgerError(f"{where}: a vdd device's current was not printed")
+        out[n] = {"idd_vc_a": idd_vc, "idd_vcmax_a": idd_max, "vdd_devices_a": vdd_devs,
+                  "noise_a2_hz": noise, "noise_unread": unread}
+    return out
 
 
-def section_at(s_tt: h1.Section, cfac: float) -> h1.Section:
-    """H1 tuned to 3.0 MHz at a point whose C is cfac times nominal: every Gm and G with C."""
-    s = s_tt.scaled(cfac)
-    return h1.Section(s.gm1, s.gm2, s.gm3, s.gm4, s.g1, s.g2, s_tt.c * cfac)
+def resistor_noise(r_ohm: float, temp_c: float) -> float:
+    """Noise current density (A2/Hz) of a floating resistor across a node, in the node
+    equations' differential current: its current i leaves one side and enters the other, so
+    it counts twice, 4 x 4kT/R."""
+    return 16 * K_B * (temp_c + 273.15) / r_ohm
 
 
-def ledgers(kit: Kit, cand: dict, s_tt: h1.Section, cfac: dict, folder: Path,
+def ledgers(kit: Kit, cand: dict, sections: dict, tuned: dict, folder: Path, resistors: dict,
             iref_a: float = 2e-6) -> dict:
     """Current ledger (at vc_max) and input-referred noise ledger (at each point's tuned Vc) of
-    H1, device by device, at every sizing point; H1's reference current is iref_a."""
+    H1, device by device, at each point of tuned (point -> tuned Vc). Each point's noise refers
+    to the input through its section there (sections: point -> h1.Section, G the node's whole
+    conductance), with R1 and R2 at their values there (resistors: point -> (R1, R2) in ohm);
+    H1's reference current is iref_a."""
     nets = bind(kit, cand["params"], folder)
     w = 2 * math.pi * F0
+    points = list(tuned)
+    done = cn.map_jobs(lambda q: cores_run(kit, q, nets, cand["vcm_V"], tuned[q], cand["vc_max_V"]),
+                       points)
     out = {}
-    for point in cn.POINTS:
-        vc = cand["tuned_vc_V"][point]
-        runs = {n: core_run(kit, point, n, nets[n], cand["vcm_V"], vc, cand["vc_max_V"])
-                for n in (1, 2)}
-        s = section_at(s_tt, cfac[point])
-        r1, r2 = h1.noise_referral(s, w)
+    for point, runs in zip(points, done):
+        r1, r2 = h1.noise_referral(sections[point], w)
         rows, by_role = {}, {}
         for n, ref in ((1, r1), (2, r2)):
             for dev, s_i in runs[n]["noise_a2_hz"].items():
@@ -151,13 +169,17 @@ def ledgers(kit: Kit, cand: dict, s_tt: h1.Section, cfac: dict, folder: Path,
                 rows[name] = v2
                 key = f"core{n} {role(dev.split('.')[0])}"
                 by_role[key] = by_role.get(key, 0.0) + v2
+        for n, ref, r in ((1, r1, resistors[point][0]), (2, r2, resistors[point][1])):
+            v2 = ref * ref * resistor_noise(r, cn.POINTS[point][1])
+            rows[f"R{n}"] = v2
+            by_role[f"R{n}"] = v2
         total = math.sqrt(sum(rows.values()))
         # each core's ib source counts its 1 uA reference; H1 takes iref_a in all
         idd = {n: runs[n]["idd_vcmax_a"] for n in (1, 2)}
         cur_rows = {f"core{n}.{p}": i for n in (1, 2) for p, i in runs[n]["vdd_devices_a"].items()}
         idd_h1 = idd[1] + idd[2] - 2e-6 + iref_a
         out[point] = {
-            "vc_V": vc,
+            "vc_V": tuned[point],
             "vn_in_nV_rtHz": total * 1e9,
             "vn_in_uVrms": total * math.sqrt(BAND_HZ) * 1e6,
             "noise_by_role_uVrms": {k: math.sqrt(v * BAND_HZ) * 1e6

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import sizing_h1
+from .corners import TT
 from .kits import Kit, KitError, get_kit
 # The device-by-device current and input-referred noise ledgers of one Gm cell (design review D6).
 from .ledger import Design as GmCellDesign, current_ledger, noise_ledger  # noqa: F401
@@ -124,17 +125,17 @@ def choose_wl(wl: float, w_min: float, l_min: float = 1.0, grid: float = 0.01) -
 # ------------------------------------------------------------------------- un Cox by ngspice
 
 
-def triode_did_dvgs(kit: Kit, sizes: list, vgs: float, vds: float, corner: str = "tt",
+def triode_did_dvgs(kit: Kit, sizes: list, vgs: float, vds: float, point: str = TT,
                     cache_dir: Path | str | None = None) -> dict:
     """dId/dVGS (A/V) of the kit's nmos at each (W, L) in um, source and body at 0, drain at vds,
-    by one ngspice run at the corner's point (corners.POINTS); cached by the deck's text."""
-    if corner not in sizing_h1.POINTS:
-        raise SizingError(f"kit {kit.name} has no sizing point '{corner}' "
+    by one ngspice run at a sizing point (corners.POINTS); cached by the deck's text."""
+    if point not in sizing_h1.POINTS:
+        raise SizingError(f"kit {kit.name} has no sizing point '{point}' "
                           f"(the points are {', '.join(sizing_h1.POINTS)})")
     info = {}
     devices = {i: (float(w), float(l)) for i, (w, l) in enumerate(sizes)}
     try:
-        got = sizing_h1.device_check(kit, devices, vgs, vds, corner, cache_dir, info)
+        got = sizing_h1.device_check(kit, devices, vgs, vds, point, cache_dir, info)
     except (sizing_h1.CornerError, KitError) as e:
         raise SizingError(f"un Cox cannot be measured: {e}") from e
     return {"did_dvgs": [got[i]["gm"] / 2 for i in devices], "cached": info["cached"]}
@@ -145,15 +146,15 @@ UNCOX_W = 1.0
 UNCOX_L = 1.0
 
 
-def measure_uncox(kit: Kit | str, vc: float = VC0, corner: str = "tt",
+def measure_uncox(kit: Kit | str, vc: float = VC0, point: str = TT,
                   cache_dir: Path | str | None = None) -> dict:
     """un Cox (uA/V2) of the kit's nmos: dId/dVGS / ((W/L) VDS) of a W = L = 1 um device at
     VGS = kit.vcm and VDS = vc."""
     kit = get_kit(kit) if isinstance(kit, str) else kit
-    r = triode_did_dvgs(kit, [(UNCOX_W, UNCOX_L)], kit.vcm, vc, corner, cache_dir)
+    r = triode_did_dvgs(kit, [(UNCOX_W, UNCOX_L)], kit.vcm, vc, point, cache_dir)
     g = r["did_dvgs"][0]
     return {"uncox_uA_V2": g / ((UNCOX_W / UNCOX_L) * vc) * 1e6, "did_dvgs_uA_V": g * 1e6,
-            "w_um": UNCOX_W, "l_um": UNCOX_L, "vgs_V": kit.vcm, "vds_V": vc, "corner": corner,
+            "w_um": UNCOX_W, "l_um": UNCOX_L, "vgs_V": kit.vcm, "vds_V": vc, "point": point,
             "cached": r["cached"]}
 
 
@@ -183,11 +184,11 @@ def build(kit_name: str, cache_dir: Path | str | None = None, check: bool = True
     each chosen device when check is set: Gm_sim = 2 dId/dVGS at VDS = Vc), Table 5.3, and H1
     sized with its ledgers (sizing_h1), whose sizes are the netlist parameters."""
     kit = get_kit(kit_name)
-    u = measure_uncox(kit, VC0, "tt", cache_dir)
+    u = measure_uncox(kit, VC0, TT, cache_dir)
     table = wl_table(kit, u["uncox_uA_V2"], VC0)
     if check:
         sizes = [(t["w_um"], t["l_um"]) for t in table.values()]
-        sim = triode_did_dvgs(kit, sizes, kit.vcm, VC0, "tt", cache_dir)["did_dvgs"]
+        sim = triode_did_dvgs(kit, sizes, kit.vcm, VC0, TT, cache_dir)["did_dvgs"]
         for t, g in zip(table.values(), sim):
             t["gm_sim_uA_V"] = math.copysign(2 * g * 1e6, t["gm_uA_V"])
     u = {k: v for k, v in u.items() if k != "cached"}

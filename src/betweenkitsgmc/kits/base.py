@@ -32,6 +32,7 @@ class Kit:
     inner_device: str = "{path}"                       # ngspice's name of a device's transistor
     mismatch_off: str = ""                             # the model line that turns mismatch off
     mismatch_on: str = ""                              # and the one that turns it on
+    rpoly_tc_model: str = ""                           # model file whose tc1, tc2 ngspice applies to rpoly
 
     def rule(self, name: str) -> int:
         try:

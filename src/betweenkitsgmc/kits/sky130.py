@@ -48,6 +48,9 @@ KIT.corner_models = {"tt": _corner_models("tt", "nom"), "ss_high": _corner_model
 KIT.cox_f_per_um2 = 8.33e-15       # gate oxide of nfet_01v8 (toxe 4.148 nm)
 KIT.inner_device = "m.{path}.m{model}"   # the kit's fets are subcircuits around one BSIM4 model
 KIT.mismatch_off, KIT.mismatch_on = ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"
+# The combined library's res_xhigh_po body carries tc1 and tc2 that ngspice 45 does not apply;
+# the kit's ngspice library applies these.
+KIT.rpoly_tc_model = "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice"
 
 # Layer table: role -> (GDS layer, datatype). From the kit's KLayout layer map (sky130A.map).
 LAYERS = {

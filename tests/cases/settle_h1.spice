@@ -1,0 +1,26 @@
+* settle_h1: a behavioural H1 for testing the power-up bench
+* Each core's drains step to vc when vdd reaches its end (the bench's ramp ends at 10 us) and
+* follow it through 1 us; core 2's d4 ends fx_dmv mV above vc. The outputs and node 1 sit at
+* vcm through 10 kohm a side.
+.subckt settle_core vc vdd vss dmv=0
+bd1 x1 vss v = v(vc)*u(v(vdd) - 0.99999*{vdd})
+bd4 x4 vss v = v(vc)*u(v(vdd) - 0.99999*{vdd})
+vd4 x4o x4 {dmv*1m}
+rd1 x1 d1 1k
+rd2 x1 d2 1k
+rd3 x1 d3 1k
+rd4 x4o d4 1k
+cd1 d1 vss 1n
+cd2 d2 vss 1n
+cd3 d3 vss 1n
+cd4 d4 vss 1n
+.ends settle_core
+.subckt resonator_h1 inp inn outp outn vc vcm ibias vdd vss
+xcore1 vc vdd vss settle_core
+xcore2 vc vdd vss settle_core dmv={fx_dmv}
+rop outp vcm 10k
+ron outn vcm 10k
+r1p n1p vcm 10k
+r1n n1n vcm 10k
+rb ibias vss 10k
+.ends resonator_h1

@@ -59,17 +59,19 @@ the one written through klayout.db, and each build report says so and why.
 |---|---|---|---|---|
 | sky130 | opamp (two stages, Miller) | netlists/opamp.spice | yes | signoff run signoff/modulator-sky130.toml |
 | sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
-| sky130 | booster, gm_core1, gm_core2 (the merged Gm cores of H1) | netlists/ | not yet | the cores' group Gm and node conductance on the schematics (bench gmcore) |
-| sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | every binding row but area judged on the schematic (benches tune and hd3) |
+| sky130 | booster, gm_core1, gm_core2 (the merged Gm cores of H1, each with a replica loop that sets its cascodes' gate line) | netlists/ | not yet | the cores' group Gm and node conductance (bench gmcore) and their replica loops (bench replicaloop) on the schematics |
+| sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | every binding row but area judged on the schematic (benches tune and hd3), and its power-up (bench powerup) |
 | sky130 | quantizer | not yet | not yet | open in signoff/pending |
 
 Sizing (`python -m betweenkitsgmc.sizing --kit sky130`) writes build/sizing/KIT.json with the
 quantities below, and KIT.param.sp beside it, the `.param` include of the benches (h1_vcm,
 h1_vc_tt, h1_vc_min, h1_vc_max, h1_q_sized, h1_c_pf, h1_iref and each group's Gm target). On
-SKY130 un Cox of nfet_01v8 reads 220 uA/V2 at VGS 0.9 V and VDS 0.2 V (the BSIM gm of a W = L = 1 um device). Eight printed entries
-of Table 5.3 lie outside their rounding of the exact scaling; each is the thesis's row above
-halved and rounded again (tests/test_sizing.py names them). H1's part runs about 300 ngspice
-decks the first time (about 90 s) and keeps their figures in build/sizing/runs/.
+SKY130 un Cox of nfet_01v8 reads 220 uA/V2 at VGS 0.9 V and VDS 0.2 V (the BSIM gm of a
+W = L = 1 um device). Eight printed entries of Table 5.3 lie outside their rounding of the
+exact scaling; each is the thesis's row above halved and rounded again (tests/test_sizing.py
+names them). H1's part looks at all 27 points of the specification (three corners, -40, 27
+and 125 C, 1.62, 1.8 and 1.98 V), runs about 310 ngspice decks the first time, two at once
+(set SIZING_JOBS for more), in about 8 minutes, and keeps their figures in build/sizing/runs/.
 
 | quantity | unit | from |
 |---|---|---|
@@ -77,19 +79,54 @@ decks the first time (about 90 s) and keeps their figures in build/sizing/runs/.
 | un Cox | uA/V2 | dId/dVGS / ((W/L) VDS) of a W = L = 1 um nmos at VGS = vcm, VDS = Vc, tt |
 | W, L of Gm1 to Gm4 | um | W/L = abs(Gm) / (2 un Cox Vc), L at least 1 um |
 | w0, BW and Q of H1 without damping (sizing.h1_w0, h1_bw, h1_q) | rad/s, SI inputs | eq. 4.15's denominator: w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C, BW = (1/R1 + 1/R2) / C, Q = w0 / BW |
-| h1: the chosen design (sizes in params) | | sizing_h1.py: damping for Q 1.3, dynamic scaling, the common-mode window and vcm, the Vc range, the fc floor, each core's CMFB range, Q_sized with the cascode lag and mirror pole |
-| h1: candidates, ledgers, checks | uA, uV | each impedance level and booster current tried; the current ledger at vc_max and the noise ledger at each point's tuned Vc, device by device; the CMFB and chord-Gm checks |
+| h1: the chosen design (sizes in params) | | sizing_h1.py: damping for Q 1.3, dynamic scaling, the common-mode window and vcm, the cores run over Vc at every point (x, each group's raw Gm, each core's own conductance and capacitance, the drains), the Vc range from them with the poly resistance over temperature, the fc floor, the bias length, each core's CMFB range and drain offsets under mismatch, Q_sized with x and the mirror pole |
+| h1: candidates, ledgers, checks | uA, uV | each impedance level and mirror width tried; the current ledger at vc_max and the noise ledger at each point's tuned Vc, device by device; the mismatch and chord-Gm checks |
 
 doc/studies/q-tradeoff.md explains each choice and prints the tables of the JSON.
 
-The noise ledger takes each device's noise current by its role and refers it to the input
-through Gm = 2 un Cox (W/L) Vc:
+The cascodes of the cores are not regulated: one replica loop a core sets their gate line
+(netlists/README.md). Each group's Gm is therefore degenerated, Gm = 2 un Cox (W/L) Vc /
+(1 + x), with x the drain's sum of gds over the cascode's source transconductance, and the
+sizing takes x from runs of the cores at every point. The table gives x and the ratio of Gm to
+the thesis's law 2 un Cox (W/L) Vc at three Vc values, from the sizing of this commit; the
+thesis's law takes un Cox of the reference device, so the ratio also holds how un Cox moves
+with the drain voltage. tests/test_h1_sim.py holds the law with x to the bench gmcore within
+5 % at all six.
+
+| point | Vc (V) | x, core 1 and 2 | Gm over the thesis's law, core 1 and 2 |
+|---|---|---|---|
+| tt/27 C/1.8 V, vc_min | 0.0299 | 1.16, 1.17 | 0.468, 0.473 |
+| tt/27 C/1.8 V, tuned | 0.182 | 0.160, 0.160 | 0.878, 0.889 |
+| tt/27 C/1.8 V, vc_max | 0.347 | 0.045, 0.045 | 0.946, 0.956 |
+| ss_high/125 C/1.62 V, vc_min | 0.0299 | 1.46, 1.47 | 0.417, 0.421 |
+| ss_high/125 C/1.62 V, tuned | 0.329 | 0.076, 0.077 | 0.951, 0.964 |
+| ss_high/125 C/1.62 V, vc_max | 0.347 | 0.068, 0.068 | 0.956, 0.969 |
+
+H1's noise ledger takes each device's noise from a .noise run of both cores with their outputs
+held at vcm, at each ledger point's tuned Vc, and refers it to the input through the node
+equations with the point's Gm and node conductances. The roles below name how a device's
+noise reaches i_outp - i_outn; the run gives the transfer, and the role says what to expect.
+
+| role | devices | transfer to i_outp - i_outn |
+|---|---|---|
+| triode | XM1_k to XM4_k of each group | 1 / (1 + x), as the signal |
+| cascode | XM5 to XM8 | x / (1 + x): the gate is held and the source sees the drain's gds |
+| mirror, sink | XM9, XM10, XM13, XM14; XM17, XM18, XM29, XM30 | 1 |
+| replica, booster, gate line | XMR1 to XMR3; XA1, XMT1; XRG, XCG | common mode: zero in the nominal run, under mismatch the drains' mismatch share (the Gm sigma of the mismatch check, about 1.7 %) |
+| cmfb, bias | XM19 to XM28, XCC1, XCC2; XM31 to XM33 | common mode, zero |
+| R1, R2 | the resistors across the nodes | 4 x 4kT/R into their node (the floating resistor counts twice in the node's differential current) |
+
+Note that the kit's combined library gives the res_xhigh_po body no noise in ngspice 45 (only
+the heads appear in a .noise run), so the sign-off runs leave R1 and R2's thermal noise out;
+the ledger counts it (R2 2.6 uV at ff_low/125 C, 0.1 uV of the total in quadrature).
+
+The ledger of one gm_cell (sizing.py, from ledger.py) is written by hand formulas instead:
 
 | role | noise current | transfer to i_outp - i_outn |
 |---|---|---|
 | triode input | 4kT gamma_tri g_d0 (1 - e + e^2/3) / (1 - e/2) + flicker, g_d0 = un Cox (W/L) Vov, e = Vc / Vov | 1 |
 | mirror, sink | 4kT gamma gm + gm^2 Kf / (W L f), gm by the EKV interpolation | 1 |
-| cascode | as a mirror | g_ds,tri / (gm_casc abs(1 + jA)), A the booster's gain at f |
+| cascode | as a mirror | g_ds,tri / (gm_casc abs(1 + jA)), A the opamp's gain at f |
 | mirror cascode | as a mirror | g_ds of the mirror over gm of its cascode |
 | opamp input pair and load | as a mirror | g_ds,tri / gm of the input pair |
 | opamp second stage | as a mirror | g_ds,tri / (gm6 A1), A1 the first stage's gain at f |
@@ -104,14 +141,17 @@ place gm_cell as xdut with a 1 uA reference into ibias from the DUT's own supply
 and vcm 0.9 V. The core and resonator decks take Vc, vcm, the Vc range, Q_sized and the
 reference current from the sizing's `.param` include, which signoff includes through [spice]
 of signoff/modulator-sky130.toml. Every deck prints
-`name = number` lines.
+`name = number` lines. The decks of the cores and of H1, and every run of the sizing, find their
+operating point by source stepping (`.option gminsteps=0`): dynamic gmin stepping once settled H1
+on a false state, with a booster's tail above vdd, at ff_low/27 C/1.98 V.
 
 | deck | signoff bench | figures | method |
 |---|---|---|---|
 | gm_cell_dc.sp | gmcell | idd_ua, out_cm_v, gm_vc200_uav, gm_vc100_uav, rout_mohm, gm_3mhz_uav, gm_3mhz_ph_deg | Gm from the slope of i_outp - i_outn over vd = -5 to +5 mV with the outputs held at vcm; output common mode and output resistance with the outputs free; ports only, so it runs on the extracted netlist |
 | gm_cell_noise.sp | gmnoise | vn_in_3mhz_nvrthz, gm_3mhz_uav, vn_in_band_uvrms | outputs held at vcm, noise referred to v_inp - v_inn, band 2.9 to 3.1 MHz over 201 points, integrated by trapezoid |
-| gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs |
-| gm_core_loop.sp | gmcoreloop | vc_err1_mv, vc_err2_mv, loop_pm1_deg, loop_pm2_deg, loop_ugf1_mhz, loop_ugf2_mhz, loop_hf_margin1_db, loop_hf_margin2_db | both cores at Vc = h1_vc_max, AC source on vc, each core probed in branch 3 as gm_cell_loop.sp probes gm_cell; rows at -40, 27 and 125 C |
+| gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us, g1_own_us, g2_own_us, g1_own_pct, g2_own_pct | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs, and the core's own with every gate at vcm |
+| replica_loop.sp | replicaloop | loop_pm1_vcmin_deg, loop_pm1_vcmax_deg, loop_ugf1_vcmin_mhz, loop_ugf1_vcmax_mhz and the same for core 2; core1_dr_vcmin_mv, core1_d1_vcmin_mv to core1_d4_vcmin_mv and the same for core 2 | both cores at vc_min, then at vc_max, outputs held at vcm; the replica and signal drains against vc at vc_min; AC source on vc, the loop gain v(dr) / (v(vc) - v(dr)), since vc reaches dr only through the booster and the replica cascode; rows at -40, 27 and 125 C |
+| power_up.sp | powerup | drain_settle_vcmin_us, drain_err_vcmin_mv, out_cm_end_v, node1_cm_end_v | H1 at vc_min with vdd and the reference ramped from 0 in 10 us, 60 us of transient; the last time any of the eight signal drains lies more than 2 mV from vc, and both nodes' common mode at the end |
 | tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, vn_in_uvrms, idd_max_ua; out_cm_v, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, ngspice's integral in V rms) and the supply current; the response and current at vc_min and vc_max; the largest current of a 17-point sweep of Vc over its range. Post script benches/polefit.py |
 | hd3.sp | hd3 | hd3_dbc; hd2_dbc, fund_vpk, out_swing_vpp, out_cm_mean_v, out_cm_pp_mv for the datasheet | tuned as tune.sp, then a 200 mVpp differential sine at 3.0 MHz, 20 periods to settle and 10 saved at 64 points a period (step at most a quarter of that). Post script benches/spectrum.py: an FFT of the saved periods with no window |
 | gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |

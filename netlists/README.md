@@ -100,18 +100,19 @@ these two spreads, and the comments above XM6 and XM8 in opamp.spice give the fi
 
 ## booster
 
-booster is the two-stage Miller amplifier of the regulated cascodes in gm_core1 and gm_core2.
-In a core, each of XA1 to XA4 compares one triode drain with vc and drives the gate of the
-cascode above that drain, so the drain stays at Vc whatever current the groups on it draw. It
-is the opamp of gm_cell with a wider input pair, a tail placed in the core and a poly nulling
-resistor. The instance names follow opamp, whose tail XM5 is here the core's XMTn.
+booster is the two-stage Miller amplifier of the replica loop in gm_core1 and gm_core2. In a
+core, XA1 compares the replica's triode drain dr with vc and drives the gate of the replica
+cascode, so that dr stays at Vc whatever current the replica draws. The same output, filtered,
+sets the gate line of the four signal cascodes. It is the opamp of gm_cell with a wider input
+pair, a tail placed in the core and a poly nulling resistor. The instance names follow opamp,
+whose tail XM5 is here the core's XMT1.
 
 | Port | Kind | Meaning |
 |------|------|---------|
 | inp | input | Non-inverting input (vc in the cores) |
-| inn | input | Inverting input (a triode drain, d1 to d4) |
-| out | output | Drives the cascode gate (g5 to g8) |
-| tail | bias current | Common source of the input pair, fed from vdd by the core's tail device XMT1 to XMT4 |
+| inn | input | Inverting input (the replica drain dr) |
+| out | output | Drives the replica cascode's gate gb and, through the gate line's RC, the signal cascodes |
+| tail | bias current | Common source of the input pair, fed from vdd by the core's tail device XMT1 |
 | vbp | bias voltage | Gate of the core's PMOS diode XM33, 0.25 uA a PMOS finger of w=1 l=2 |
 | vdd | supply | Positive supply |
 | vss | supply | Ground |
@@ -120,20 +121,17 @@ out rises when inp rises, because the first-stage output x is the drain of the i
 
 | Stage | Devices | Current |
 |-------|---------|---------|
-| First | PMOS input pair XM1, XM2 (w=48 l=1 nf=8 each) with the nmos mirror load XM3 (diode) and XM4, w=3 l=6 each | 8 uA, the tail current |
-| Tail | XMTn of the core, one a booster, pmos w=32 l=2 nf=32 as sized | 8 uA |
+| First | PMOS input pair XM1, XM2 (w=48 l=1 nf=8 each) with the nmos mirror load XM3 (diode) and XM4, w=3 l=6 each | 4 uA, the tail current |
+| Tail | XMT1 of the core, pmos w=16 l=2 nf=16 as sized | 4 uA |
 | Second | nmos common source XM6 (w=4 l=1 nf=2) with the PMOS load XM7 (w=16 l=2 nf=16) on vbp | 4 uA |
 | Compensation | Miller MIM XC1 (w=l=15, top plate on z, bottom plate on out) with the poly nulling resistor XR8 (w=0.69 l=7) from x to z | None |
 
-The tail width and current are from the sizing of this commit (`python -m betweenkitsgmc.sizing
---kit sky130`, h1["chosen"]["ib_uA"]), which chose 8 uA for the boosters of both cores. With it
-a booster draws 12 uA. The input pair is large and runs near weak inversion. It is PMOS
-because the inputs sit near Vc (0.0175 to 0.352 V as sized). The nmos loads are long for a low
-gm and wide enough to keep the input pair saturated with vc at vc_min and 125 C.
-
-The nulling element is a poly resistor because its value moves by only about +/-15 % over the
-sizing's five points (2680 to 3630 ohm/um for the 0.69 um strip, measured by the sizing), where
-the on-resistance of the nmos nulling device in opamp spreads about 4x.
+A booster draws 8 uA with its 4 uA tail. Its noise no longer reaches the signal differentially
+(see gm_core1 and gm_core2 below), so the tail is set for the loop's speed, not for noise. The
+input pair is PMOS because the inputs sit near Vc (0.030 to 0.347 V as sized). The nmos loads
+are long for a low gm and wide enough to keep the input pair saturated with vc at vc_min and
+125 C. The nulling element is a poly resistor because its value moves by only about +/-15 %
+over the corners, where the on-resistance of the nmos nulling device in opamp spreads about 4x.
 
 ## gm_core1 and gm_core2
 
@@ -142,15 +140,29 @@ and "Gm2-3" cores). Each core drives one node of the resonator and holds three t
 Core 1 holds Gm1, Gm4 and the damping group Gd1, and core 2 holds Gm3, Gm2 and Gd2. A group is
 four nmos devices in triode, wired as the input devices of gm_cell (XM1_k and XM4_k on gate
 gkp, XM2_k and XM3_k on gkn), and all three groups of a core share the four drains d1 to d4.
-One set of regulated cascodes XM5 to XM8, with the boosters XA1 to XA4 and their tail devices
-XMT1 to XMT4, holds these drains at vc. Each group therefore keeps the law of gm_cell, and the
-core adds the groups:
+Cascodes XM5 to XM8 on one gate line gc hold these drains near Vc, and the core adds its groups:
 
-    i_outp - i_outn = sum over k of Gm_k (v_gkp - v_gkn),   Gm_k = 2 un Cox (W/L)_k Vc
+    i_outp - i_outn = sum over k of Gm_k (v_gkp - v_gkn),   Gm_k = 2 un Cox (W/L)_k Vc / (1 + x)
 
-Here i_out is the current the core drives into the output node, and k runs over the core's
-three groups. The Vds^2 term of the triode current is common to a drain and cancels
-differentially.
+Here i_out is the current the core drives into the output node, k runs over the core's three
+groups and x is the sum of the triode devices' gds on a drain over the cascode's source
+transconductance gm + gmbs + gds. The cascode's gate is held, not regulated, so a drain moves
+with the current of its groups and every group of the drain is degenerated alike. The Vds^2
+term of the triode current is common to a drain and cancels differentially.
+
+The gate line is set by a replica loop. The replica triode device XMR1 (gate at vcm) copies
+the groups of one drain at a twelfth (core 1) or a fourteenth (core 2) of their current, its
+cascode XMR2 is one finger of XM5, and the booster XA1 holds the replica drain dr at vc through
+XMR2's gate gb. Because XMR1 and XMR2 run at the current density of a signal drain and its
+cascode, the signal cascodes' gates at the same voltage put d1 to d4 at Vc too. gb reaches
+the gate line gc through the low-pass XRG and XCG (a poly strip and a MIM to vss), so the
+booster's noise and the strip's own reach the four signal cascodes filtered, and alike, as
+common mode that the crossed drains and the CMFB reject. The replica's load XMR3 is an nmos
+follower from vdd. A PMOS diode at the mirrors' current density was tried first: at 1.62 V
+and -40 C it left XMR2 no vds above Vc = 0.25 V, the booster's output went to vdd and lifted
+d3 and d4 by 0.5 V, and fc at vc_max read 1.58 MHz at tt/-40 C/1.62 V (a run of the bench
+tune, not kept). With the follower the replica holds dr within 0.62 mV of Vc over the whole
+Vc range at every corner, temperature and supply of the sizing.
 
 Simple PMOS mirrors copy d1 (through XM5 into the diode XM9) to outp with XM10, and d2
 (through XM6 into the diode XM13) to outn with XM14. The direct branches d3 (XM7) and d4 (XM8)
@@ -171,8 +183,8 @@ cascodes of gm_cell) and no XM34 and XM35 (their bias).
 | gm4p, gm4n | input | Gates of group Gm4 | outn, outp (node 2, crossed) |
 | gd1p, gd1n | input | Gates of group Gd1 | n1n, n1p (node 1, crossed) |
 | outp, outn | output | Differential output current | n1p, n1n (node 1) |
-| vc | input, gates only | Tuning voltage, the level at which XA1 to XA4 hold d1 to d4 | vc |
-| vcm | input, gates only | Output common-mode reference | vcm |
+| vc | input, gates only | Tuning voltage, the level at which XA1 holds the replica drain | vc |
+| vcm | input, gates only | Output common-mode reference, and the replica's gate | vcm |
 | ibias | bias current | Takes a 1 uA reference current flowing into the pin, into the nmos diode XM31 | ibias, shared with core 2 |
 | vdd | supply | Positive supply | vdd |
 | vss | supply | Ground and nmos bulk | vss |
@@ -190,46 +202,56 @@ as eq. 4.15 of the thesis needs. Each damping group has its gates crossed on the
 so it feeds back -Gd v and loads that node like a conductance Gd.
 
 The group sizes below are from the sizing of this commit, written to build/sizing/sky130.json
-by `python -m betweenkitsgmc.sizing --kit sky130`. Every group device has nf=1, and the Gm is the
-target at tt with Vc = 0.170 V, where the sizing measured un Cox = 206 uA/V2 with VGS at vcm.
+by `python -m betweenkitsgmc.sizing --kit sky130`. Every group device has nf=1. Each group is
+sized for its Gm at tt with Vc = 0.18 V, where x is about 0.16, so its raw Gm
+2 un Cox (W/L) Vc is the target times 1 + x; the model of the sizing then tunes tt to 3.0 MHz
+at Vc = 0.182 V.
 
 | Group | Core | W (um) | L (um) | Gm at tt (uA/V) |
 |-------|------|--------|--------|-----------------|
-| Gm1 | 1 | 0.5 | 1.92 | 18.2 |
-| Gm4 | 1 | 0.67 | 1.05 | -46.7 (46.7 in the group, negative by the crossing) |
-| Gd1 | 1 | 0.5 | 2.84 | 12.3 |
-| Gm3 | 2 | 0.87 | 1.07 | 60.6 |
-| Gm2 | 2 | 0.5 | 1.36 | 25.9 |
-| Gd2 | 2 | 0.5 | 2.84 | 12.3 |
+| Gm1 | 1 | 0.5 | 1.51 | 21.6 |
+| Gm4 | 1 | 0.86 | 1.07 | -55.4 (55.4 in the group, negative by the crossing) |
+| Gd1 | 1 | 0.5 | 2.21 | 14.6 |
+| Gm3 | 2 | 1.11 | 1.09 | 72.0 |
+| Gm2 | 2 | 0.5 | 1.08 | 30.8 |
+| Gd2 | 2 | 0.5 | 2.21 | 14.6 |
 
-Every bias of a core is mirrored from its 1 uA reference. The rows of XMT1 to XMT4, XM17, XM18,
-XM29 and XM30 are from the sizing of this commit (same command), and the others are fixed in
-the netlists.
+Every bias of a core is mirrored from its 1 uA reference, through bias units of w=0.5 and a
+length that the sizing sets (l_bias, 8 um as sized): the longest whose vdsat leaves 50 mV below
+the least vds of a bias device at 1.62 V (a1 of core 1 at ss_high/-40 C/1.62 V, 0.304 V), for
+the lowest gm/I and so the least noise of the sinks. The models bin nfet_01v8 up to l = 20 um.
 
-| Bias device | Core 1 | Core 2 | Use |
-|-------------|--------|--------|-----|
-| XM31 | nmos w=1 l=8 nf=2, 1 uA | The same | Reference diode on ibias |
-| XM23, XM24 | nmos w=0.5 l=8, 0.5 uA each | The same | CMFB tails |
-| XM32, XM33 | nmos w=0.5 l=8 into pmos w=2 l=2 nf=2, 0.5 uA | The same | Booster bias vbp |
-| XMT1 to XMT4 | pmos w=32 l=2 nf=32, 8.00 uA each | The same | Booster tails |
-| XM17, XM18 | nmos w=5 l=8 nf=10, 5.00 uA each | nmos w=6 l=8 nf=12, 6.00 uA each | Fixed sinks on the mirror inputs |
-| XM29, XM30 | As XM17, 5.00 uA each at balance | As XM17, 6.00 uA each at balance | CMFB sinks, range +/-5.00 uA (core 1) and +/-6.00 uA (core 2) |
+| Device | Core 1 | Core 2 | Use |
+|--------|--------|--------|-----|
+| XM31 | nmos w=1 l=l_bias nf=2, 1 uA | The same | Reference diode on ibias |
+| XM23, XM24 | nmos w=0.5 l=l_bias, 0.5 uA each | The same | CMFB tails |
+| XM32, XM33 | nmos w=0.5 l=l_bias into pmos w=2 l=2 nf=2, 0.5 uA | The same | Booster bias vbp |
+| XMT1 | pmos w=16 l=2 nf=16, 4 uA | The same | Booster tail |
+| XM17, XM18 | nmos w=5.5 l=l_bias nf=11, 5.5 uA each | nmos w=5 l=l_bias nf=10, 5 uA each | Fixed sinks on the mirror inputs |
+| XM29, XM30 | As XM17, 5.5 uA each at balance | As XM17, 5 uA each at balance | CMFB sinks, range +/-5.5 uA (core 1) and +/-5 uA (core 2) |
+| XM5 to XM8 | nmos w=44 l=0.5 nf=12 | nmos w=54 l=0.5 nf=14 | Signal cascodes on gc, 2 um a uA of the tt drain current |
+| XMR1 | nmos w=0.5 l=4.63 | nmos w=0.5 l=4.27 | Replica triode device, gate at vcm |
+| XMR2 | nmos w=3.667 l=0.5, one finger of XM5 | nmos w=3.857 l=0.5 | Replica cascode |
+| XMR3 | nmos w=1 l=1 | The same | Replica load, a follower from vdd |
+| XRG | rpoly w=0.69 l=240.7 (759 kohm) | The same | Gate line resistor |
+| XCG | mim w=l=25 (1.27 pF) | The same | Gate line capacitor to vss |
+| XM9, XM10, XM13, XM14 | pmos w=25.8 l=2 nf=14 | pmos w=30.6 l=2 nf=16 | Simple mirrors, 1.5 times as wide as the output's saturation in the window needs |
+
+The gate line's pole sits at 165 kHz at tt and at most 250 kHz at ff_low/125 C/1.62 V, where
+its R C is least, with R over temperature. The replica's XMR1 has the summed W/L of its drain's
+groups over the replica share, corrected once by a run of the devices at tt so that its current
+is that share of theirs.
 
 The sizing checks each CMFB range against four standard deviations of the common-mode current
 that mismatch leaves at the outputs (20 mismatch samples at tt and the tuned Vc, scaled to the
-worst-case drain current). Core 1 needs 4.49 uA and core 2 needs 5.37 uA, so both ranges hold.
-By the sizing's hand estimate, one triode drain carries 16.8 uA in core 1 and 21.2 uA in core 2
-at tt with Vc = 0.170 V, and 38.9 uA and 49.2 uA at ff_low, -40 C, 1.98 V with Vc at 0.350 V.
-Each mirror carries that current plus the fixed sink. The sizing widens the cascodes (nmos
-l=0.5) with this current to w=34 nf=10 in core 1 and w=44 nf=12 in core 2, and the mirrors
-(pmos l=2) to w=27.9 nf=14 and w=34.9 nf=18. The mirrors are drawn twice as wide as the
-output's saturation margin needs (1.28 um a uA). At half that width the diode XM9 needs about
-1.38 V of VSG at ff_low, -40 C and 1.62 V near vc_max (an operating-point run, not kept in the
-project), which leaves the cascode XM5 no VDS.
-There fc at vc_max read 2.93 MHz, below the 3.0 MHz that the same run tuned to at Vc = 0.093 V
-(`signoff sim signoff/modulator-sky130.toml tune --corner ff_low --schematic` on the narrower
-mirrors). At the drawn width that point reads 9.07 MHz at vc_max in the sign-off run. XM5 still
-leaves saturation at the top of the range there.
+worst-case drain current), and sets it to 1.25 times that need: core 1 needs 5.02 uA and core 2
+4.26 uA. By the sizing's triode law, one drain carries 21.3 uA in core 1 and 26.9 uA in core 2
+at tt with Vc = 0.18 V, and 47.2 uA and 59.5 uA at ff_low, -40 C, 1.98 V near vc_max. Each
+mirror carries that current plus the fixed sink.
+
+Where the mirrors' diodes leave XM5 and XM6 no vds, near vc_max at -40 C and 1.62 V (a1 reads
+about 0.27 V there), d1 and d2 sag below Vc and Gm falls on their side, while the replica and
+d3 and d4 stay at Vc; fc at vc_max still reads 5.8 MHz or more at those points.
 
 The mirrors are simple, not cascoded as in gm_cell, because the netlists are kit-neutral and
 the same topology must fit SG13G2 at 1.08 V and 125 C. A probe run on SG13G2 found that the
@@ -244,9 +266,10 @@ XCC1 and XCC2 (mim w=l=10, about 0.2 pF each, top plate on the output) are Mille
 from outp and outn to vcmfb. Without them the common-mode loop of H1 oscillates near 2.5 MHz
 with a swing of about 1 V, which no AC run shows: the outputs carry little capacitance to
 ground, because C is floating across each node, and the vcmfb pole falls inside the loop's
-bandwidth. With them a common-mode kick settles within 1 us at all five sizing points. For
-the differential signal vcmfb is quiet, so each capacitor adds its value to C of one side,
-and the sizing takes it off the MIM halves.
+bandwidth. With them a common-mode kick settles within 1 us at all five sizing points of the
+first sizing. For the differential signal vcmfb is quiet, so each capacitor adds its value to C
+of one side; the sizing measures each core's capacitance at its outputs (251 fF a side in core
+2, the CMFB's capacitors among it) and takes it off the MIM halves.
 
 ## resonator_h1
 
@@ -256,14 +279,14 @@ across each node. Node 1 is the internal pair n1p, n1n and node 2 is the output 
 With vin, v1 and v2 the differential voltages of the input and the nodes, and C the capacitance
 of one side of a node,
 
-    s C v1 = Gm1 vin + Gm4 v2 - G1 v1        G1 = 2/R1 + Gd1
-    s C v2 = Gm3 vin + Gm2 v1 - G2 v2        G2 = 2/R2 + Gd2
+    s C v1 = Gm1 vin + Gm4 v2 - G1 v1        G1 = 2/R1 + Gd1 + g1
+    s C v2 = Gm3 vin + Gm2 v1 - G2 v2        G2 = 2/R2 + Gd2 + g2
 
-with Gm4 negative. Their denominator, s^2 + (G1 + G2) s / C + (G1 G2 - Gm2 Gm4) / C^2, is that of
-eq. 4.15 with the damping groups added to the node conductances. Node 1 is rescaled by the
-thesis's dynamic-scaling rule (section 4.2.3.2), with Gm1 and Gm4 divided by K and Gm2
-multiplied by K, so that both nodes swing alike while H1(s) is unchanged. The sizing sets
-K = 1.48.
+with Gm4 negative and g1, g2 the cores' own output conductance. Their denominator,
+s^2 + (G1 + G2) s / C + (G1 G2 - Gm2 Gm4) / C^2, is that of eq. 4.15 with the damping groups
+added to the node conductances. Node 1 is rescaled by the thesis's dynamic-scaling rule
+(section 4.2.3.2), with Gm1 and Gm4 divided by K and Gm2 multiplied by K, so that both nodes
+swing alike while H1(s) is unchanged. The sizing sets K = 1.48.
 
 | Port | Kind | Meaning |
 |------|------|---------|
@@ -290,9 +313,9 @@ bottom-plate parasitic loads both sides alike.
 The floating elements map onto eq. 4.15 as follows. A floating resistor R across a node adds
 2/R to the node's conductance. A floating capacitor Cf across a node adds 2 Cf to the node's C.
 The two MIM halves of a node are in parallel, so each half is a quarter of C less the gate
-capacitance Cg and the CMFB Miller capacitor that one side of the node carries, (C - Cg -
-Ccc) / 4. Cg counts two devices of each group whose gates sit on the node (Gm2 and Gd1 on
-node 1, Gm4 and Gd2 on node 2) and one CMFB sense device.
+capacitance Cg of the groups whose gates sit on the node (two devices of Gm2 and Gd1 on node 1,
+of Gm4 and Gd2 on node 2) and the capacitance that the driving core carries at its outputs:
+(C - Cg - Ccore) / 4.
 
 You must source one 2 uA reference into ibias. The pin is the ibias net of both cores, so the
 two reference diodes XM31 split it, 1 uA each, and every bias of both cores is mirrored from
@@ -305,24 +328,23 @@ benches.
 
 | Quantity | Value | Bench parameter |
 |----------|-------|-----------------|
-| C a side of each node (impedance level k = 2.00) | 2.00 pF | h1_c_pf |
-| MIM half, node 1 and node 2 | 435 fF (w=l=14.6 um), with Cg 57.2 fF and 57.6 fF and the CMFB's XCC1 (0.2 pF) | |
-| R1, R2 | 920 kohm each (w=0.69 l=292 um), 2/R = 2.17 uS of G1 = G2 = 14.5 uS | |
+| C a side of each node (impedance level k = 2.375) | 2.375 pF | h1_c_pf |
+| MIM half, node 1 and node 2 | 526 and 523 fF (w=l=16.09 and 16.05 um), with Cg 27 and 34 fF and the cores' 245 and 251 fF | |
+| R1, R2 | 774 kohm each (w=0.69 l=245.5 um), 2/R = 2.58 uS of G1 = G2 = 17.2 uS | |
 | vcm | 1.08 V | h1_vcm |
-| Vc range | 0.0175 to 0.352 V | h1_vc_min, h1_vc_max |
-| Vc tuned for 3.0 MHz at tt | 0.170 V | h1_vc_tt |
-| Q_sized | 1.52 | h1_q_sized |
+| Vc range | 0.0299 to 0.347 V | h1_vc_min, h1_vc_max |
+| Vc tuned for 3.0 MHz at tt, by the sizing's model | 0.182 V | h1_vc_tt |
+| Q_sized | 1.319 | h1_q_sized |
 
-Within the Vc range, by the sizing's model, every one of the five sizing points can be tuned
-from 0.75 to 3.0 MHz. Q_sized includes each core's cascode lag and mirror pole, and without
-them the damping alone gives 1.30.
+Within the Vc range, by the sizing's model, every one of the 27 points can be tuned from
+0.75 to 3.0 MHz. Q_sized includes each core's x and mirror pole; the damping alone gives 1.30.
 
 The sizing also writes a current ledger and a noise ledger (h1["ledgers"]), from schematic runs
-of each core with its outputs held at vcm. They put the supply current of H1 at 290 uA at tt
-with the tuned Vc and at 448 uA at worst (ff_low, -40 C, 1.98 V with Vc at vc_max), against the
-500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 61.8 uV rms
-at tt and 79.4 uV rms at ff_low, -40 C, 1.98 V, above the 60 uV of the noise_3mhz row. None of
-the six candidates of the sizing came under 60 uV at its worst point.
+of both cores with their outputs held at vcm, at six points. They put the supply current of H1
+at 351 uA at tt at vc_max and at 449 uA at worst (ff_low, -40 C, 1.98 V at vc_max), against the
+500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 42.5 uV rms
+at tt and 54.6 uV rms at worst (ff_low, 125 C, 1.98 V), against the 60 uV of the noise_3mhz
+row.
 
 booster, gm_core1, gm_core2 and resonator_h1 have no layout yet. `make netlists` binds them to
 the kit, taking the `{name}` sizes from build/sizing/sky130.json, or you can bind one cell with

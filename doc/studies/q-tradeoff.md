@@ -8,12 +8,15 @@ writes build/sizing/sky130.json. Every figure below is from that run on the sour
 commit that holds this file. The tables at the end are printed from the JSON by
 doc/studies/q_tradeoff_tables.py, and tests/test_docs.py fails when they differ.
 
-The sizing works at five points of the specification's corners: tt at 27 C and 1.8 V, ss_high
-at 125 C and at -40 C (1.62 V), and ff_low at -40 C and at 125 C (1.98 V). At each point one
-ngspice run measures un Cox and vdsat of a triode reference device, the vdsat of a mirror
-device at the mirrors' current density, the MIM capacitance per area and the poly resistance
-per length. Note that the poly resistance does not move with temperature in these runs, only
-with the res corner.
+The sizing works at all 27 points of the specification: tt, ss_high and ff_low, each at -40,
+27 and 125 C and at 1.62, 1.8 and 1.98 V. A point is named corner/temperature/supply, the
+supply as a fraction of 1.8 V (ff_low/125/1.1 is ff_low at 125 C and 1.98 V). At each point
+one ngspice run measures un Cox and vdsat of a triode reference device, the vdsat of a mirror
+device at the mirrors' current density and of a bias unit at each length, the MIM capacitance
+per area and the poly resistance per length. The poly resistance does not move with
+temperature in these runs (design review Q6), so the sizing also carries it over temperature
+by the tc1 and tc2 of the kit's ngspice library (-11.8 % at 125 C, +11.1 % at -40 C against
+27 C; tests/test_rpoly_temp.py holds them to a strip run under that library).
 
 ### Q and the damping
 
@@ -24,142 +27,179 @@ rule ("Design and validation of a Gm-C bandpass sigma-delta modulator dedicated 
 ultrasonic receivers", section 4.2.3.2), which here gives K = 1.48, so both nodes swing alike
 while H1(s) is unchanged.
 
-Q_sized is the Q of the dominant pole pair with each core's regulated-cascode lag and mirror
-pole included (design review R2). The lag of a core is (s + wu) / (s (1 + x) + wu) with x the
-sum of the triode gds over the cascode's gm and wu the booster's unity-gain frequency, and the
-mirror's pole acts on half of the output current. Both come from hand formulas on the nominal
-sizes. They raise Q from 1.30 to 1.52. The cascodes are widened with each core's current to
-2 um a uA, which brings x to 0.187. This is above the 0.15 that the review aimed at. In weak
-inversion x cannot fall below about n UT (Vov - Vc) / (Vov Vc - Vc^2 / 2), 0.16 at the tuned
-point at tt, so a wider cascode gains little. The Q budget carries the lag instead.
-
-A lower Q swings the nodes less and widens the common-mode window. A probe run of the same
-sizing with Q = 1.1 (not kept in the repository) moved the swing from 121 to 102 mV a side and
-let the sizing raise Vc at tt from 0.17 to 0.19 V and vcm from 1.08 to 1.12 V. The worst-point
-noise stayed at 77 uV and the current at vc_max rose to between 467 and 564 uA over the
-candidates, so Q = 1.3 is kept. What Q costs the loop's SNR is left open until the loop model
-exists.
+Q_sized is the Q of the dominant pole pair with each core's cascode degeneration 1 / (1 + x)
+and its mirror pole, which acts on half of the output current. The degeneration is static and
+common to the groups of a core, so it moves Q only through the resistors' share and the cores'
+own output conductance, which it does not degenerate; the mirror pole adds its phase. Q_sized
+is 1.319 against 1.30 of the damping alone.
 
 ### Vc, vcm and the window
 
 At each point the triode devices must stay in their law at the trough of the swing: vdsat at
-VGS = vcm - swing must exceed that point's tuned Vc by 50 mV, and at ss_high/125 C it must
-also exceed vc_max (design review D5 and R5). At the peak of the swing the PMOS mirror's output
-needs its vdsat plus 50 mV below the supply at 1.62 V. The sizing tries Vc for 3.0 MHz at tt
-from 0.22 V down in 10 mV steps and keeps the highest whose window holds with 30 mV on each
-side, because a higher Vc lowers (Vov - Vc) / Vc, the factor that scales the triode and booster
-noise. That is 0.17 V, with vcm at 1.08 V. Both edges that bind sit at ss_high/125 C. A run at
-that point with each group's gates swung by the node swing gives every group's chord Gm at
-vc_max above its 3.0 MHz need with C at its high corner (table below).
+VGS = vcm - swing must exceed that point's tuned Vc by 50 mV, and at ss_high/125 C/1.62 V it
+must also exceed vc_max (design review D5 and R5). At the peak of the swing the PMOS mirror's
+output needs its vdsat plus 50 mV below the supply. The sizing tries Vc for 3.0 MHz at tt from
+0.22 V down in 10 mV steps and keeps the highest whose window holds with 30 mV on each side,
+because a higher Vc lowers (Vov - Vc) / Vc, the factor that scales the triode noise. That is
+0.18 V, with vcm at 1.08 V. This first pass estimates each point's tuned Vc with x by a hand
+formula, x = n UT (Vov - Vc) / (Vov Vc - Vc^2 / 2). After the cores are run, the window is
+judged again with the tuned Vc and vc_max that their tables give: the lower edge binds at
+ss_high/125 C/1.98 V (1.044 V) and the upper at ss_high/125 C/1.62 V (1.134 V), 36 and 54 mV
+from vcm. At ss_high/125 C/1.62 V with each group's gates swung by the node swing, every
+group's chord Gm at vc_max lies above its 3.0 MHz need with C at its high corner (table below).
 
-The allowed Vc range follows from the same model: vc_max gives 3.0 MHz plus 5 % at the slowest
-point and vc_min gives 0.75 MHz less 10 % at the fastest, with the resistors' own conductance
-at each point. The floor that the resistors alone hold, 1/(2 pi C sqrt(R1 R2)), is 0.23 MHz at
-ff_low/125 C, below the 0.375 MHz that design review D2 asks for.
+### The cores over Vc, and the Vc range
 
-### C and the booster current
+The cores are run at every point over 26 values of Vc from 5 to 500 mV, with their gates and
+outputs at vcm. Each run gives, at each Vc, each group's raw Gm (2 dI/dVgs of its devices on
+d1 and d3, where the replica puts the drains), each core's x (the sum of the triode gds on d3
+over XM7's gm + gmbs + gds), each core's own conductance and capacitance at its outputs at
+3 MHz, the drains and the replica drain against Vc, and the nodes that bias devices sit on.
+The model of H1 at a point and Vc takes each group's Gm as its raw Gm over 1 + x, each node's
+conductance as its damping group plus 2/R plus the core's own, and C from the point's MIM.
+
+vc_max is where the smallest fc over the nine ss_high points, with R both over temperature and
+as simulated, is 3.0 MHz plus 5 %; vc_min is where the largest fc over the nine ff_low points
+is 0.75 MHz less 10 %. vc_max binds at ss_high/125 C/1.98 V with R as simulated and vc_min at
+ff_low/-40 C/1.62 V with R as simulated: 0.0299 to 0.347 V. At vc_min x is 1.2 at tt and 1.5 at
+ss_high/125 C, so Gm is 0.46 and 0.41 of the thesis's law there; at vc_max it is 0.96 and 0.94.
+x at each point's tuned Vc stays at or below 0.265 (the sizing refuses above 0.35, design
+review Q4). The cores' own conductance is 7 to 8 % of their damping groups' at tt's tuned Vc and
+47 to 55 % at vc_min, where the cascodes give the least gain; it holds fc up at vc_min, and the
+range takes it in.
+
+### C, the mirrors and the currents
 
 C is the impedance level: every Gm and C scaled by k leaves H1(s) unchanged and lowers the
-triode, mirror and resistor noise as 1/sqrt(k), while the current grows with k. The boosters'
-noise does not fall with k (design review R1), so their tail current is a sizing variable of
-its own. The sizing tries k = 2, 2.25 and 2.5 with booster tails of 4 or 8 uA in core 1 and
-8 uA in core 2. For each it sizes H1, sets each core's fixed sink (the CMFB's range) to 1.5
-times what 4 sigma of the mismatch at the worst-corner drain current needs (design review R3),
-and writes the current ledger at vc_max and the noise ledger at each point's own tuned Vc. The
-noise ledger takes every device's noise current from a .noise run of each core with its outputs
-held, and refers it to the input through the thesis's node equations. The rule is to keep the
-candidates whose worst current is within 90 % of the 500 uA row and to take the least
-worst-point noise among them.
+triode, mirror and resistor noise as 1/sqrt(k), while the current grows with k. The sizing
+tries k = 2.25, 2.375 and 2.5 with mirrors 1.5 or 2 times as wide as the window needs. Current
+that does not flow in the signal drains is cut first: the replica draws a twelfth or a
+fourteenth of a drain, the booster's tail is 4 uA, and each fixed sink (the CMFB's range) is
+1.25 times what 4 sigma of the mismatch at the worst-corner drain current needs (design review
+R3), 5.5 and 5 uA. The bias units run at the longest length that leaves 50 mV of vds at 1.62 V,
+8 um here (a1 of core 1 at ss_high/-40 C/1.62 V), for the lowest gm/I. For each candidate the
+sizing writes the current ledger at vc_max and the noise ledger at each ledger point's tuned
+Vc, from a .noise run of both cores with their outputs held, referred to the input through the
+node equations at that point. The rule: of the candidates whose noise and current ledgers both
+hold within 90 % of their rows' limits, the largest least margin; where none does, the least
+worst-point noise among those whose current does.
 
-No candidate holds the noise row. At its worst point, ff_low at -40 C, the tuned Vc is 0.091 V
-and (Vov - Vc) / Vc reaches about 4.3, so the booster noise of core 2, which adds on the shared
-drains, is the largest term. More booster current lowers it (8 uA tails give 6 uV less than
-4 uA at the same k), and a larger k lowers the rest, but each step costs current at vc_max at
-the same point, where the triode current is largest. The chosen design has 79.4 uV at
-ff_low/-40 C and 61.8 uV at tt against the 60 uV row, and 448 uA against the 500 uA row. The
-mirrors are drawn twice as wide as the window needs, for the headroom of their diodes at
-ff_low/-40 C/1.62 V (netlists/README.md), which adds about 2 uV to the noise ledger at tt.
+No candidate leaves 10 % on both rows. The worst noise sits at ff_low/125 C, where the tuned Vc
+is 0.23 V and Vov = vcm - Vt is 0.66 V, so each drain carries the most current for its Gm and the
+mirrors, the largest term, the most noise; the worst current sits at ff_low/-40 C/1.98 V at
+vc_max. k = 2.375 with mirrors 1.5 times as wide is chosen: 54.6 uV (9.1 %) and 449 uA (10.2 %)
+by the ledgers. The bench tune reads 55.3 uV and 437 uA at the same points on the schematic
+(part two), margins of 7.8 and 12.5 %. The mirrors' width moved the noise by under 1 %: the
+wider mirrors leave more vds at a1, but the bias length stays 8 um with the narrower ones.
 
-Other booster designs were tried in probe runs while this sizing was written, none kept in the
-repository. The two-stage opamp of gm_cell as the booster (1.5 uA tail) gave 105 uV at tt at
-k = 1.3. Nmos loads of w=2 l=16 in the booster lowered the noise by up to 8 uV but let the first
-stage collapse at vc_min at 125 C, so the loads are w=3 l=6. Booster tails of 12 uA in core 2
-needed wider loads, which gave back the gain, and reached 501 uA.
+The next lever is a vcm that follows the input devices' threshold. Scaled on the ledger at
+ff_low/125 C/1.98 V, with vcm lowered by the 131 mV that Vt falls there against tt (the triode
+terms by Vov, 0.80, and the mirror currents by Vov - Vc/2, 0.76), the noise would read 49 to
+51 uV instead of 54.6. The threshold rises at -40 C, though (0.599 V at ff_low against 0.548 V
+at tt), and the same rule would raise the triode current at ff_low/-40 C/1.98 V at vc_max by
+about 17 %, past the current row, so the vcm would have to follow the threshold's process
+spread and its fall with temperature only above 27 C. The coarse-tuning bank of the later
+release would lower the tuned Vc's spread instead.
 
 <!-- tables: generated by doc/studies/q_tradeoff_tables.py; do not edit -->
-### Device and passive figures at each point
+### Device and passive figures at each corner and temperature
 
-| point | un Cox at vcm (uA/V2) | Vt (V) | mirror vdsat (V) | MIM (fF/um2) | poly, 0.69 um strip (ohm/um) |
-|---|---|---|---|---|---|
-| tt | 206 | 0.548 | 0.268 | 2.030 | 3154 |
-| ss_hot | 118 | 0.465 | 0.314 | 2.285 | 3627 |
-| ss_cold | 280 | 0.643 | 0.235 | 2.285 | 3627 |
-| ff_cold | 338 | 0.599 | 0.231 | 1.790 | 2681 |
-| ff_hot | 144 | 0.417 | 0.309 | 1.790 | 2681 |
+| corner/temp | un Cox at vcm (uA/V2) | Vt (V) | mirror vdsat (V) | MIM (fF/um2) | poly, 0.69 um strip, as simulated (ohm/um) | the same over temperature (ohm/um) |
+|---|---|---|---|---|---|---|
+| tt/27 | 206 | 0.548 | 0.268 | 2.030 | 3154 | 3154 |
+| tt/-40 | 309 | 0.621 | 0.233 | 2.030 | 3154 | 3503 |
+| tt/125 | 131 | 0.441 | 0.311 | 2.030 | 3154 | 2781 |
+| ss_high/-40 | 280 | 0.643 | 0.235 | 2.285 | 3627 | 4029 |
+| ss_high/27 | 187 | 0.571 | 0.270 | 2.285 | 3628 | 3628 |
+| ss_high/125 | 118 | 0.465 | 0.314 | 2.285 | 3627 | 3198 |
+| ff_low/-40 | 338 | 0.599 | 0.231 | 1.790 | 2681 | 2978 |
+| ff_low/27 | 224 | 0.525 | 0.265 | 1.790 | 2681 | 2681 |
+| ff_low/125 | 144 | 0.417 | 0.309 | 1.790 | 2681 | 2364 |
 
 ### Candidates
 
-| k (C in pF) | booster tails, core 1 and 2 (uA) | noise, worst point (uV) | current at vc_max, worst point (uA) | current within 450 uA |
+| k (C in pF) | mirror width over the window's need | noise, worst point (uV, row 60), margin | current at vc_max, worst point (uA, row 500), margin | both within 90 % |
 |---|---|---|---|---|
-| 2 | 4, 8 | 84.9 (ff_cold) | 432 (ff_cold) | yes |
-| 2 | 8, 8 | 79.4 (ff_cold) | 448 (ff_cold) | yes |
-| 2.25 | 4, 8 | 82.5 (ff_cold) | 471 (ff_cold) | no |
-| 2.25 | 8, 8 | 76.8 (ff_cold) | 487 (ff_cold) | no |
-| 2.5 | 4, 8 | 80.7 (ff_cold) | 508 (ff_cold) | no |
-| 2.5 | 8, 8 | 75.0 (ff_cold) | 524 (ff_cold) | no |
+| 2.25 | 1.5 | 56.2 (ff_low/125/1.1), 6.4 % | 430 (ff_low/-40/1.1), 13.9 % | no |
+| 2.25 | 2 | 56.5 (ff_low/125/1.1), 5.9 % | 429 (ff_low/-40/1.1), 14.3 % | no |
+| 2.375 | 1.5 | 54.6 (ff_low/125/1.1), 9.1 % | 449 (ff_low/-40/1.1), 10.2 % | no |
+| 2.375 | 2 | 55.0 (ff_low/125/1.1), 8.4 % | 449 (ff_low/-40/1.1), 10.1 % | no |
+| 2.5 | 1.5 | 53.8 (ff_low/125/1.1), 10.4 % | 469 (ff_low/-40/1.1), 6.2 % | no |
+| 2.5 | 2 | 53.9 (ff_low/125/1.1), 10.2 % | 467 (ff_low/-40/1.1), 6.5 % | no |
 
-Chosen: k = 2, booster tails 8 and 8 uA.
+Chosen: k = 2.375, mirrors 1.5 times as wide as the window needs.
 
 ### The chosen design
 
 | quantity | value |
 |---|---|
-| Q of the damped denominator, before the lag | 1.300 |
-| Q_sized (cascode lag and mirror pole included) | 1.522 |
+| Q of the damped denominator (eq. 4.15 with the damping) | 1.300 |
+| Q_sized (x and mirror pole included) | 1.319 |
 | dynamic scaling K of node 1 | 1.476 |
 | peak swing a side at 3.0 MHz, 200 mVpp in (mV) | 121 |
-| C (pF) | 2 |
-| Vc for 3.0 MHz at tt (V) | 0.17 |
-| vc_min, vc_max (V) | 0.0175, 0.3523 |
+| C (pF) | 2.375 |
+| Vc the groups are sized at, at tt (V) | 0.18 |
+| Vc for 3.0 MHz at tt by the model (V) | 0.182 |
+| vc_min (V) and where it binds | 0.0299 (ff_low/-40/0.9 (flat)) |
+| vc_max (V) and where it binds | 0.3472 (ss_high/125/1.1 (flat)) |
 | vcm (V) | 1.08 |
-| window, lower edge (V) | 1.046 |
-| window, upper edge (V) and where | 1.134 (ss_hot) |
-| R1 = R2, floating (Mohm) | 0.920 |
-| fc floor at ff_hot (MHz) | 0.231 |
-| core 1: x = sum gds / gm of the cascode | 0.187 |
-| core 1: booster unity gain, mirror pole (MHz) | 25, 41 |
-| core 1: drain current at tt and worst (uA) | 16.8, 38.9 |
-| core 2: x = sum gds / gm of the cascode | 0.187 |
-| core 2: booster unity gain, mirror pole (MHz) | 25, 40 |
-| core 2: drain current at tt and worst (uA) | 21.2, 49.2 |
+| window, lower edge (V) and where | 1.044 (ss_high/125/1.1) |
+| window, upper edge (V) and where | 1.134 (ss_high/125/0.9) |
+| R1 = R2, floating (Mohm) | 0.774 |
+| fc floor of the resistors, ff_low (MHz) | 0.262 |
+| gate line: R (Mohm), C (pF), pole at tt and at its fastest (kHz) | 0.759, 1.27, 165, 250 (ff_low/125/0.9) |
+| bias unit length (um), least vds and where | 8, 0.304 V (a1 of core 1 at ss_high/-40/0.9, Vc 0.148 V) |
+| replica drain from Vc over the range, worst (mV) | 0.62 (ff_low/125/0.9, core 2) |
+| core 1: x at tt's tuned Vc | 0.160 |
+| core 1: own conductance (uS) and capacitance (fF) at its outputs | 0.98, 245 |
+| core 1: mirror pole (MHz) | 48 |
+| core 1: drain current at tt and worst (uA) | 21.3, 47.2 |
+| core 1: replica share, fixed sink (uA) | 1/12, 5.5 |
+| core 2: x at tt's tuned Vc | 0.160 |
+| core 2: own conductance (uS) and capacitance (fF) at its outputs | 1.19, 251 |
+| core 2: mirror pole (MHz) | 49 |
+| core 2: drain current at tt and worst (uA) | 26.9, 59.5 |
+| core 2: replica share, fixed sink (uA) | 1/14, 5 |
 
-### CMFB range (design review R3)
+### The Gm law with x (design review Q4)
 
-| core | sigma at tt (uA) | range (uA) | 4 sigma at the worst current (uA) | holds |
-|---|---|---|---|---|
-| 1 | 0.447 | 5 | 4.41 | yes |
-| 2 | 0.538 | 6 | 5.26 | yes |
+| point, Vc | Vc (V) | x, core 1 | x, core 2 | 1 / (1 + x), cores 1 and 2 | Gm over the thesis's 2 un Cox (W/L) Vc, cores 1 and 2 |
+|---|---|---|---|---|---|
+| tt/27/1, vc_min | 0.0299 | 1.162 | 1.165 | 0.462, 0.462 | 0.468, 0.473 |
+| tt/27/1, the tuned Vc | 0.1820 | 0.160 | 0.160 | 0.862, 0.862 | 0.878, 0.889 |
+| tt/27/1, vc_max | 0.3472 | 0.045 | 0.044 | 0.957, 0.957 | 0.946, 0.956 |
+| ss_high/125/0.9, vc_min | 0.0299 | 1.460 | 1.467 | 0.407, 0.405 | 0.416, 0.421 |
+| ss_high/125/0.9, the tuned Vc | 0.3293 | 0.076 | 0.077 | 0.929, 0.929 | 0.951, 0.964 |
+| ss_high/125/0.9, vc_max | 0.3472 | 0.067 | 0.068 | 0.937, 0.936 | 0.956, 0.969 |
 
-### Chord Gm at ss_hot and vc_max with the swing (design review R5)
+### Mismatch: CMFB range (design review R3) and the drains' offsets
+
+| core | sigma at tt (uA) | range (uA) | 4 sigma at the worst current (uA) | holds | drain sigma, tuned Vc and vc_min (mV) | Gm sigma, tuned Vc and vc_min (%) |
+|---|---|---|---|---|---|---|
+| 1 | 0.463 | 5.5 | 5.02 | yes | 3.22, 2.00 | 1.60, 6.53 |
+| 2 | 0.366 | 5 | 4.26 | yes | 3.51, 2.24 | 1.75, 7.33 |
+
+### Chord Gm at ss_high/125 C/1.62 V and vc_max with the swing (design review R5)
 
 | group | chord Gm (uA/V) | 3.0 MHz need, C high (uA/V) | holds |
 |---|---|---|---|
-| gm1 | 21.06 | 20.52 | yes |
-| gm4 | 54.69 | 52.53 | yes |
-| gd1 | 14.35 | 13.87 | yes |
-| gm3 | 71.88 | 68.22 | yes |
-| gm2 | 30.10 | 29.20 | yes |
-| gd2 | 14.35 | 13.87 | yes |
+| gm1 | 24.82 | 24.37 | yes |
+| gm4 | 65.30 | 62.38 | yes |
+| gd1 | 16.85 | 16.47 | yes |
+| gm3 | 84.87 | 81.01 | yes |
+| gm2 | 35.08 | 34.68 | yes |
+| gd2 | 16.82 | 16.47 | yes |
 
 ### Ledgers at each point
 
 | point | tuned Vc (V) | noise (uV, row 60) | current at the tuned Vc (uA) | current at vc_max (uA, row 500) | largest noise terms (uV) |
 |---|---|---|---|---|---|
-| tt | 0.1700 | 61.8 | 290 | 368 | core2 mirror 26.8, core2 triode gm3 22.6, core2 booster d3 17.3 |
-| ss_hot | 0.3335 | 51.0 | 304 | 308 | core2 mirror 25.9, core2 triode gm3 24.2, core2 sink 15.3 |
-| ss_cold | 0.1405 | 49.7 | 275 | 330 | core2 mirror 21.8, core2 triode gm3 19.3, core2 booster d3 13.4 |
-| ff_cold | 0.0913 | 79.4 | 270 | 448 | core2 mirror 27.9, core2 booster d3 27.1, core2 booster d4 27.1 |
-| ff_hot | 0.2148 | 76.5 | 303 | 363 | core2 mirror 33.5, core2 triode gm3 27.0, core2 booster d3 21.4 |
+| tt/27/1 | 0.1820 | 42.5 | 259 | 351 | core2 mirror 23.5, core2 triode gm3 19.3, core1 mirror 13.5 |
+| ss_high/125/0.9 | 0.3293 | 41.4 | 269 | 275 | core2 mirror 22.1, core2 triode gm3 21.0, core2 triode gm2 13.0 |
+| ff_low/-40/1.1 | 0.1087 | 46.3 | 246 | 449 | core2 mirror 25.5, core2 triode gm3 19.0, core1 mirror 14.6 |
+| ff_low/125/1.1 | 0.2277 | 54.6 | 272 | 337 | core2 mirror 30.9, core2 triode gm3 23.7, core1 mirror 17.9 |
+| ff_low/-40/0.9 | 0.1077 | 45.8 | 242 | 402 | core2 mirror 25.2, core2 triode gm3 18.9, core1 mirror 14.3 |
+| ff_low/125/0.9 | 0.2256 | 54.1 | 268 | 334 | core2 mirror 30.6, core2 triode gm3 23.6, core1 mirror 17.6 |
 
 <!-- end of generated tables -->
 
@@ -168,27 +208,72 @@ Chosen: k = 2, booster tails 8 and 8 uA.
 The bench tune (benches/tune.sp with benches/polefit.py) tunes H1 to 3.0 MHz at each of the 27
 points of the specification, three corners at -40, 27 and 125 C and at 1.62, 1.8 and 1.98 V,
 and fits the pole pair there. The table below is from `signoff run
-signoff/modulator-sky130.toml --only spec` on the sources of the commit that holds this file,
-printed by doc/studies/q_points_table.py from the run's spec/values.csv. Each cell is Q with its
-error against Q_sized, the figure of the q_3mhz row (limit +/-20 %).
+signoff/modulator-sky130.toml` on the sources of the commit that holds this file, printed by
+doc/studies/q_points_table.py from the run's spec/values.csv. Each cell is Q with its error
+against Q_sized (1.319), the figure of the q_3mhz row (limit +/-20 %).
 
 | corner | temp (C) | Q at 1.62 V (error) | Q at 1.8 V (error) | Q at 1.98 V (error) |
 |---|---|---|---|---|
-| tt | -40 | 1.523 (+0.1 %) | 1.535 (+0.9 %) | 1.542 (+1.3 %) |
-| tt | 27 | 1.532 (+0.6 %) | 1.550 (+1.9 %) | 1.559 (+2.4 %) |
-| tt | 125 | 1.521 (-0.1 %) | 1.549 (+1.8 %) | 1.561 (+2.6 %) |
-| ss_high | -40 | 1.569 (+3.1 %) | 1.580 (+3.8 %) | 1.586 (+4.2 %) |
-| ss_high | 27 | 1.568 (+3.0 %) | 1.585 (+4.1 %) | 1.593 (+4.7 %) |
-| ss_high | 125 | 1.550 (+1.9 %) | 1.575 (+3.5 %) | 1.586 (+4.2 %) |
-| ff_low | -40 | 1.459 (-4.1 %) | 1.472 (-3.3 %) | 1.478 (-2.9 %) |
-| ff_low | 27 | 1.474 (-3.2 %) | 1.493 (-1.9 %) | 1.501 (-1.4 %) |
-| ff_low | 125 | 1.469 (-3.5 %) | 1.498 (-1.6 %) | 1.510 (-0.8 %) |
+| tt | -40 | 1.298 (-1.6 %) | 1.309 (-0.7 %) | 1.315 (-0.3 %) |
+| tt | 27 | 1.333 (+1.1 %) | 1.350 (+2.4 %) | 1.359 (+3.0 %) |
+| tt | 125 | 1.352 (+2.6 %) | 1.380 (+4.7 %) | 1.392 (+5.5 %) |
+| ss_high | -40 | 1.370 (+3.9 %) | 1.380 (+4.6 %) | 1.386 (+5.1 %) |
+| ss_high | 27 | 1.402 (+6.3 %) | 1.418 (+7.6 %) | 1.427 (+8.2 %) |
+| ss_high | 125 | 1.427 (+8.2 %) | 1.453 (+10.2 %) | 1.464 (+11.1 %) |
+| ff_low | -40 | 1.215 (-7.8 %) | 1.226 (-7.0 %) | 1.232 (-6.6 %) |
+| ff_low | 27 | 1.252 (-5.0 %) | 1.269 (-3.7 %) | 1.277 (-3.1 %) |
+| ff_low | 125 | 1.269 (-3.7 %) | 1.296 (-1.7 %) | 1.307 (-0.9 %) |
 
-Q stays within -4.1 % and +4.7 % of Q_sized. It is highest at ss_high and lowest at
-ff_low/-40 C, and at every corner it rises with the supply by 1 to 3 %. The causes were not
-separated. The spread uses about a quarter of what the row allows on the schematic, and what
-the extraction adds is measured with the layout.
+Q stays within -7.8 % and +11.1 % of Q_sized. It is highest at ss_high/125 C and lowest at
+ff_low/-40 C, and at every corner it rises with the supply by 1 to 3 %. At ss_high the
+resistors are 15 % high and C 12.5 % high, so R1 and R2 carry less of each node's conductance
+than the 15 % they were sized for, and Q rises; ff_low moves the other way. The spread is wider
+than the -4.1 to +4.7 % of the per-drain boosters, whose lag raised Q most where it was lowest,
+and uses about half of what the row allows on the schematic. What the extraction adds is
+measured with the layout.
 
 What this Q costs the loop's SNR is left open. The loop model that would tell (the loop bench of
 the architecture, with each node's conductance measured) is not written yet, and its row
 loop_snr is not measured.
+
+## Part three: the boosters out of the signal path
+
+The first sizing of H1 held each of the four triode drains of a core at Vc with a booster of
+its own. Its sign-off run on the schematic read noise_3mhz at 83.8 uV at ff_low/-40 C/1.62 V
+and over 60 uV at 18 of the 27 points. Its ledger said why: a booster's input noise moves its
+drain, and the drain's groups turn it into a current through their gds, so it refers to the
+input as v_op (Vov - Vc) / Vc, 4.3 at ff_low/-40 C where the tuned Vc was 0.091 V. The eight
+boosters gave 60.9 of 79.4 uV there and 38.5 of 61.8 uV at tt, a term that does not fall with
+the impedance level, and they drew about 100 of the 447 uA at the current's worst point.
+
+Each core now holds its drains with one replica loop (netlists/README.md): a triode copy of a
+drain at a twelfth or a fourteenth of its current, one cascode finger, and one booster whose
+output reaches the four signal cascodes through a 759 kohm poly strip and a 25 x 25 um MIM. The
+booster's noise then moves all four drains alike, and the ledger gives it no differential
+share. What it costs is the cascodes' gain: a drain now moves with its groups' current, so each
+group's Gm is degenerated by 1 / (1 + x). x is 1.2 at vc_min at tt and 1.5 at ss_high/125 C,
+0.16 at tt's tuned Vc and 0.045 to 0.068 at vc_max (part one's law table), so Gm at vc_min is
+0.46 and 0.41 of the thesis's law there. fc no longer falls in proportion to Vc at the bottom of
+the range, so vc_min rises from 0.0175 to 0.0299 V, taken from all nine ff_low points with their
+own x. At the top, the groups are sized for their raw Gm at tt's x of 0.16, and x at vc_max at
+ss_high/125 C is 0.068, so the slowest point keeps more of its Gm than at tt and vc_max moves
+only from 0.352 to 0.347 V. The cores' output is no longer boosted either: their own conductance
+is 7 to 8 % of the damping at the tuned Vc and about half of it at vc_min, which holds fc up at
+the bottom of the range and is in the model.
+
+Q_sized carries x and the mirror pole and no booster lag: 1.319 against 1.52 before. The tune
+bench reads Q within 3 % of it at tt (part two).
+
+The candidates of part one were sized and ledgered with these cores. The current fell by about
+90 uA at its worst point with the boosters gone, so the impedance level could rise from 2 to
+2.375, and the noise fell from 79.4 to 54.6 uV by the ledger at its worst point, which moved
+from ff_low/-40 C to ff_low/125 C. The sign-off run reads noise_3mhz at 55.3 uV and
+supply_current at 437 uA at worst on the schematic, so both rows are met, with 7.8 and 12.5 %
+of margin, short of the 10 % aimed at for noise; part one names the next lever.
+
+Three things were found while building it, none kept in the repository: a PMOS diode as the
+replica's load, as first planned, collapsed the replica loop at -40 C and 1.62 V above Vc of
+about 0.25 V, where fc at vc_max read 1.58 MHz at tt (the bench tune); a cascode of 1 um cut the
+output-side drains' offset from Vc by about a third, for twice the gate area; and dynamic gmin
+stepping found a false operating point of H1 at ff_low/27 C/1.98 V, so every deck now finds its
+operating point by source stepping (design review, weaknesses found while sizing H1).
