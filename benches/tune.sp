@@ -72,8 +72,12 @@ ac dec 100 20k 40meg
 let hr = real(v(outp,outn))
 let hi = imag(v(outp,outn))
 wrdata ac_tuned.txt hr hi
-noise v(outp,outn) vd lin 21 2.9meg 3.1meg 1
-let vn_band_uvrms = inoise_total*1e6
+noise v(outp,outn) vd lin 21 2.9meg 3.1meg
+* Integrate the spectrum by trapezoid: ngspice's own integral reads nan where one device's share
+* comes out zero or a rounding below it (the bias diodes of the symmetric cores).
+setplot previous
+let s2 = inoise_spectrum*inoise_spectrum
+let vn_band_uvrms = sqrt((mean(s2)*length(s2) - (s2[0] + s2[length(s2) - 1])/2)*10k)*1e6
 echo "vn_band_uvrms = $&vn_band_uvrms"
 op
 let idd_tuned_ua = -i(vdd)*1e6

@@ -39,8 +39,8 @@ datasheet or report figure is affected.
        (benches/gm_core.sp, the sign-off bench gmcore) prints each group's Gm and each node's
        conductance at the three corners on the core schematics.
        ``tests/test_h1_sim.py::test_q_sized_against_the_tune_bench_at_tt`` holds the bench tune's Q at
-       tt within 5 % of Q_sized. On the schematic the sign-off run's bench tune reads Q -7.8 to
-       +11.1 % off Q_sized at the 27 points (doc/studies/q-tradeoff.md). The row waits for the
+       tt within 5 % of Q_sized. On the schematic the sign-off run's bench tune reads Q -7.9 to
+       +11.0 % off Q_sized at the 27 points (doc/studies/q-tradeoff.md). The row waits for the
        layout: ``modulator-sky130:spec:q_3mhz``.
    * - D2
      - The fc read from the peak of abs(H) is not the pole pair's fc. With every Gm at
@@ -62,7 +62,7 @@ datasheet or report figure is affected.
        the floor at every ff_low point with R at its lowest (0.262 MHz), and
        ``tests/test_sizing.py::test_h1_fc_floor_past_its_limit_fails`` shows a design past it
        refused. On the schematic fc_3mhz_reach and fc_075mhz_reach are met at the 27 points
-       (3.159 MHz and 0.676 MHz at worst).
+       (3.157 MHz and 0.675 MHz at worst).
    * - D3
      - With the CMFB sense cut, the output sits at a rail, the Vc search finds no 3 MHz and
        ngspice voids the run. signoff records an error, which is no catch, so a planted CMFB
@@ -100,7 +100,7 @@ datasheet or report figure is affected.
        vc_max that the cores' x gives: the edges bind at ss_high/125 C/1.98 V (1.044 V) and
        ss_high/125 C/1.62 V (1.134 V) (doc/studies/q-tradeoff.md). ``tests/test_h1.py`` checks the
        window just inside and just past its edge and the dynamic scaling (K = 1.48) against a direct
-       solve. On the schematic HD3 reads -66.8 dBc at worst (ss_high/-40 C/1.62 V), against
+       solve. On the schematic HD3 reads -66.6 dBc at worst (ss_high/125 C/1.62 V), against
        -50 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz``.
    * - D6
      - Noise near 64-69 uV at ff_low/125 C by a hand estimate, and the plain fix (doubling C
@@ -113,12 +113,12 @@ datasheet or report figure is affected.
        of benches/gm_cell_noise.sp at tt, 27 C, Vc = 0.2 V (ledger 89 nV/rtHz, .noise
        84 nV/rtHz, within 15 %) and the cell's supply current with the current ledger
        (29.3 uA). For H1, sizing writes both ledgers device by device at six points
-       (doc/studies/q-tradeoff.md): 54.6 uV at ff_low/125 C/1.98 V and 449 uA at ff_low/-40 C/1.98 V
-       at vc_max for the chosen k = 2.375, margins of 9.1 and 10.2 %; no candidate leaves 10 % on
-       both. ``tests/test_h1_sim.py::test_noise_ledger_against_h1`` compares the ledger with .noise
+       (doc/studies/q-tradeoff.md): 53.7 uV at ff_low/125 C/1.98 V and 449 uA at ff_low/-40 C/1.98 V
+       at vc_max for the chosen k = 2.375, margins of 10.5 and 10.2 %, the only candidate that
+       leaves 10 % on both. ``tests/test_h1_sim.py::test_noise_ledger_against_h1`` compares the ledger with .noise
        runs of H1 at ff_low/125 C/1.62 V and ff_low/-40 C/1.62 V, within 15 %. On the schematic the
-       bench tune reads 34.4 to 55.3 uV over the 27 points and 437 uA at worst, margins of 7.8 and
-       12.5 %. Both rows wait for the layout: ``modulator-sky130:spec:noise_3mhz``,
+       bench tune reads 34.0 to 54.5 uV over the 27 points and 444 uA at worst, margins of 9.2 and
+       11.3 %. Both rows wait for the layout: ``modulator-sky130:spec:noise_3mhz``,
        ``modulator-sky130:spec:supply_current``.
    * - D7
      - The CI time estimate left out the CMFB fault re-runs and the cost of the Vc search.
@@ -186,7 +186,7 @@ datasheet or report figure is affected.
        the differential share by the drains' Gm sigma (1.6 and 1.75 % at the tuned Vc).
        ``tests/test_h1_sim.py`` checks the referral per core at tt (``test_noise_referral_per_core``)
        and the ledger at two ff_low points (``test_noise_ledger_against_h1``), which print the three
-       largest terms. The sign-off run reads 55.3 uV at worst on the schematic. The row waits for
+       largest terms. The sign-off run reads 54.5 uV at worst on the schematic. The row waits for
        the layout: ``modulator-sky130:spec:noise_3mhz``.
    * - R2
      - The regulated cascode's lag is common to every group of a core, Gd included, and raises
@@ -197,9 +197,9 @@ datasheet or report figure is affected.
        near 0.15 or below, and Q_sized is computed from the complex Gm. With the quiet cascode
        bias the lag is the static degeneration 1 / (1 + x) and the mirror pole.
      - The cascodes are 2 um a uA of drain current, which gives x = 0.160 in both cores at tt's
-       tuned Vc. Q_sized = 1.319 includes x and the mirror pole.
+       tuned Vc. Q_sized = 1.321 includes x and the mirror pole.
        ``tests/test_h1_sim.py::test_q_sized_against_the_tune_bench_at_tt`` runs the bench tune at tt
-       against it. On the schematic q_3mhz is met at the 27 points (-7.8 to +11.1 %). The row waits
+       against it. On the schematic q_3mhz is met at the 27 points (-7.9 to +11.0 %). The row waits
        for the layout: ``modulator-sky130:spec:q_3mhz``.
    * - R3
      - The CMFB's correction range does not scale with the drain current. Core 1 at k = 2 has
@@ -211,11 +211,11 @@ datasheet or report figure is affected.
        against the worst-corner drain current plus 4 sigma of the mirror and triode mismatch.
      - Each core's fixed sink is its CMFB's one-sided range. Sizing measures the common-mode
        current that 20 mismatch samples leave at tt, scales it to the worst drain current and sets
-       the range to 1.25 times 4 sigma: 5.5 and 5 uA against 5.02 and 4.26 uA needed.
+       the range to 1.25 times 4 sigma: 5.5 and 5 uA against 4.87 and 4.26 uA needed.
        ``tests/test_h1.py::test_cmfb_range_edge`` and
        ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. The sign-off run holds the
        schematic to hd3_3mhz_mismatch with 10 fixed-seed samples at tt, and the worst sample reads
-       -70.2 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz_mismatch``.
+       -73.1 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz_mismatch``.
    * - R4
      - A patch that ties only one CMFB sense gate to vcm leaves the other output regulated, so
        nothing drifts and the fc and HD3 rows pass under the fault.
@@ -237,7 +237,7 @@ datasheet or report figure is affected.
        x in the model. Its run at ss_high/125 C/1.62 V with each group's gates swung by the node
        swing gives every chord Gm at vc_max 1 to 5 % above the 3.0 MHz need with C high
        (``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``). On the schematic the
-       bench tune reads 3.159 MHz at vc_max at ss_high/125 C/1.98 V, the lowest of the 27 points.
+       bench tune reads 3.157 MHz at vc_max at ss_high/125 C/1.98 V, the lowest of the 27 points.
        The row waits for the layout: ``modulator-sky130:spec:fc_3mhz_reach``.
    * - R6
      - With simple mirrors and both sense gates tied to vcm, the output common mode stays
@@ -251,7 +251,7 @@ datasheet or report figure is affected.
        ss_high/125 C/1.62 V and ff_low/-40 C/1.98 V. out_cm_v reads 1.61, 1.46 and 1.76 V,
        above the window's 1.134 V, and no run is voided. The search finds no 3.0 MHz, so
        hd3_3mhz fails at every corner (and q_3mhz and noise_3mhz with it). fc_3mhz_reach does
-       not fail: fc at vc_max reads 5.72, 3.49 and 8.96 MHz. An operating-point run at tt at
+       not fail: fc at vc_max reads 5.72, 3.49 and 8.97 MHz. An operating-point run at tt at
        vc_max (not kept, on the cores with per-drain boosters) found core 2's output PMOS XM10
        and XM14 in triode (vsd 0.18 V against vdsat 0.25 V). Their conductance adds to node 2's,
        which raises fc by eq. 4.15. That case is kept as a listed miss
@@ -269,7 +269,7 @@ datasheet or report figure is affected.
        window gate, its test and the listed miss of the CMFB fault
        (``misses:test_cmfb_fault::test_fc_reach_row_fails_under_the_fault``) come with the
        next change of the benches. The sign-off run's output common mode at the operating point
-       reads 1.073 to 1.079 V against vcm = 1.08 V.
+       reads 1.052 to 1.080 V against vcm = 1.08 V.
    * - Q2
      - The bottom of the range may bind elsewhere than the probe says: the probe read fc at
        vc_min 0.43 MHz at ff_low/-40 C and 0.732 MHz at 125 C, against the law's 2.07 times
@@ -281,7 +281,7 @@ datasheet or report figure is affected.
        points with R both over temperature and as simulated
        (``tests/test_sizing_h1.py::test_vc_range_binds_at_the_extreme_points``,
        ``test_vc_range_takes_the_worse_resistor_model``). It binds at ff_low/-40 C/1.62 V, and
-       the sign-off run reads fc at vc_min highest there (0.676 MHz). The probe's low figure at
+       the sign-off run reads fc at vc_min highest there (0.675 MHz). The probe's low figure at
        -40 C was not found again with the replica's load as built (netlists/README.md).
        ``tests/test_h1_sim.py::test_drains_at_vc_min`` runs the bench replicaloop at
        ff_low/-40 C/1.98 V, ff_low/125 C/1.98 V and ff_low/125 C/1.62 V: the replica drains
@@ -294,10 +294,11 @@ datasheet or report figure is affected.
      - The joint ledger redone with the re-derived vc_max and vcm before k is chosen, each
        row's margin stated, and current that bypasses the signal drains cut first.
      - The replica draws a twelfth and a fourteenth of a drain, each booster's tail 4 uA, each
-       fixed sink 1.25 times its need. Of six candidates (k 2.25 to 2.5, two mirror widths), the
-       ledgers give k = 2.375 9.1 % on noise and 10.2 % on current; none leaves 10 % on both,
-       and doc/studies/q-tradeoff.md names the next lever with its estimate. The sign-off run
-       on the schematic reads 55.3 uV and 437 uA, margins of 7.8 and 12.5 %.
+       fixed sink 1.25 times its need, the CMFB's output sinks at l = 20 um. Of six candidates (k
+       2.25 to 2.5, two mirror widths), the ledgers give k = 2.375 10.5 % on noise and 10.2 % on
+       current, the only one with 10 % on both. The sign-off run on the schematic reads 54.5 uV
+       and 444 uA, margins of 9.2 and 11.3 %; doc/studies/q-tradeoff.md names the next lever
+       for the noise with its estimate.
    * - Q4
      - A law test that takes x from the same run would absorb the law's own error, and a
        model with k = Gm / Vc from the tuned point puts Gm at vc_min 1.8 to 2.5 times high.
@@ -407,7 +408,10 @@ A wider mirror lowers VSG only slowly, because the PMOS threshold there is about
 doubling the width was taken (1.28 um a uA). fc_3mhz_reach then reads 9.07 MHz at that point,
 but the cascode XM5 still leaves saturation at the top of the range at the low supply. The
 mirrors' noise raised the noise ledger from 59.7 to 61.8 uV at tt and from 77.7 to 79.4 uV at
-ff_low/-40 C.
+ff_low/-40 C. With the quiet cascode bias the sizing tries the mirrors at 1.5 and 2 times the
+width the window needs and takes 1.5; fc_3mhz_reach reads 7.8 MHz at ff_low/-40 C/1.62 V in the
+sign-off run.
 
 doc/studies/crossings-sky130.md runs the bench tune at ss with low R and C and at ff with high
-R and C. No row but noise_3mhz misses there.
+R and C, on the sizing with per-drain boosters. No row but noise_3mhz missed there; it is run
+again on the extracted H1.

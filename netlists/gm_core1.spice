@@ -50,9 +50,9 @@ XM24 tcn  ibias vss  vss  nmos w=0.5 l={l_bias1} nf=1
 XM25 cs   cs    vdd  vdd  pmos w=2 l=2 nf=2
 XM26 cr   cr    vdd  vdd  pmos w=2 l=2 nf=2
 XM27 vcmfb cs   vdd  vdd  pmos w=2 l=2 nf=2
-XM28 vcmfb vcmfb vss vss  nmos w=0.5 l={l_bias1} nf=1
-XM29 outp vcmfb vss  vss  nmos w={w_fix1} l={l_bias1} nf={nf_fix1}
-XM30 outn vcmfb vss  vss  nmos w={w_fix1} l={l_bias1} nf={nf_fix1}
+XM28 vcmfb vcmfb vss vss  nmos w=0.5 l={l_cmfb1} nf=1
+XM29 outp vcmfb vss  vss  nmos w={w_fix1} l={l_cmfb1} nf={nf_fix1}
+XM30 outn vcmfb vss  vss  nmos w={w_fix1} l={l_cmfb1} nf={nf_fix1}
 * Miller caps of the CMFB loop: without them the output common mode oscillates near 2.5 MHz
 XCC1 outp vcmfb mim w=10 l=10
 XCC2 outn vcmfb mim w=10 l=10

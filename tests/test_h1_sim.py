@@ -303,8 +303,10 @@ def test_noise_ledger_against_h1(design, resonator, sizing_data, work, point):
     ledgers = sizing_data["h1"]["ledgers"]
     led = ledgers[point]
     vc = led["vc_V"]
-    control = [f"noise v(outp,outn) vd lin 21 {BAND[0]:g} {BAND[1]:g} 1", "setplot noise2",
-               "let vn = inoise_total*1e6", "echo \"vn_band_uvrms = $&vn\""]
+    control = [f"noise v(outp,outn) vd lin 21 {BAND[0]:g} {BAND[1]:g}", "setplot previous",
+               "let s2 = inoise_spectrum*inoise_spectrum",
+               "let vn = sqrt((mean(s2)*length(s2) - (s2[0] + s2[20])/2)*10k)*1e6",
+               "echo \"vn_band_uvrms = $&vn\""]
     figs = run(point, f"resonator_h1 band noise at Vc {vc:.4f} V", resonator_body(design, vc),
                control, (resonator,), work)
     got = corners.need(figs, ["vn_band_uvrms"], "resonator_h1 band noise")[0]

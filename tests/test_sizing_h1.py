@@ -521,3 +521,19 @@ def test_check_hold_at_its_limit(error, fails):
             sizing_h1.check_hold(hold)
     else:
         sizing_h1.check_hold(hold)
+
+
+@pytest.mark.parametrize("vcm, length", [(0.35 + sizing_h1.BIAS_MARGIN + 0.1, 20.0),
+                                         (0.35 + sizing_h1.BIAS_MARGIN + 0.1 - 1e-4, 16.0)])
+def test_cmfb_sink_length_at_its_edge(vcm, length):
+    # the outputs' trough is vcm - 0.1 V of swing; L = 20 has vdsat 0.35 V
+    meas, _, _ = bias_case({})
+    chosen, room = sizing_h1.cmfb_sink_length(meas, vcm, 0.1, list(meas))
+    assert chosen == length
+    assert room["least_vds_V"] == pytest.approx(vcm - 0.1)
+
+
+def test_cmfb_sink_length_without_room_fails():
+    meas, _, _ = bias_case({})
+    with pytest.raises(SizingH1Error, match="outputs' trough"):
+        sizing_h1.cmfb_sink_length(meas, 0.3, 0.1, list(meas))

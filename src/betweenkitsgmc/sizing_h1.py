@@ -624,6 +624,23 @@ def bias_length(meas: dict, tables: dict, vcs: dict) -> tuple:
                     "unit_vdsat_V": meas[room[least][0]]["unit_vdsat"][chosen]}
 
 
+def cmfb_sink_length(meas: dict, vcm: float, swing: float, points: list) -> tuple:
+    """The longest unit for the CMFB's own mirror (XM28 into the output sinks XM29 and XM30),
+    whose vdsat leaves BIAS_MARGIN below the outputs at the swing's trough, vcm - swing, at each
+    of points. It is a mirror of its own, so its length need not follow the reference's."""
+    room = vcm - swing
+    chosen = None
+    for length in L_BIAS_CANDIDATES:
+        if all(meas[p]["unit_vdsat"][length] + BIAS_MARGIN <= room for p in points):
+            chosen = length
+    if chosen is None:
+        raise SizingH1Error(f"no length leaves the CMFB sinks {BIAS_MARGIN * 1e3:.0f} mV below "
+                            f"the outputs' trough ({room:.3f} V)")
+    worst = max(points, key=lambda p: meas[p]["unit_vdsat"][chosen])
+    return chosen, {"least_vds_V": room, "unit_vdsat_V": meas[worst]["unit_vdsat"][chosen],
+                    "where": worst}
+
+
 def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, folder: Path) -> dict:
     """Every size of H1 at impedance level k with the mirrors drawn drawn times wider than the
     window needs, the cores run over Vc at every point, and the Vc range from them."""
@@ -670,7 +687,7 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
         p[f"w_rcasc{n}"] = round(w_casc / nf_casc, 3)
         p[f"w_rep{n}"], p[f"l_rep{n}"] = size_replica(kit, groups, n, nf_casc, vcm, vc_tt)
         p[f"w_btail{n}"], p[f"nf_btail{n}"] = BOOSTER_TAIL_UA / 0.25, int(round(BOOSTER_TAIL_UA / 0.25))
-        p[f"l_bias{n}"] = L_BIAS_CANDIDATES[0]
+        p[f"l_bias{n}"] = p[f"l_cmfb{n}"] = L_BIAS_CANDIDATES[0]
         core[n] = {"i_drain_tt_uA": i_d[n] * 1e6, "i_drain_worst_uA": worst_i[n] * 1e6,
                    "i_fix_uA": w_fix, "replica_share": 1 / nf_casc,
                    "i_replica_tt_uA": i_d[n] * 1e6 / nf_casc, "booster_tail_uA": BOOSTER_TAIL_UA}
@@ -703,8 +720,9 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
     at = {q: win["tuned_hand"][q] for q in low}
     at[cn.SS_HOT] = vc_hi
     l_bias, bias_room = bias_length(meas, first, at)
+    l_cmfb, cmfb_room = cmfb_sink_length(meas, vcm, swing, low)
     for n in (1, 2):
-        p[f"l_bias{n}"] = l_bias
+        p[f"l_bias{n}"], p[f"l_cmfb{n}"] = l_bias, l_cmfb
     # each CMFB's range from the common-mode current that mismatch leaves at the sized Vc
     cmfb = mismatch_check(kit, bind(kit, p, folder / "mismatch"), vcm, {"tuned": vc_tt}, core)
     for n, r in cmfb.items():
@@ -761,6 +779,7 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
         "gm_uA_V": {"Gm1": s_tt.gm1 * 1e6, "Gm2": s_tt.gm2 * 1e6, "Gm3": s_tt.gm3 * 1e6,
                     "Gm4": s_tt.gm4 * 1e6, "G1": s_tt.g1 * 1e6, "G2": s_tt.g2 * 1e6},
         "groups": groups, "cores": core, "bias": {"l_um": l_bias, **bias_room},
+        "cmfb_sinks": {"l_um": l_cmfb, **cmfb_room},
         "r_ohm": {"R1": r_ohm[0], "R2": r_ohm[1]}, "gate_line": rc,
         "gate_cap_fF": {n: v * 1e15 for n, v in cg.items()},
         "core_cap_fF": {n: v * 1e15 for n, v in c_own.items()},

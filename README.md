@@ -95,10 +95,10 @@ with the drain voltage. tests/test_h1_sim.py holds the law with x to the bench g
 
 | point | Vc (V) | x, core 1 and 2 | Gm over the thesis's law, core 1 and 2 |
 |---|---|---|---|
-| tt/27 C/1.8 V, vc_min | 0.0299 | 1.16, 1.17 | 0.468, 0.473 |
+| tt/27 C/1.8 V, vc_min | 0.0299 | 1.16, 1.16 | 0.468, 0.473 |
 | tt/27 C/1.8 V, tuned | 0.182 | 0.160, 0.160 | 0.878, 0.889 |
 | tt/27 C/1.8 V, vc_max | 0.347 | 0.045, 0.045 | 0.946, 0.956 |
-| ss_high/125 C/1.62 V, vc_min | 0.0299 | 1.46, 1.47 | 0.417, 0.421 |
+| ss_high/125 C/1.62 V, vc_min | 0.0299 | 1.46, 1.47 | 0.417, 0.422 |
 | ss_high/125 C/1.62 V, tuned | 0.329 | 0.076, 0.077 | 0.951, 0.964 |
 | ss_high/125 C/1.62 V, vc_max | 0.347 | 0.068, 0.068 | 0.956, 0.969 |
 
@@ -152,7 +152,7 @@ on a false state, with a booster's tail above vdd, at ff_low/27 C/1.98 V.
 | gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us, g1_own_us, g2_own_us, g1_own_pct, g2_own_pct | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs, and the core's own with every gate at vcm |
 | replica_loop.sp | replicaloop | loop_pm1_vcmin_deg, loop_pm1_vcmax_deg, loop_ugf1_vcmin_mhz, loop_ugf1_vcmax_mhz and the same for core 2; core1_dr_vcmin_mv, core1_d1_vcmin_mv to core1_d4_vcmin_mv and the same for core 2 | both cores at vc_min, then at vc_max, outputs held at vcm; the replica and signal drains against vc at vc_min; AC source on vc, the loop gain v(dr) / (v(vc) - v(dr)), since vc reaches dr only through the booster and the replica cascode; rows at -40, 27 and 125 C |
 | power_up.sp | powerup | drain_settle_vcmin_us, drain_err_vcmin_mv, out_cm_end_v, node1_cm_end_v | H1 at vc_min with vdd and the reference ramped from 0 in 10 us, 60 us of transient; the last time any of the eight signal drains lies more than 2 mV from vc, and both nodes' common mode at the end |
-| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, vn_in_uvrms, idd_max_ua; out_cm_v, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, ngspice's integral in V rms) and the supply current; the response and current at vc_min and vc_max; the largest current of a 17-point sweep of Vc over its range. Post script benches/polefit.py |
+| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, vn_in_uvrms, idd_max_ua; out_cm_v, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, integrated by trapezoid: ngspice's own integral read nan at ff_low/27 C/1.62 V, where a bias diode's share came out below zero) and the supply current; the response and current at vc_min and vc_max; the largest current of a 17-point sweep of Vc over its range. Post script benches/polefit.py |
 | hd3.sp | hd3 | hd3_dbc; hd2_dbc, fund_vpk, out_swing_vpp, out_cm_mean_v, out_cm_pp_mv for the datasheet | tuned as tune.sp, then a 200 mVpp differential sine at 3.0 MHz, 20 periods to settle and 10 saved at 64 points a period (step at most a quarter of that). Post script benches/spectrum.py: an FFT of the saved periods with no window |
 | gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |
 

@@ -219,7 +219,10 @@ at Vc = 0.182 V.
 Every bias of a core is mirrored from its 1 uA reference, through bias units of w=0.5 and a
 length that the sizing sets (l_bias, 8 um as sized): the longest whose vdsat leaves 50 mV below
 the least vds of a bias device at 1.62 V (a1 of core 1 at ss_high/-40 C/1.62 V, 0.304 V), for
-the lowest gm/I and so the least noise of the sinks. The models bin nfet_01v8 up to l = 20 um.
+the lowest gm/I and so the least noise of the sinks. The CMFB's own mirror, the diode XM28 into
+the output sinks XM29 and XM30, has a length of its own (l_cmfb, 20 um as sized), since its
+sinks sit on the outputs and have room to the swing's trough (0.96 V). The models bin
+nfet_01v8 up to l = 20 um.
 
 | Device | Core 1 | Core 2 | Use |
 |--------|--------|--------|-----|
@@ -228,7 +231,8 @@ the lowest gm/I and so the least noise of the sinks. The models bin nfet_01v8 up
 | XM32, XM33 | nmos w=0.5 l=l_bias into pmos w=2 l=2 nf=2, 0.5 uA | The same | Booster bias vbp |
 | XMT1 | pmos w=16 l=2 nf=16, 4 uA | The same | Booster tail |
 | XM17, XM18 | nmos w=5.5 l=l_bias nf=11, 5.5 uA each | nmos w=5 l=l_bias nf=10, 5 uA each | Fixed sinks on the mirror inputs |
-| XM29, XM30 | As XM17, 5.5 uA each at balance | As XM17, 5 uA each at balance | CMFB sinks, range +/-5.5 uA (core 1) and +/-5 uA (core 2) |
+| XM28 | nmos w=0.5 l=l_cmfb, 0.5 uA at balance | The same | Diode of the CMFB's sinks, vcmfb |
+| XM29, XM30 | As XM17 with l=l_cmfb, 5.5 uA each at balance | As XM17 with l=l_cmfb, 5 uA each at balance | CMFB sinks, range +/-5.5 uA (core 1) and +/-5 uA (core 2) |
 | XM5 to XM8 | nmos w=44 l=0.5 nf=12 | nmos w=54 l=0.5 nf=14 | Signal cascodes on gc, 2 um a uA of the tt drain current |
 | XMR1 | nmos w=0.5 l=4.63 | nmos w=0.5 l=4.27 | Replica triode device, gate at vcm |
 | XMR2 | nmos w=3.667 l=0.5, one finger of XM5 | nmos w=3.857 l=0.5 | Replica cascode |
@@ -244,7 +248,7 @@ is that share of theirs.
 
 The sizing checks each CMFB range against four standard deviations of the common-mode current
 that mismatch leaves at the outputs (20 mismatch samples at tt and the tuned Vc, scaled to the
-worst-case drain current), and sets it to 1.25 times that need: core 1 needs 5.02 uA and core 2
+worst-case drain current), and sets it to 1.25 times that need: core 1 needs 4.87 uA and core 2
 4.26 uA. By the sizing's triode law, one drain carries 21.3 uA in core 1 and 26.9 uA in core 2
 at tt with Vc = 0.18 V, and 47.2 uA and 59.5 uA at ff_low, -40 C, 1.98 V near vc_max. Each
 mirror carries that current plus the fixed sink.
@@ -329,12 +333,12 @@ benches.
 | Quantity | Value | Bench parameter |
 |----------|-------|-----------------|
 | C a side of each node (impedance level k = 2.375) | 2.375 pF | h1_c_pf |
-| MIM half, node 1 and node 2 | 526 and 523 fF (w=l=16.09 and 16.05 um), with Cg 27 and 34 fF and the cores' 245 and 251 fF | |
+| MIM half, node 1 and node 2 | 525 and 523 fF (w=l=16.09 and 16.04 um), with Cg 27 and 34 fF and the cores' 246 and 251 fF | |
 | R1, R2 | 774 kohm each (w=0.69 l=245.5 um), 2/R = 2.58 uS of G1 = G2 = 17.2 uS | |
 | vcm | 1.08 V | h1_vcm |
 | Vc range | 0.0299 to 0.347 V | h1_vc_min, h1_vc_max |
 | Vc tuned for 3.0 MHz at tt, by the sizing's model | 0.182 V | h1_vc_tt |
-| Q_sized | 1.319 | h1_q_sized |
+| Q_sized | 1.321 | h1_q_sized |
 
 Within the Vc range, by the sizing's model, every one of the 27 points can be tuned from
 0.75 to 3.0 MHz. Q_sized includes each core's x and mirror pole; the damping alone gives 1.30.
@@ -342,8 +346,8 @@ Within the Vc range, by the sizing's model, every one of the 27 points can be tu
 The sizing also writes a current ledger and a noise ledger (h1["ledgers"]), from schematic runs
 of both cores with their outputs held at vcm, at six points. They put the supply current of H1
 at 351 uA at tt at vc_max and at 449 uA at worst (ff_low, -40 C, 1.98 V at vc_max), against the
-500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 42.5 uV rms
-at tt and 54.6 uV rms at worst (ff_low, 125 C, 1.98 V), against the 60 uV of the noise_3mhz
+500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 41.9 uV rms
+at tt and 53.7 uV rms at worst (ff_low, 125 C, 1.98 V), against the 60 uV of the noise_3mhz
 row.
 
 booster, gm_core1, gm_core2 and resonator_h1 have no layout yet. `make netlists` binds them to

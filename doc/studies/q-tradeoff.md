@@ -31,7 +31,7 @@ Q_sized is the Q of the dominant pole pair with each core's cascode degeneration
 and its mirror pole, which acts on half of the output current. The degeneration is static and
 common to the groups of a core, so it moves Q only through the resistors' share and the cores'
 own output conductance, which it does not degenerate; the mirror pole adds its phase. Q_sized
-is 1.319 against 1.30 of the damping alone.
+is 1.321 against 1.30 of the damping alone.
 
 ### Vc, vcm and the window
 
@@ -64,8 +64,8 @@ is 0.75 MHz less 10 %. vc_max binds at ss_high/125 C/1.98 V with R as simulated 
 ff_low/-40 C/1.62 V with R as simulated: 0.0299 to 0.347 V. At vc_min x is 1.2 at tt and 1.5 at
 ss_high/125 C, so Gm is 0.46 and 0.41 of the thesis's law there; at vc_max it is 0.96 and 0.94.
 x at each point's tuned Vc stays at or below 0.265 (the sizing refuses above 0.35, design
-review Q4). The cores' own conductance is 7 to 8 % of their damping groups' at tt's tuned Vc and
-47 to 55 % at vc_min, where the cascodes give the least gain; it holds fc up at vc_min, and the
+review Q4). The cores' own conductance is 6.5 to 8 % of their damping groups' at tt's tuned Vc and
+44 to 53 % at vc_min, where the cascodes give the least gain; it holds fc up at vc_min, and the
 range takes it in.
 
 ### C, the mirrors and the currents
@@ -76,30 +76,34 @@ tries k = 2.25, 2.375 and 2.5 with mirrors 1.5 or 2 times as wide as the window 
 that does not flow in the signal drains is cut first: the replica draws a twelfth or a
 fourteenth of a drain, the booster's tail is 4 uA, and each fixed sink (the CMFB's range) is
 1.25 times what 4 sigma of the mismatch at the worst-corner drain current needs (design review
-R3), 5.5 and 5 uA. The bias units run at the longest length that leaves 50 mV of vds at 1.62 V,
-8 um here (a1 of core 1 at ss_high/-40 C/1.62 V), for the lowest gm/I. For each candidate the
-sizing writes the current ledger at vc_max and the noise ledger at each ledger point's tuned
-Vc, from a .noise run of both cores with their outputs held, referred to the input through the
-node equations at that point. The rule: of the candidates whose noise and current ledgers both
-hold within 90 % of their rows' limits, the largest least margin; where none does, the least
+R3), 5.5 and 5 uA. Every bias-only current source runs at the lowest gm/I that its headroom
+allows at 1.62 V: the units mirrored from the reference (the fixed sinks, the CMFB tails, the
+booster bias) at the longest length that leaves 50 mV of vds, 8 um here (a1 of core 1 at
+ss_high/-40 C/1.62 V), and the CMFB's own mirror into the output sinks at 20 um, the longest
+that the models bin, since its sinks sit on the outputs. For each candidate the sizing writes
+the current ledger at vc_max and the noise ledger at each ledger point's tuned Vc, from a
+.noise run of both cores with their outputs held, referred to the input through the node
+equations at that point. The rule: of the candidates whose noise and current ledgers both hold
+within 90 % of their rows' limits, the largest least margin; where none does, the least
 worst-point noise among those whose current does.
 
-No candidate leaves 10 % on both rows. The worst noise sits at ff_low/125 C, where the tuned Vc
-is 0.23 V and Vov = vcm - Vt is 0.66 V, so each drain carries the most current for its Gm and the
-mirrors, the largest term, the most noise; the worst current sits at ff_low/-40 C/1.98 V at
-vc_max. k = 2.375 with mirrors 1.5 times as wide is chosen: 54.6 uV (9.1 %) and 449 uA (10.2 %)
-by the ledgers. The bench tune reads 55.3 uV and 437 uA at the same points on the schematic
-(part two), margins of 7.8 and 12.5 %. The mirrors' width moved the noise by under 1 %: the
-wider mirrors leave more vds at a1, but the bias length stays 8 um with the narrower ones.
+The worst noise sits at ff_low/125 C, where the tuned Vc is 0.23 V and Vov = vcm - Vt is
+0.66 V, so each drain carries the most current for its Gm and the mirrors, the largest term,
+the most noise; the worst current sits at ff_low/-40 C/1.98 V at vc_max. k = 2.375 with mirrors
+1.5 times as wide is chosen, the only candidate that holds both: 53.7 uV (10.5 %) and 449 uA
+(10.2 %) by the ledgers. The sign-off run on the schematic reads 54.5 uV and 444 uA at the
+same points (part two), margins of 9.2 and 11.3 %, so the noise row is 0.5 uV short of the
+10 % aimed at. The wider mirrors cost 0.9 uV: they leave more vds at a1, but the bias length
+stays 8 um with either.
 
 The next lever is a vcm that follows the input devices' threshold. Scaled on the ledger at
 ff_low/125 C/1.98 V, with vcm lowered by the 131 mV that Vt falls there against tt (the triode
-terms by Vov, 0.80, and the mirror currents by Vov - Vc/2, 0.76), the noise would read 49 to
-51 uV instead of 54.6. The threshold rises at -40 C, though (0.599 V at ff_low against 0.548 V
-at tt), and the same rule would raise the triode current at ff_low/-40 C/1.98 V at vc_max by
-about 17 %, past the current row, so the vcm would have to follow the threshold's process
-spread and its fall with temperature only above 27 C. The coarse-tuning bank of the later
-release would lower the tuned Vc's spread instead.
+terms by Vov, 0.80, and the mirror currents by Vov - Vc/2, 0.76, their noise power by that or
+its square root), the noise would read 48.5 to 49.9 uV instead of 53.7. The threshold rises at
+-40 C, though (0.599 V at ff_low against 0.548 V at tt), and the same rule would raise the
+triode current at ff_low/-40 C/1.98 V at vc_max by about 17 %, past the current row, so the vcm
+would have to follow the threshold's process spread and its fall with temperature only above 27
+C. The coarse-tuning bank of the later release would narrow the tuned Vc's spread instead.
 
 <!-- tables: generated by doc/studies/q_tradeoff_tables.py; do not edit -->
 ### Device and passive figures at each corner and temperature
@@ -120,12 +124,12 @@ release would lower the tuned Vc's spread instead.
 
 | k (C in pF) | mirror width over the window's need | noise, worst point (uV, row 60), margin | current at vc_max, worst point (uA, row 500), margin | both within 90 % |
 |---|---|---|---|---|
-| 2.25 | 1.5 | 56.2 (ff_low/125/1.1), 6.4 % | 430 (ff_low/-40/1.1), 13.9 % | no |
-| 2.25 | 2 | 56.5 (ff_low/125/1.1), 5.9 % | 429 (ff_low/-40/1.1), 14.3 % | no |
-| 2.375 | 1.5 | 54.6 (ff_low/125/1.1), 9.1 % | 449 (ff_low/-40/1.1), 10.2 % | no |
-| 2.375 | 2 | 55.0 (ff_low/125/1.1), 8.4 % | 449 (ff_low/-40/1.1), 10.1 % | no |
-| 2.5 | 1.5 | 53.8 (ff_low/125/1.1), 10.4 % | 469 (ff_low/-40/1.1), 6.2 % | no |
-| 2.5 | 2 | 53.9 (ff_low/125/1.1), 10.2 % | 467 (ff_low/-40/1.1), 6.5 % | no |
+| 2.25 | 1.5 | 55.1 (ff_low/125/1.1), 8.2 % | 428 (ff_low/-40/1.1), 14.3 % | no |
+| 2.25 | 2 | 56.0 (ff_low/125/1.1), 6.6 % | 429 (ff_low/-40/1.1), 14.3 % | no |
+| 2.375 | 1.5 | 53.7 (ff_low/125/1.1), 10.5 % | 449 (ff_low/-40/1.1), 10.2 % | yes |
+| 2.375 | 2 | 54.6 (ff_low/125/1.1), 9.1 % | 449 (ff_low/-40/1.1), 10.1 % | no |
+| 2.5 | 1.5 | 52.9 (ff_low/125/1.1), 11.8 % | 469 (ff_low/-40/1.1), 6.2 % | no |
+| 2.5 | 2 | 53.5 (ff_low/125/1.1), 10.8 % | 467 (ff_low/-40/1.1), 6.5 % | no |
 
 Chosen: k = 2.375, mirrors 1.5 times as wide as the window needs.
 
@@ -134,14 +138,14 @@ Chosen: k = 2.375, mirrors 1.5 times as wide as the window needs.
 | quantity | value |
 |---|---|
 | Q of the damped denominator (eq. 4.15 with the damping) | 1.300 |
-| Q_sized (x and mirror pole included) | 1.319 |
+| Q_sized (x and mirror pole included) | 1.321 |
 | dynamic scaling K of node 1 | 1.476 |
 | peak swing a side at 3.0 MHz, 200 mVpp in (mV) | 121 |
 | C (pF) | 2.375 |
 | Vc the groups are sized at, at tt (V) | 0.18 |
-| Vc for 3.0 MHz at tt by the model (V) | 0.182 |
+| Vc for 3.0 MHz at tt by the model (V) | 0.1821 |
 | vc_min (V) and where it binds | 0.0299 (ff_low/-40/0.9 (flat)) |
-| vc_max (V) and where it binds | 0.3472 (ss_high/125/1.1 (flat)) |
+| vc_max (V) and where it binds | 0.3473 (ss_high/125/1.1 (flat)) |
 | vcm (V) | 1.08 |
 | window, lower edge (V) and where | 1.044 (ss_high/125/1.1) |
 | window, upper edge (V) and where | 1.134 (ss_high/125/0.9) |
@@ -151,12 +155,12 @@ Chosen: k = 2.375, mirrors 1.5 times as wide as the window needs.
 | bias unit length (um), least vds and where | 8, 0.304 V (a1 of core 1 at ss_high/-40/0.9, Vc 0.148 V) |
 | replica drain from Vc over the range, worst (mV) | 0.62 (ff_low/125/0.9, core 2) |
 | core 1: x at tt's tuned Vc | 0.160 |
-| core 1: own conductance (uS) and capacitance (fF) at its outputs | 0.98, 245 |
+| core 1: own conductance (uS) and capacitance (fF) at its outputs | 0.95, 246 |
 | core 1: mirror pole (MHz) | 48 |
 | core 1: drain current at tt and worst (uA) | 21.3, 47.2 |
 | core 1: replica share, fixed sink (uA) | 1/12, 5.5 |
 | core 2: x at tt's tuned Vc | 0.160 |
-| core 2: own conductance (uS) and capacitance (fF) at its outputs | 1.19, 251 |
+| core 2: own conductance (uS) and capacitance (fF) at its outputs | 1.16, 251 |
 | core 2: mirror pole (MHz) | 49 |
 | core 2: drain current at tt and worst (uA) | 26.9, 59.5 |
 | core 2: replica share, fixed sink (uA) | 1/14, 5 |
@@ -165,41 +169,41 @@ Chosen: k = 2.375, mirrors 1.5 times as wide as the window needs.
 
 | point, Vc | Vc (V) | x, core 1 | x, core 2 | 1 / (1 + x), cores 1 and 2 | Gm over the thesis's 2 un Cox (W/L) Vc, cores 1 and 2 |
 |---|---|---|---|---|---|
-| tt/27/1, vc_min | 0.0299 | 1.162 | 1.165 | 0.462, 0.462 | 0.468, 0.473 |
-| tt/27/1, the tuned Vc | 0.1820 | 0.160 | 0.160 | 0.862, 0.862 | 0.878, 0.889 |
-| tt/27/1, vc_max | 0.3472 | 0.045 | 0.044 | 0.957, 0.957 | 0.946, 0.956 |
-| ss_high/125/0.9, vc_min | 0.0299 | 1.460 | 1.467 | 0.407, 0.405 | 0.416, 0.421 |
-| ss_high/125/0.9, the tuned Vc | 0.3293 | 0.076 | 0.077 | 0.929, 0.929 | 0.951, 0.964 |
-| ss_high/125/0.9, vc_max | 0.3472 | 0.067 | 0.068 | 0.937, 0.936 | 0.956, 0.969 |
+| tt/27/1, vc_min | 0.0299 | 1.160 | 1.163 | 0.463, 0.462 | 0.468, 0.473 |
+| tt/27/1, the tuned Vc | 0.1821 | 0.160 | 0.160 | 0.862, 0.862 | 0.878, 0.889 |
+| tt/27/1, vc_max | 0.3473 | 0.045 | 0.044 | 0.957, 0.957 | 0.946, 0.956 |
+| ss_high/125/0.9, vc_min | 0.0299 | 1.458 | 1.465 | 0.407, 0.406 | 0.417, 0.422 |
+| ss_high/125/0.9, the tuned Vc | 0.3294 | 0.076 | 0.077 | 0.929, 0.929 | 0.951, 0.964 |
+| ss_high/125/0.9, vc_max | 0.3473 | 0.067 | 0.068 | 0.937, 0.936 | 0.956, 0.969 |
 
 ### Mismatch: CMFB range (design review R3) and the drains' offsets
 
 | core | sigma at tt (uA) | range (uA) | 4 sigma at the worst current (uA) | holds | drain sigma, tuned Vc and vc_min (mV) | Gm sigma, tuned Vc and vc_min (%) |
 |---|---|---|---|---|---|---|
-| 1 | 0.463 | 5.5 | 5.02 | yes | 3.22, 2.00 | 1.60, 6.53 |
-| 2 | 0.366 | 5 | 4.26 | yes | 3.51, 2.24 | 1.75, 7.33 |
+| 1 | 0.453 | 5.5 | 4.87 | yes | 3.22, 2.00 | 1.60, 6.52 |
+| 2 | 0.369 | 5 | 4.26 | yes | 3.51, 2.24 | 1.75, 7.32 |
 
 ### Chord Gm at ss_high/125 C/1.62 V and vc_max with the swing (design review R5)
 
 | group | chord Gm (uA/V) | 3.0 MHz need, C high (uA/V) | holds |
 |---|---|---|---|
-| gm1 | 24.82 | 24.37 | yes |
-| gm4 | 65.30 | 62.38 | yes |
+| gm1 | 24.83 | 24.37 | yes |
+| gm4 | 65.31 | 62.38 | yes |
 | gd1 | 16.85 | 16.47 | yes |
-| gm3 | 84.87 | 81.01 | yes |
-| gm2 | 35.08 | 34.68 | yes |
+| gm3 | 84.89 | 81.01 | yes |
+| gm2 | 35.09 | 34.68 | yes |
 | gd2 | 16.82 | 16.47 | yes |
 
 ### Ledgers at each point
 
 | point | tuned Vc (V) | noise (uV, row 60) | current at the tuned Vc (uA) | current at vc_max (uA, row 500) | largest noise terms (uV) |
 |---|---|---|---|---|---|
-| tt/27/1 | 0.1820 | 42.5 | 259 | 351 | core2 mirror 23.5, core2 triode gm3 19.3, core1 mirror 13.5 |
-| ss_high/125/0.9 | 0.3293 | 41.4 | 269 | 275 | core2 mirror 22.1, core2 triode gm3 21.0, core2 triode gm2 13.0 |
-| ff_low/-40/1.1 | 0.1087 | 46.3 | 246 | 449 | core2 mirror 25.5, core2 triode gm3 19.0, core1 mirror 14.6 |
-| ff_low/125/1.1 | 0.2277 | 54.6 | 272 | 337 | core2 mirror 30.9, core2 triode gm3 23.7, core1 mirror 17.9 |
-| ff_low/-40/0.9 | 0.1077 | 45.8 | 242 | 402 | core2 mirror 25.2, core2 triode gm3 18.9, core1 mirror 14.3 |
-| ff_low/125/0.9 | 0.2256 | 54.1 | 268 | 334 | core2 mirror 30.6, core2 triode gm3 23.6, core1 mirror 17.6 |
+| tt/27/1 | 0.1821 | 41.9 | 259 | 351 | core2 mirror 23.5, core2 triode gm3 19.3, core1 mirror 13.5 |
+| ss_high/125/0.9 | 0.3294 | 40.8 | 269 | 275 | core2 mirror 22.1, core2 triode gm3 21.0, core2 triode gm2 13.0 |
+| ff_low/-40/1.1 | 0.1087 | 45.7 | 246 | 449 | core2 mirror 25.5, core2 triode gm3 19.0, core1 mirror 14.6 |
+| ff_low/125/1.1 | 0.2277 | 53.7 | 272 | 337 | core2 mirror 30.9, core2 triode gm3 23.7, core1 mirror 17.9 |
+| ff_low/-40/0.9 | 0.1077 | 45.2 | 242 | 402 | core2 mirror 25.2, core2 triode gm3 18.9, core1 mirror 14.3 |
+| ff_low/125/0.9 | 0.2257 | 53.2 | 268 | 334 | core2 mirror 30.6, core2 triode gm3 23.6, core1 mirror 17.6 |
 
 <!-- end of generated tables -->
 
@@ -210,21 +214,21 @@ points of the specification, three corners at -40, 27 and 125 C and at 1.62, 1.8
 and fits the pole pair there. The table below is from `signoff run
 signoff/modulator-sky130.toml` on the sources of the commit that holds this file, printed by
 doc/studies/q_points_table.py from the run's spec/values.csv. Each cell is Q with its error
-against Q_sized (1.319), the figure of the q_3mhz row (limit +/-20 %).
+against Q_sized (1.321), the figure of the q_3mhz row (limit +/-20 %).
 
 | corner | temp (C) | Q at 1.62 V (error) | Q at 1.8 V (error) | Q at 1.98 V (error) |
 |---|---|---|---|---|
-| tt | -40 | 1.298 (-1.6 %) | 1.309 (-0.7 %) | 1.315 (-0.3 %) |
-| tt | 27 | 1.333 (+1.1 %) | 1.350 (+2.4 %) | 1.359 (+3.0 %) |
-| tt | 125 | 1.352 (+2.6 %) | 1.380 (+4.7 %) | 1.392 (+5.5 %) |
-| ss_high | -40 | 1.370 (+3.9 %) | 1.380 (+4.6 %) | 1.386 (+5.1 %) |
-| ss_high | 27 | 1.402 (+6.3 %) | 1.418 (+7.6 %) | 1.427 (+8.2 %) |
-| ss_high | 125 | 1.427 (+8.2 %) | 1.453 (+10.2 %) | 1.464 (+11.1 %) |
-| ff_low | -40 | 1.215 (-7.8 %) | 1.226 (-7.0 %) | 1.232 (-6.6 %) |
-| ff_low | 27 | 1.252 (-5.0 %) | 1.269 (-3.7 %) | 1.277 (-3.1 %) |
-| ff_low | 125 | 1.269 (-3.7 %) | 1.296 (-1.7 %) | 1.307 (-0.9 %) |
+| tt | -40 | 1.300 (-1.6 %) | 1.311 (-0.7 %) | 1.318 (-0.2 %) |
+| tt | 27 | 1.334 (+1.0 %) | 1.352 (+2.4 %) | 1.361 (+3.0 %) |
+| tt | 125 | 1.354 (+2.5 %) | 1.382 (+4.6 %) | 1.393 (+5.5 %) |
+| ss_high | -40 | 1.372 (+3.9 %) | 1.383 (+4.7 %) | 1.389 (+5.2 %) |
+| ss_high | 27 | 1.404 (+6.3 %) | 1.421 (+7.6 %) | 1.429 (+8.2 %) |
+| ss_high | 125 | 1.428 (+8.1 %) | 1.455 (+10.1 %) | 1.466 (+11.0 %) |
+| ff_low | -40 | 1.217 (-7.9 %) | 1.227 (-7.1 %) | 1.233 (-6.6 %) |
+| ff_low | 27 | 1.254 (-5.1 %) | 1.271 (-3.8 %) | 1.279 (-3.2 %) |
+| ff_low | 125 | 1.271 (-3.8 %) | 1.297 (-1.8 %) | 1.308 (-0.9 %) |
 
-Q stays within -7.8 % and +11.1 % of Q_sized. It is highest at ss_high/125 C and lowest at
+Q stays within -7.9 % and +11.0 % of Q_sized. It is highest at ss_high/125 C and lowest at
 ff_low/-40 C, and at every corner it rises with the supply by 1 to 3 %. At ss_high the
 resistors are 15 % high and C 12.5 % high, so R1 and R2 carry less of each node's conductance
 than the 15 % they were sized for, and Q rises; ff_low moves the other way. The spread is wider
@@ -258,18 +262,18 @@ the range, so vc_min rises from 0.0175 to 0.0299 V, taken from all nine ff_low p
 own x. At the top, the groups are sized for their raw Gm at tt's x of 0.16, and x at vc_max at
 ss_high/125 C is 0.068, so the slowest point keeps more of its Gm than at tt and vc_max moves
 only from 0.352 to 0.347 V. The cores' output is no longer boosted either: their own conductance
-is 7 to 8 % of the damping at the tuned Vc and about half of it at vc_min, which holds fc up at
+is 6.5 to 8 % of the damping at the tuned Vc and about half of it at vc_min, which holds fc up at
 the bottom of the range and is in the model.
 
-Q_sized carries x and the mirror pole and no booster lag: 1.319 against 1.52 before. The tune
+Q_sized carries x and the mirror pole and no booster lag: 1.321 against 1.52 before. The tune
 bench reads Q within 3 % of it at tt (part two).
 
 The candidates of part one were sized and ledgered with these cores. The current fell by about
 90 uA at its worst point with the boosters gone, so the impedance level could rise from 2 to
-2.375, and the noise fell from 79.4 to 54.6 uV by the ledger at its worst point, which moved
-from ff_low/-40 C to ff_low/125 C. The sign-off run reads noise_3mhz at 55.3 uV and
-supply_current at 437 uA at worst on the schematic, so both rows are met, with 7.8 and 12.5 %
-of margin, short of the 10 % aimed at for noise; part one names the next lever.
+2.375, and the noise fell from 79.4 to 53.7 uV by the ledger at its worst point, which moved
+from ff_low/-40 C to ff_low/125 C. The sign-off run reads noise_3mhz at 54.5 uV and
+supply_current at 444 uA at worst on the schematic, so both rows are met, with 9.2 and 11.3 %
+of margin; part one names the next lever for the noise.
 
 Three things were found while building it, none kept in the repository: a PMOS diode as the
 replica's load, as first planned, collapsed the replica loop at -40 C and 1.62 V above Vc of
