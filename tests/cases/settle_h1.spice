@@ -1,7 +1,5 @@
 * settle_h1: a behavioural H1 for testing the power-up bench
-* Each core's drains step to vc when vdd reaches its end (the bench's ramp ends at 10 us) and
-* follow it through 1 us; core 2's d4 ends fx_dmv mV above vc. The outputs and node 1 sit at
-* vcm through 10 kohm a side.
+* Drains step to vc as vdd ends its ramp and follow it through 1 us; dmv offsets one (mV).
 .subckt settle_core vc vdd vss dmv=0
 bd1 x1 vss v = v(vc)*u(v(vdd) - 0.99999*{vdd})
 bd4 x4 vss v = v(vc)*u(v(vdd) - 0.99999*{vdd})
@@ -15,6 +13,7 @@ cd2 d2 vss 1n
 cd3 d3 vss 1n
 cd4 d4 vss 1n
 .ends settle_core
+* the outputs and node 1 at vcm through 10 kohm a side; core 2's d4 off by fx_dmv
 .subckt resonator_h1 inp inn outp outn vc vcm ibias vdd vss
 xcore1 vc vdd vss settle_core
 xcore2 vc vdd vss settle_core dmv={fx_dmv}

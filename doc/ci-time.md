@@ -53,7 +53,26 @@ names and fault notes say what was run", which changes only the tests' fixtures 
 still the whole bench. On 2 cores tune takes about 5.5 s of wall time a point and hd3 about
 6 s (the medians above over their 9 and 19 runs). The sign-off run holds 64 such runs.
 
+The fourth set was run on 2026-12-22 on the same AMD EPYC, with the cores of the quiet cascode
+bias and the sizing at all 27 points. The steps were timed pinned to cores 2 and 3 while another
+`.ci/run` ran on cores 0 and 1, from the sources of commit "CMFB output sinks at their own length
+for the lowest gm/I; tune integrates its noise band by trapezoid; fixed the figures of the
+study, review, READMEs and pending list to the sign-off run" (the benches' timings are of the
+commit before it, whose decks differ only in tune's noise integral).
+
+| step | what runs | wall time (median) |
+|---|---|---|
+| `python -m betweenkitsgmc.sizing --kit sky130`, cold | 27 points measured, six candidates, each with its cores run over 26 Vc values at all 27 points, ledgers at six points and the mismatch runs; two ngspice runs at once | 458 s (one run) |
+| `signoff sim signoff/modulator-sky130.toml tune --corner tt --schematic` | bench tune at the 9 points of tt | 29.3 s |
+| `signoff sim signoff/modulator-sky130.toml hd3 --corner tt --schematic` | bench hd3 at the 9 points of tt and the 10 mismatch samples | 72.8 s |
+| `signoff sim signoff/modulator-sky130.toml replicaloop --corner tt --schematic` | bench replicaloop at -40, 27 and 125 C | 2.3 s |
+| `signoff sim signoff/modulator-sky130.toml powerup --corner tt --schematic` | bench powerup, one 60 us transient of H1 | 3.3 s |
+| `bash .ci/run` | a cold sizing inside `make test`, then `make`: the sign-off run with tune at 27 points, hd3 at 27 points and 10 samples, gmcore, replicaloop and powerup | CI_WHOLE (one run) |
+
+The cold sizing is now the longest step; `make` finds its runs in build/sizing/runs and takes
+them from there. The sign-off run's spec check took 81 to 85 s on the development machine's
+eight cores in the runs of this change.
+
 What is not in this ledger yet: the two CMFB fault entries (tune and hd3 at 27 points each,
-about 54 more runs, near 5.5 minutes at the same rate), the ring fault, the extraction of H1, the
-primitives' benches and the quantizer's (architecture section 13). They are timed here when
-they land. With 588 s now against 3600 s, there is room for them.
+about 54 more runs), the ring fault, the extraction of H1, the primitives' benches and the
+quantizer's (architecture section 13). They are timed here when they land.
