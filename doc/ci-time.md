@@ -67,10 +67,13 @@ commit before it, whose decks differ only in tune's noise integral).
 | `signoff sim signoff/modulator-sky130.toml hd3 --corner tt --schematic` | bench hd3 at the 9 points of tt and the 10 mismatch samples | 72.8 s |
 | `signoff sim signoff/modulator-sky130.toml replicaloop --corner tt --schematic` | bench replicaloop at -40, 27 and 125 C | 2.3 s |
 | `signoff sim signoff/modulator-sky130.toml powerup --corner tt --schematic` | bench powerup, one 60 us transient of H1 | 3.3 s |
-| `bash .ci/run` | a cold sizing inside `make test`, then `make`: the sign-off run with tune at 27 points, hd3 at 27 points and 10 samples, gmcore, replicaloop and powerup | CI_WHOLE (one run) |
+| `bash .ci/run` | a cold sizing inside `make test`, then `make`: the sign-off run with tune at 27 points, hd3 at 27 points and 10 samples, gmcore, replicaloop and powerup | 1089 s (one run) |
 
-The cold sizing is now the longest step; `make` finds its runs in build/sizing/runs and takes
-them from there. The sign-off run's spec check took 81 to 85 s on the development machine's
+The whole `.ci/run` is one run on a clean clone of commit "Time ledger with the quiet cores;
+settle_h1 opens with its title" beside a copy of ../shared, with an empty HOME, pinned to cores
+0 and 1: `make test` took 751 s of it, the cold sizing inside, and the sign-off run's spec check
+274 s. The cold sizing is now the longest step; `make` finds its runs in build/sizing/runs and
+takes them from there. The sign-off run's spec check took 81 to 85 s on the development machine's
 eight cores in the runs of this change.
 
 What is not in this ledger yet: the two CMFB fault entries (tune and hd3 at 27 points each,
