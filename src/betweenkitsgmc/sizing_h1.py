@@ -264,7 +264,7 @@ def choose_vcm(kit: Kit, meas: dict, cfac: dict, swing: float, vc_tt: float) -> 
             raise SizingH1Error(f"no vcm up to {vgs[-1]} V keeps the triode devices in their law "
                                 f"at {name} with a {swing * 1e3:.0f} mV swing")
         lows[name] = v
-    highs = {p: cn.point_vdd(kit, p) - swing - meas[p]["vdsat_p"] - PMOS_MARGIN for p in POINTS}
+    highs = window_highs(kit, meas, swing)
     lo_v, hi_v, lo_name, hi_name = h1.window(lows, highs)
     vcm = math.ceil(round((lo_v + VCM_MARGIN) / 0.01, 6)) * 0.01
     vcm = round(vcm, 2)
@@ -290,8 +290,13 @@ def window_edges(kit: Kit, meas: dict, swing: float, tuned: dict, vc_max: float)
         return v
     lows = {p: lowest(p, tuned[p] + TRIODE_MARGIN) for p in tuned}
     lows[f"{cn.SS_HOT} at vc_max"] = lowest(cn.SS_HOT, vc_max)
-    highs = {p: cn.point_vdd(kit, p) - swing - meas[p]["vdsat_p"] - PMOS_MARGIN for p in POINTS}
-    return lows, highs
+    return lows, window_highs(kit, meas, swing)
+
+
+def window_highs(kit: Kit, meas: dict, swing: float) -> dict:
+    """Each point's upper window edge (V): the mirror output's vdsat and margin below the supply
+    at the swing's peak."""
+    return {p: cn.point_vdd(kit, p) - swing - meas[p]["vdsat_p"] - PMOS_MARGIN for p in POINTS}
 
 
 # -------------------------------------------------------------------------- the devices
@@ -602,6 +607,17 @@ def replica_hold(tables: dict, vc_min: float, vc_max: float) -> dict:
     return worst
 
 
+def longest_unit(meas: dict, rooms) -> float | None:
+    """The longest bias unit whose vdsat leaves BIAS_MARGIN below every (point, vds) of rooms,
+    or None."""
+    rooms = list(rooms)
+    chosen = None
+    for length in L_BIAS_CANDIDATES:
+        if all(meas[p]["unit_vdsat"][length] + BIAS_MARGIN <= v for p, v in rooms):
+            chosen = length
+    return chosen
+
+
 def bias_length(meas: dict, tables: dict, vcs: dict) -> tuple:
     """The longest bias unit whose vdsat leaves BIAS_MARGIN below the least vds of a bias device
     at each point of vcs (point -> Vc): the fixed sinks on a1, the CMFB tails on tcp and the
@@ -613,10 +629,7 @@ def bias_length(meas: dict, tables: dict, vcs: dict) -> tuple:
             for node in ("a1", "tcp", "vbp"):
                 room[f"{node} of core {n} at {p}, Vc {vc:.3f} V"] = (p, table_at(t, f"{node}{n}", vc))
     least = min(room, key=lambda r: room[r][1])
-    chosen = None
-    for length in L_BIAS_CANDIDATES:
-        if all(meas[p]["unit_vdsat"][length] + BIAS_MARGIN <= v for p, v in room.values()):
-            chosen = length
+    chosen = longest_unit(meas, room.values())
     if chosen is None:
         raise SizingH1Error(f"no bias length leaves {BIAS_MARGIN * 1e3:.0f} mV at {least} "
                             f"({room[least][1]:.3f} V)")
@@ -629,10 +642,7 @@ def cmfb_sink_length(meas: dict, vcm: float, swing: float, points: list) -> tupl
     whose vdsat leaves BIAS_MARGIN below the outputs at the swing's trough, vcm - swing, at each
     of points. It is a mirror of its own, so its length need not follow the reference's."""
     room = vcm - swing
-    chosen = None
-    for length in L_BIAS_CANDIDATES:
-        if all(meas[p]["unit_vdsat"][length] + BIAS_MARGIN <= room for p in points):
-            chosen = length
+    chosen = longest_unit(meas, [(p, room) for p in points])
     if chosen is None:
         raise SizingH1Error(f"no length leaves the CMFB sinks {BIAS_MARGIN * 1e3:.0f} mV below "
                             f"the outputs' trough ({room:.3f} V)")
