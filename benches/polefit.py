@@ -74,6 +74,9 @@ def need(figures, names, where):
     missing = [name for name in names if name not in figures]
     if missing:
         raise BenchFileError(f"{where}: {', '.join(missing)} not printed")
+    garbled = [name for name in names if not math.isfinite(figures[name])]
+    if garbled:
+        raise BenchFileError(f"{where}: {', '.join(garbled)} not a finite number")
     return [figures[name] for name in names]
 
 
@@ -123,6 +126,17 @@ def fit_response(freq, response, rounds=4):
         centre = fit["fc"]
     fit["peak"] = peak
     return fit
+
+
+def gain_at_pole(fit):
+    """|H| at the fitted fc: |a1 j w0 + a0| / (b1 w0), w0 = sqrt(b0)."""
+    w0 = math.sqrt(fit["b0"])
+    return abs(1j * w0 * fit["a1"] + fit["a0"]) / (fit["b1"] * w0)
+
+
+def in_window(cm, low, high):
+    """True where the output common mode lies inside the small-signal window, edges included."""
+    return low <= cm <= high
 
 
 def tuned(fc, vc, vc_min, vc_max):
@@ -190,10 +204,14 @@ def search_step(folder, args):
 
 def tune_figures(folder):
     """Every figure of the tune bench that its run allows: the pole pair at vc_min, the tuned
-    point and vc_max, and the figures that count only at a tuned point."""
+    point and vc_max, the reach where the output common mode lies in its small-signal window,
+    and the figures that count only at a tuned point."""
     log = read_log(folder)
-    vc_min, vc_max, vc, q_sized = need(log, ["vc_min_v", "vc_max_v", "vc_tuned_v", "q_sized"],
-                                       Path(folder) / "run.log")
+    where = Path(folder) / "run.log"
+    vc_min, vc_max, vc, q_sized, gain_sized = need(
+        log, ["vc_min_v", "vc_max_v", "vc_tuned_v", "q_sized", "gain_sized_db"], where)
+    cm_min, cm_max, low, high = need(
+        log, ["out_cm_vcmin_v", "out_cm_vcmax_v", "win_lo_v", "win_hi_v"], where)
     out = {}
     fits = {}
     for name in ("vcmin", "tuned", "vcmax"):
@@ -202,10 +220,16 @@ def tune_figures(folder):
         except FitError:
             fits[name] = None
 
-    # reach rows: a lower limit may read 0 where nothing resonates, an upper limit never
-    out["fc_vcmax_mhz"] = fits["vcmax"]["fc"] / 1e6 if fits["vcmax"] else 0.0
-    if fits["vcmin"]:
+    # reach rows, only with the output common mode in its window: a lower limit may read 0
+    # where nothing resonates or the common mode is out, an upper limit never
+    inside = {"vcmin": in_window(cm_min, low, high), "vcmax": in_window(cm_max, low, high)}
+    out["fc_vcmax_mhz"] = fits["vcmax"]["fc"] / 1e6 if fits["vcmax"] and inside["vcmax"] else 0.0
+    if fits["vcmin"] and inside["vcmin"]:
         out["fc_vcmin_mhz"] = fits["vcmin"]["fc"] / 1e6
+    for name in ("vcmin", "vcmax"):
+        out[f"cm_in_window_{name}"] = float(inside[name])
+        if fits[name] and not inside[name]:
+            out[f"fc_{name}_out_of_window_mhz"] = fits[name]["fc"] / 1e6
     for name, fit in fits.items():
         if fit:
             out[f"q_{name}"] = fit["q"]
@@ -221,6 +245,10 @@ def tune_figures(folder):
     suffix = "" if is_tuned else "_untuned"
     if fit:
         out[f"q_err{suffix}_pct"] = 100 * (fit["q"] / q_sized - 1)
+        gain = gain_at_pole(fit)
+        if gain > 0:
+            out[f"h1_gain{suffix}_db"] = 20 * math.log10(gain)
+            out[f"h1_gain_err{suffix}_pct"] = 100 * (gain / 10 ** (gain_sized / 20) - 1)
     if "vn_band_uvrms" in log and math.isfinite(log["vn_band_uvrms"]) and log["vn_band_uvrms"] > 0:
         out[f"vn_in{suffix}_uvrms"] = log["vn_band_uvrms"]
     return out

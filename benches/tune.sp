@@ -1,4 +1,4 @@
-* tune: resonator H1 tuned to 3.0 MHz, its reach, Q, noise and supply current
+* tune: resonator H1 tuned to 3.0 MHz, its reach, Q, gain, noise and supply current
 vdd vdd 0 {vdd}
 ib vdd ib {h1_iref}
 vvc vc 0 {h1_vc_tt}
@@ -12,6 +12,10 @@ xdut inp inn outp outn vc vcm ib vdd 0 resonator_h1
 vqs qsized 0 {h1_q_sized}
 vvmin vcmin 0 {h1_vc_min}
 vvmax vcmax 0 {h1_vc_max}
+vgs gsized 0 {h1_gain_sized_db}
+* the small-signal common-mode window, in which the reach figures count
+vwl winlo 0 {h1_win_lo}
+vwh winhi 0 {h1_win_hi}
 
 * Shunt every node with 1e12 ohm: without it the noise of the symmetric bias devices reads nan.
 .option rshunt=1e12
@@ -85,12 +89,20 @@ let out_cm_tuned_v = (v(outp) + v(outn))/2
 echo "idd_tuned_ua = $&idd_tuned_ua"
 echo "out_cm_tuned_v = $&out_cm_tuned_v"
 set idd_tuned = "$&idd_tuned_ua"
+let gain_sized_db = v(gsized)
+let win_lo_v = v(winlo)
+let win_hi_v = v(winhi)
+echo "gain_sized_db = $&gain_sized_db"
+echo "win_lo_v = $&win_lo_v"
+echo "win_hi_v = $&win_hi_v"
 
-* response and current at both ends of the Vc range
+* response, current and output common mode at both ends of the Vc range
 alter vvc dc = $vc_min
 op
 let idd_vcmin_ua = -i(vdd)*1e6
+let out_cm_vcmin_v = (v(outp) + v(outn))/2
 echo "idd_vcmin_ua = $&idd_vcmin_ua"
+echo "out_cm_vcmin_v = $&out_cm_vcmin_v"
 ac dec 100 20k 40meg
 let hr = real(v(outp,outn))
 let hi = imag(v(outp,outn))
@@ -98,7 +110,9 @@ wrdata ac_vcmin.txt hr hi
 alter vvc dc = $vc_max
 op
 let idd_vcmax_ua = -i(vdd)*1e6
+let out_cm_vcmax_v = (v(outp) + v(outn))/2
 echo "idd_vcmax_ua = $&idd_vcmax_ua"
+echo "out_cm_vcmax_v = $&out_cm_vcmax_v"
 ac dec 100 20k 40meg
 let hr = real(v(outp,outn))
 let hi = imag(v(outp,outn))

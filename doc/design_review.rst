@@ -96,11 +96,11 @@ datasheet or report figure is affected.
      - The window inequality in sizing.py, with node 1's swing at both extreme corners, and
        node 1 rescaled by the thesis's dynamic-scaling rule. It comes with H1's sizing.
      - Sizing writes the window at all 27 points with the node swing (121 mV a side at Q 1.3),
-       chooses vcm = 1.08 V and Vc = 0.18 V at tt, and judges the window again with the tuned Vc and
-       vc_max that the cores' x gives: the edges bind at ss_high/125 C/1.98 V (1.044 V) and
-       ss_high/125 C/1.62 V (1.134 V) (doc/studies/q-tradeoff.md). ``tests/test_h1.py`` checks the
+       chooses vcm = 1.01 V and Vc = 0.15 V at tt, and judges the window again with the tuned Vc and
+       vc_max that the cores' x gives: the edges bind at ss_high/125 C/1.98 V (0.967 V) and
+       ff_low/125 C/1.62 V (1.058 V) (doc/studies/q-tradeoff.md). ``tests/test_h1.py`` checks the
        window just inside and just past its edge and the dynamic scaling (K = 1.48) against a direct
-       solve. On the schematic HD3 reads -66.6 dBc at worst (ss_high/125 C/1.62 V), against
+       solve. On the schematic HD3 reads -63.3 dBc at worst (tt/125 C/1.62 V), against
        -50 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz``.
    * - D6
      - Noise near 64-69 uV at ff_low/125 C by a hand estimate, and the plain fix (doubling C
@@ -113,13 +113,13 @@ datasheet or report figure is affected.
        of benches/gm_cell_noise.sp at tt, 27 C, Vc = 0.2 V (ledger 89 nV/rtHz, .noise
        84 nV/rtHz, within 15 %) and the cell's supply current with the current ledger
        (29.3 uA). For H1, sizing writes both ledgers device by device at six points
-       (doc/studies/q-tradeoff.md): 53.7 uV at ff_low/125 C/1.98 V and 449 uA at ff_low/-40 C/1.98 V
-       at vc_max for the chosen k = 2.375, margins of 10.5 and 10.2 %, the only candidate that
-       leaves 10 % on both. ``tests/test_h1_sim.py::test_noise_ledger_against_h1`` compares the ledger with .noise
-       runs of H1 at ff_low/125 C/1.62 V and ff_low/-40 C/1.62 V, within 15 %. On the schematic the
-       bench tune reads 34.0 to 54.5 uV over the 27 points and 444 uA at worst, margins of 9.2 and
-       11.3 %. Both rows wait for the layout: ``modulator-sky130:spec:noise_3mhz``,
-       ``modulator-sky130:spec:supply_current``.
+       (doc/studies/q-tradeoff.md): 47.8 uV at ff_low/125 C/1.98 V and 384 uA at ff_low/-40 C/1.98 V
+       at vc_max for the chosen k = 2.375, margins of 20.3 and 23.1 %.
+       ``tests/test_h1_sim.py::test_noise_ledger_against_h1`` compares the ledger with .noise
+       runs of H1 at ff_low/125 C/1.62 V and ff_low/-40 C/1.62 V, within 15 % (47.3 against
+       48.4 uV and 39.9 against 40.7 uV). On the schematic the bench tune reads 30.0 to 48.6 uV over
+       the 27 points and 381 uA at worst, margins of 19.0 and 23.7 %. Both rows wait for the
+       layout: ``modulator-sky130:spec:noise_3mhz``, ``modulator-sky130:spec:supply_current``.
    * - D7
      - The CI time estimate left out the CMFB fault re-runs and the cost of the Vc search.
        With them it came to 55-70 min on 2 cores, past the 60-minute limit.
@@ -183,10 +183,10 @@ datasheet or report figure is affected.
        ff_low/-40 C/1.62 V, the boosters 60.9 of 79.4 uV in the ledger there. With the quiet
        cascode bias the booster, the replica and the gate line reach the output only as common
        mode: the noise ledger gives them no share in the nominal run, and the mismatch check bounds
-       the differential share by the drains' Gm sigma (1.6 and 1.75 % at the tuned Vc).
+       the differential share by the drains' Gm sigma (1.85 and 1.70 % at the tuned Vc).
        ``tests/test_h1_sim.py`` checks the referral per core at tt (``test_noise_referral_per_core``)
        and the ledger at two ff_low points (``test_noise_ledger_against_h1``), which print the three
-       largest terms. The sign-off run reads 54.5 uV at worst on the schematic. The row waits for
+       largest terms. The sign-off run reads 48.6 uV at worst on the schematic. The row waits for
        the layout: ``modulator-sky130:spec:noise_3mhz``.
    * - R2
      - The regulated cascode's lag is common to every group of a core, Gd included, and raises
@@ -196,11 +196,12 @@ datasheet or report figure is affected.
      - The cascode is widened with the summed current so that the sum of gds over its gm stays
        near 0.15 or below, and Q_sized is computed from the complex Gm. With the quiet cascode
        bias the lag is the static degeneration 1 / (1 + x) and the mirror pole.
-     - The cascodes are 2 um a uA of drain current, which gives x = 0.160 in both cores at tt's
-       tuned Vc. Q_sized = 1.321 includes x and the mirror pole.
+     - The cascodes are 2 um a uA of drain current, which gives x = 0.197 and 0.196 at tt's
+       tuned Vc. Q_sized = 1.273 includes x and the mirror pole.
        ``tests/test_h1_sim.py::test_q_sized_against_the_tune_bench_at_tt`` runs the bench tune at tt
-       against it. On the schematic q_3mhz is met at the 27 points (-7.9 to +11.0 %). The row waits
-       for the layout: ``modulator-sky130:spec:q_3mhz``.
+       against it (1.322, 3.9 % above), and ``test_polefit_against_eq_4_15`` holds the fit's Q to
+       eq. 4.15 with the mirror poles within 5 %. On the schematic q_3mhz is met at the 27 points
+       (-7.4 to +13.7 %). The row waits for the layout: ``modulator-sky130:spec:q_3mhz``.
    * - R3
      - The CMFB's correction range does not scale with the drain current. Core 1 at k = 2 has
        a range of 1.0 sigma of the mismatch between mirrored and direct currents, the chance
@@ -211,11 +212,12 @@ datasheet or report figure is affected.
        against the worst-corner drain current plus 4 sigma of the mirror and triode mismatch.
      - Each core's fixed sink is its CMFB's one-sided range. Sizing measures the common-mode
        current that 20 mismatch samples leave at tt, scales it to the worst drain current and sets
-       the range to 1.25 times 4 sigma: 5.5 and 5 uA against 4.87 and 4.26 uA needed.
+       the range to 1.25 times 4 sigma, rounded up to 0.5 uA: 3 and 4 uA against 2.57 and
+       3.09 uA needed.
        ``tests/test_h1.py::test_cmfb_range_edge`` and
        ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. The sign-off run holds the
        schematic to hd3_3mhz_mismatch with 10 fixed-seed samples at tt, and the worst sample reads
-       -73.1 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz_mismatch``.
+       -67.8 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz_mismatch``.
    * - R4
      - A patch that ties only one CMFB sense gate to vcm leaves the other output regulated, so
        nothing drifts and the fc and HD3 rows pass under the fault.
@@ -233,11 +235,11 @@ datasheet or report figure is affected.
      - Sizing chooses SKY130's vcm from the window inequality at ss_high/125 C with the node
        swing, sizes the groups for a lower Vc at tt and restates the Vc range. A run at
        ss_high/125 C with the swing is to show the chord Gm at vc_max above the 3 MHz need.
-     - Sizing chooses vcm = 1.08 V, Vc = 0.18 V at tt and the range 0.0299 to 0.347 V with the cores'
+     - Sizing chooses vcm = 1.01 V, Vc = 0.15 V at tt and the range 0.0247 to 0.282 V with the cores'
        x in the model. Its run at ss_high/125 C/1.62 V with each group's gates swung by the node
-       swing gives every chord Gm at vc_max 1 to 5 % above the 3.0 MHz need with C high
+       swing gives every chord Gm at vc_max 1.5 to 4.4 % above the 3.0 MHz need with C high
        (``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``). On the schematic the
-       bench tune reads 3.157 MHz at vc_max at ss_high/125 C/1.98 V, the lowest of the 27 points.
+       bench tune reads 3.14 MHz at vc_max at ss_high/125 C/1.98 V, the lowest of the 27 points.
        The row waits for the layout: ``modulator-sky130:spec:fc_3mhz_reach``.
    * - R6
      - With simple mirrors and both sense gates tied to vcm, the output common mode stays
@@ -248,14 +250,13 @@ datasheet or report figure is affected.
        toward the PMOS triode edge. The fault's test keeps R4's precondition that the output common
        mode has left its window toward a rail at every corner.
      - ``tests/test_cmfb_fault.py`` runs tune and hd3 on the faulty schematic at tt,
-       ss_high/125 C/1.62 V and ff_low/-40 C/1.98 V. out_cm_v reads 1.61, 1.46 and 1.76 V,
-       above the window's 1.134 V, and no run is voided. The search finds no 3.0 MHz, so
-       hd3_3mhz fails at every corner (and q_3mhz and noise_3mhz with it). fc_3mhz_reach does
-       not fail: fc at vc_max reads 5.72, 3.49 and 8.97 MHz. An operating-point run at tt at
-       vc_max (not kept, on the cores with per-drain boosters) found core 2's output PMOS XM10
-       and XM14 in triode (vsd 0.18 V against vdsat 0.25 V). Their conductance adds to node 2's,
-       which raises fc by eq. 4.15. That case is kept as a listed miss
-       (``misses:test_cmfb_fault::test_fc_reach_row_fails_under_the_fault``).
+       ss_high/125 C/1.62 V and ff_low/-40 C/1.98 V, and no run is voided. At vc_max the output
+       common mode reads 1.467, 1.329 and 1.588 V, above the small-signal window's 1.179 V, so
+       fc_vcmax_mhz reads 0 and fc_3mhz_reach fails at all three corners (the fit there, printed
+       as fc_vcmax_out_of_window_mhz, read 5.37, 3.20 and 8.72 MHz: core 2's output PMOS in
+       triode adds conductance to node 2 and raises fc by eq. 4.15). hd3_3mhz fails at every
+       corner too. Before the window gate, fc_3mhz_reach passed under the fault, and that listed
+       miss is gone.
 
    * - Q1
      - The window gate can zero a healthy fc row: with vcm near the window's lower edge at
@@ -265,11 +266,19 @@ datasheet or report figure is affected.
      - Reach judged in the small-signal window (the inequalities at zero swing), vcm inside it
        by at least the largest measured common-mode error, and a test of both reach figures on
        the healthy bench at both binding points.
-     - Not built yet: the tune bench still prints both reach figures at every point, and the
-       window gate, its test and the listed miss of the CMFB fault
-       (``misses:test_cmfb_fault::test_fc_reach_row_fails_under_the_fault``) come with the
-       next change of the benches. The sign-off run's output common mode at the operating point
-       reads 1.052 to 1.080 V against vcm = 1.08 V.
+     - The sizing writes the window at zero swing into the ``.param`` include (h1_win_lo
+       0.846 V, h1_win_hi 1.179 V, the narrowest over the 27 points), runs H1 at vc_min and
+       vc_max at every point and refuses a vcm nearer an edge than the largest output
+       common-mode error (25.4 mV at ff_low/125 C/1.98 V at vc_max, against 164 and 169 mV of
+       room). benches/polefit.py prints fc_vcmax_mhz and fc_vcmin_mhz only inside the window.
+       ``tests/test_benches.py::test_tune_reach_only_in_the_window`` runs the bench on the
+       behavioural H1 with its output common mode 1 mV inside and 1 mV past each edge, at both
+       ends together and at each end alone, and
+       ``tests/test_h1_sim.py::test_both_reach_figures_printed_where_each_binds`` runs the
+       healthy H1 at ss_high/125 C/1.62 V and at ff_low/-40 C/1.62 V, where the sizing finds fc
+       at vc_min highest, and finds both figures printed. ``tests/test_sizing_h1.py`` checks the
+       sizing's refusal just inside and just past each edge. The check found the design's own
+       case first (see "Weaknesses found while judging reach in the window").
    * - Q2
      - The bottom of the range may bind elsewhere than the probe says: the probe read fc at
        vc_min 0.43 MHz at ff_low/-40 C and 0.732 MHz at 125 C, against the law's 2.07 times
@@ -281,24 +290,25 @@ datasheet or report figure is affected.
        points with R both over temperature and as simulated
        (``tests/test_sizing_h1.py::test_vc_range_binds_at_the_extreme_points``,
        ``test_vc_range_takes_the_worse_resistor_model``). It binds at ff_low/-40 C/1.62 V, and
-       the sign-off run reads fc at vc_min highest there (0.675 MHz). The probe's low figure at
+       the sign-off run reads fc at vc_min highest there (0.686 MHz). The probe's low figure at
        -40 C was not found again with the replica's load as built (netlists/README.md).
        ``tests/test_h1_sim.py::test_drains_at_vc_min`` runs the bench replicaloop at
        ff_low/-40 C/1.98 V, ff_low/125 C/1.98 V and ff_low/125 C/1.62 V: the replica drains
-       within 0.62 mV of Vc, the signal drains within 2 mV (the mirror side about 1.6 to
-       2.0 mV low), a Gm 3.7 to 5.5 % below the law at vc_min.
+       within 0.62 mV of Vc, the signal drains within 1.54 mV (the output side d3 and d4 the
+       lowest), a Gm 1.1 to 3.5 % below the law at vc_min.
    * - Q3
      - The budgets predate their own follow-ups: the raised vc_max and vcm leave no k more
        than 1 to 2 % of margin on current and noise before extraction.
      - high
      - The joint ledger redone with the re-derived vc_max and vcm before k is chosen, each
        row's margin stated, and current that bypasses the signal drains cut first.
-     - The replica draws a twelfth and a fourteenth of a drain, each booster's tail 4 uA, each
-       fixed sink 1.25 times its need, the CMFB's output sinks at l = 20 um. Of six candidates (k
-       2.25 to 2.5, two mirror widths), the ledgers give k = 2.375 10.5 % on noise and 10.2 % on
-       current, the only one with 10 % on both. The sign-off run on the schematic reads 54.5 uV
-       and 444 uA, margins of 9.2 and 11.3 %; doc/studies/q-tradeoff.md names the next lever
-       for the noise with its estimate.
+     - The replica draws a tenth and a twelfth of a drain, each booster's tail 4 uA, each
+       fixed sink 1.25 times its need, the CMFB's output sinks at l = 20 um. All six candidates
+       (k 2.25 to 2.5, two mirror widths) hold both ledgers within 90 %, and k = 2.375 with
+       mirrors 1.5 times as wide has the largest least margin, 20.3 % on noise and 23.1 % on
+       current. The sign-off run on the schematic reads 48.6 uV and 381 uA, margins of 19.0 and
+       23.7 %. The margins rose from about 10 % when the mirrors became low-threshold devices,
+       which moved vcm to 1.01 V (doc/studies/q-tradeoff.md).
    * - Q4
      - A law test that takes x from the same run would absorb the law's own error, and a
        model with k = Gm / Vc from the tuned point puts Gm at vc_min 1.8 to 2.5 times high.
@@ -308,9 +318,9 @@ datasheet or report figure is affected.
      - ``tests/test_h1_sim.py::test_gm_law_with_x_against_the_core_bench`` compares every
        group's Gm by the sizing's law (raw Gm and x from the sizing's own runs of the cores)
        with the bench gmcore at vc_min, the tuned Vc and vc_max at tt and
-       ss_high/125 C/1.62 V, within 5 %; the ratio to the thesis's law (0.42 to 0.97) is in the
+       ss_high/125 C/1.62 V, within 5 %; the ratio to the thesis's law (0.36 to 0.97) is in the
        README's sizing table. The sizing refuses an x above 0.35 at a tuned Vc; the largest is
-       0.265. The Verilog-A model's Gm(Vc) comes with the hand-over views
+       0.319 (ff_low/-40 C/1.98 V). The Verilog-A model's Gm(Vc) comes with the hand-over views
        (``project:handover_sky130``).
    * - Q5
      - The freed area is overstated: three boosters fewer a core is 4,893 um2, and the replica
@@ -318,7 +328,7 @@ datasheet or report figure is affected.
      - medium
      - The area budget recounted with one booster, the replica branch and the RC a core; the
        RC's MIM over core devices where no m3 or m4 track runs.
-     - Each core keeps one booster, the replica devices (XMR1 w=0.5 l=4.3 to 4.6, XMR2 one
+     - Each core keeps one booster, the replica devices (XMR1 w=0.5 l=3.06 to 3.24, XMR2 one
        cascode finger, XMR3 w=1 l=1) and the gate line's RC: a 0.69 x 240.7 um poly strip and
        a 25 x 25 um MIM. The cores are not laid out yet, so no area is measured; the row waits
        for the layout: ``modulator-sky130:spec:area``.
@@ -334,8 +344,34 @@ datasheet or report figure is affected.
        resistors' noise. ``tests/test_rpoly_temp.py`` holds R(T) to a strip run under that
        library at -40 and 125 C (within 0.3 %) and shows the combined library's strip flat. The
        same library gives the body no noise in .noise, so the sign-off runs leave out R1 and
-       R2's thermal noise; the ledger counts it (README). The bench's own stand-in and its
-       'tool:' row come with the next change of the benches.
+       R2's thermal noise; the ledger counts it (README). ``tests/test_h1_rtemp.py`` stands in
+       for the sign-off runs: tune with R1 and R2 drawn 0.882 and 1.111 times as long (their tc
+       at 125 and -40 C) at ss_high/125 C/1.62 V, ff_low/125 C/1.98 V and ff_low/-40 C/1.62 V,
+       where every row that tune prints holds (fc at vc_max 3.20 MHz, noise 48.7 uV, fc at
+       vc_min 0.666 MHz at the three points). The 'tool:' row ``project:rpoly_temperature``
+       says what the sign-off runs leave out. doc/studies/crossings-sky130.md runs the crossings
+       with R scaled the same way.
+   * - mutants
+     - Two netlist mutants passed every met row at review: one Gm1 gate of core 1 swapped
+       (Gm1 halved) and one Gm3 device of core 2 at twice its length, because no row judged
+       H1's gain.
+     - medium
+     - The tune bench prints h1_gain_db, abs(H1) at the tuned fc from the fit, and the project's
+       binding row h1_gain holds it within +/-20 % of the sizing's value (architecture section 9,
+       "Gain at the tuned point").
+     - ``tests/test_benches.py`` checks the figure against eq. 4.15 on fitted sections and on
+       the behavioural H1, with the sized value above and below; ``tests/test_h1_sim.py::
+       test_gain_against_eq_4_15_numerator_at_tt`` holds it to Q abs(N(j w0)) / (w0 C)^2 with the
+       model's Gm (2.375 against 2.468, 3.8 %). The sign-off run reads -14.5 to +12.3 % over the
+       27 points on the schematic. ``tests/test_mutants.py`` applies tests/faults/gm1_gate_swapped.patch
+       and tests/faults/gm3_long.patch to copies and runs tune at tt, ss_high/125 C/1.62 V and
+       ff_low/-40 C/1.98 V. Neither moves the gain past 20 %, since at w0 the numerator is led by
+       Gm3 j w0 C: the Gm1 mutant moves it by about 3.5 points and passes every row that tune
+       prints, the Gm3 mutant by 9.6 to 15.2 points and fails fc_3mhz_reach and supply_current.
+       Three listed misses hold this:
+       ``misses:test_mutants::test_gain_row_catches_the_mutant[gm1_gate_swapped]``,
+       ``misses:test_mutants::test_gain_row_catches_the_mutant[gm3_long]`` and
+       ``misses:test_mutants::test_rows_catch_the_mutant[gm1_gate_swapped]``.
 
 Weaknesses found while building gm_cell
 ---------------------------------------
@@ -374,10 +410,9 @@ vc_min, mostly the replica cascode's own offset, one finger wide. As a Gm error 
 1.75 % at the tuned Vc and 6.5 to 7.3 % at vc_min (the sizing's mismatch check); the tune bench
 takes it out by Vc, and at vc_min it moves fc by about half as much.
 
-Near vc_max at -40 C and 1.62 V the mirrors' diodes leave XM5 and XM6 no vds (a1 near 0.27 V),
-so d1 and d2 sag below Vc there and Gm falls on their side; fc at vc_max still reads 5.8 MHz or
-more at those points in the sign-off run. A PMOS diode as the replica's load collapsed the
-whole core there (netlists/README.md); the nmos follower keeps the replica and d3 and d4 held.
+A PMOS diode as the replica's load collapsed the whole core near vc_max at -40 C and 1.62 V
+(netlists/README.md); the nmos follower keeps the replica held there. What the mirrors' own
+diodes did at that point is in the next section.
 
 Dynamic gmin stepping once found an operating point of H1 with core 1's booster tail 0.8 V
 above vdd (ff_low, 27 C, 1.98 V, Vc 0.150 V), held there by the kit model's gate current; the
@@ -413,5 +448,26 @@ width the window needs and takes 1.5; fc_3mhz_reach reads 7.8 MHz at ff_low/-40 
 sign-off run.
 
 doc/studies/crossings-sky130.md runs the bench tune at ss with low R and C and at ff with high
-R and C, on the sizing with per-drain boosters. No row but noise_3mhz missed there; it is run
-again on the extracted H1.
+R and C, with R1 and R2 scaled by their tc at each temperature and again as sized. No row
+misses there on the schematic; it is run again on the extracted H1.
+
+Weaknesses found while judging reach in the window
+--------------------------------------------------
+
+The sizing's common-mode check (H1 at vc_min and vc_max at all 27 points, row Q1) failed on the
+first design: with the mirrors XM9, XM10, XM13 and XM14 drawn as standard pfet_01v8, the output
+common mode at vc_max read 0.840 V at ff_low/-40 C/1.62 V, 240 mV below vcm = 1.08 V, and
+0.973 V and 1.008 V at tt and ss_high at -40 C/1.62 V. An operating point there read the mirror
+diode's threshold at 1.10 V and its VSG at 1.345 V, so a1 of core 2 sat at 0.275 V, XM5 had
+10 mV of vds, d1 sagged to 0.265 V against Vc = 0.347 V, and core 2's CMFB ran out of range
+with its sinks off. No mirror width fixes this, because the diode's threshold alone takes 1.1 of
+the 1.62 V. The reach row had passed there only because fc stays far above 3 MHz; under the
+window gate it read 0. The mirrors are now sky130_fd_pr__pfet_01v8_lvt (netlist kind
+pmos_lvt): with the same sizes a probe run (not kept) found the largest error at either end of
+the range 21.5 mV. The sizing now measures the mirrors' vdsat on that device, 0.308 V at tt
+against 0.268 V, so the window's upper edge fell and the sizing chose vcm = 1.01 V and
+Vc = 0.15 V at tt. That lowered the current and the noise by the ledgers, from 449 to 384 uA
+and from 53.7 to 47.8 uV at their worst points, and raised x at the tuned Vc from 0.16 to 0.20.
+The stretch rows of the cores' own conductance now read up to 17.0 and 21.0 % at ss_high
+against the 15 % aimed at (11 and 14 % at tt), since the cascodes' gain falls with Vc. The
+layout of the cores must draw the low-threshold implant around the mirrors.

@@ -32,11 +32,12 @@ XMT1 t1   vbp  vdd  vdd  pmos w={w_btail1} l=2 nf={nf_btail1}
 * gate line low-pass: the booster's noise reaches the signal cascodes filtered, as common mode
 XRG  gb   gc   rpoly w=0.69 l={l_rg1}
 XCG  gc   vss  mim w={w_cg1} l={w_cg1}
-* simple PMOS mirrors: d1 to outp, d2 to outn
-XM9  a1   a1   vdd  vdd  pmos w={w_mir1} l={l_mir1} nf={nf_mir1}
-XM10 outp a1   vdd  vdd  pmos w={w_mir1} l={l_mir1} nf={nf_mir1}
-XM13 a2   a2   vdd  vdd  pmos w={w_mir1} l={l_mir1} nf={nf_mir1}
-XM14 outn a2   vdd  vdd  pmos w={w_mir1} l={l_mir1} nf={nf_mir1}
+* simple PMOS mirrors, low-threshold: d1 to outp, d2 to outn. A standard PMOS diode needs
+* 1.35 V at -40 C and 1.62 V, which left the cascodes no room above vc_max.
+XM9  a1   a1   vdd  vdd  pmos_lvt w={w_mir1} l={l_mir1} nf={nf_mir1}
+XM10 outp a1   vdd  vdd  pmos_lvt w={w_mir1} l={l_mir1} nf={nf_mir1}
+XM13 a2   a2   vdd  vdd  pmos_lvt w={w_mir1} l={l_mir1} nf={nf_mir1}
+XM14 outn a2   vdd  vdd  pmos_lvt w={w_mir1} l={l_mir1} nf={nf_mir1}
 * fixed sinks on the mirror inputs; the CMFB sinks take their copy back at the outputs
 XM17 a1   ibias vss vss  nmos w={w_fix1} l={l_bias1} nf={nf_fix1}
 XM18 a2   ibias vss vss  nmos w={w_fix1} l={l_bias1} nf={nf_fix1}

@@ -54,6 +54,22 @@ def test_fit_recovers_a_known_biquad():
     assert fit["residual"] < 1e-6
 
 
+def test_gain_at_the_pole_against_eq_4_15():
+    # two sections whose numerators differ in both terms, in both orders: |H1| at w0 by eq. 4.15
+    for section in (h1.Section(18e-6, 26e-6, 60e-6, -46.7e-6, 12e-6, 12e-6, 2e-12),
+                    h1.Section(60e-6, 26e-6, 18e-6, -46.7e-6, 12e-6, 12e-6, 2e-12)):
+        w0, _ = h1.w0_q(section)
+        fit = polefit.fit_response(*sweep(section))
+        report("gain_fit", polefit.gain_at_pole(fit))
+        assert polefit.gain_at_pole(fit) == pytest.approx(abs(h1.h1_response(section, w0)), rel=1e-4)
+
+
+@pytest.mark.parametrize("cm, expected", [(0.8501, True), (0.8499, False), (0.9999, True),
+                                          (1.0001, False), (0.85, True), (1.0, True)])
+def test_in_window_edges(cm, expected):
+    assert polefit.in_window(cm, 0.85, 1.0) is expected
+
+
 def test_fit_follows_the_pole_where_the_peak_sits_below_it():
     # design review D2: R1 = R2 = 212 kohm, every Gm at 0.25 x Table 4.1 (Gm4 negative), C = 1 pF
     gm = {name: 0.25 * after * 1e-6 for name, (_, after) in TABLE_4_1.items()}
@@ -122,6 +138,12 @@ def run_log(folder, **figures):
     Path(folder, "run.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
 
 
+# what the tune bench prints besides the range and the tuned Vc: the sized gain, the output
+# common mode at both ends and the small-signal window
+WINDOW = {"gain_sized_db": 0.0, "out_cm_vcmin_v": 1.08, "out_cm_vcmax_v": 1.07,
+          "win_lo_v": 0.92, "win_hi_v": 1.25}
+
+
 def test_tune_figures_follow_the_tuned_rule(tmp_path):
     section = h1.Section(18e-6, 26e-6, 60e-6, -46.7e-6, 12e-6, 12e-6, 2e-12)
     w0, q = h1.w0_q(section)
@@ -129,7 +151,7 @@ def test_tune_figures_follow_the_tuned_rule(tmp_path):
     for name, scale in (("vcmin", 0.2), ("tuned", 1.0), ("vcmax", 2.0)):
         write_ac(tmp_path / f"ac_{name}.txt", *sweep(section.scaled(scale)))
     run_log(tmp_path, vc_min_v=0.04, vc_max_v=0.4, vc_tuned_v=0.2, q_sized=q / 1.1,
-            vn_band_uvrms=55.0)
+            vn_band_uvrms=55.0, **WINDOW)
     out = polefit.tune_figures(tmp_path)
     report("fc_tuned_mhz", out["fc_tuned_mhz"])
     assert out["fc_vcmax_mhz"] == pytest.approx(2 * fc / 1e6, rel=1e-4)
@@ -144,6 +166,22 @@ def test_tune_figures_follow_the_tuned_rule(tmp_path):
     out = polefit.tune_figures(tmp_path)
     assert out["q_err_pct"] == pytest.approx(10, abs=1e-3)
     assert out["vn_in_uvrms"] == 55.0
+    gain = abs(h1.h1_response(tuned, h1.w0_q(tuned)[0]))
+    assert out["h1_gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-3)
+    assert out["h1_gain_err_pct"] == pytest.approx(100 * (gain - 1), rel=1e-3)
+
+    # each end outside the window on its own: its reach is not judged, the other's is
+    for name, cm in (("vcmin", 0.9), ("vcmax", 1.3)):
+        run_log(tmp_path, vc_min_v=0.04, vc_max_v=0.4, vc_tuned_v=0.2, q_sized=q / 1.1,
+                **{**WINDOW, f"out_cm_{name}_v": cm})
+        out = polefit.tune_figures(tmp_path)
+        assert out[f"cm_in_window_{name}"] == 0
+        assert out[f"fc_{name}_out_of_window_mhz"] > 0
+        if name == "vcmin":
+            assert "fc_vcmin_mhz" not in out and out["fc_vcmax_mhz"] > 3
+        else:
+            assert out["fc_vcmax_mhz"] == 0 and out["fc_vcmin_mhz"] > 0
+    run_log(tmp_path, vc_min_v=0.04, vc_max_v=0.4, vc_tuned_v=0.2, q_sized=q / 1.1, **WINDOW)
 
     # nothing resonates at either end: the lower-limit row reads 0, the upper-limit row nothing
     for name in ("vcmin", "vcmax"):
@@ -151,6 +189,23 @@ def test_tune_figures_follow_the_tuned_rule(tmp_path):
     out = polefit.tune_figures(tmp_path)
     assert out["fc_vcmax_mhz"] == 0
     assert "fc_vcmin_mhz" not in out
+
+
+@pytest.mark.parametrize("missing", sorted(WINDOW))
+def test_tune_figures_refuse_a_log_without_the_window_or_the_sized_gain(tmp_path, missing):
+    section = h1.Section(18e-6, 26e-6, 60e-6, -46.7e-6, 12e-6, 12e-6, 2e-12)
+    for name in ("vcmin", "tuned", "vcmax"):
+        write_ac(tmp_path / f"ac_{name}.txt", *sweep(section))
+    figures = {k: v for k, v in WINDOW.items() if k != missing}
+    run_log(tmp_path, vc_min_v=0.04, vc_max_v=0.4, vc_tuned_v=0.2, q_sized=1.4, **figures)
+    with pytest.raises(polefit.BenchFileError, match=missing):
+        polefit.tune_figures(tmp_path)
+    # a garbled value or one that is not a number: the same
+    for garbled in ("0.9)", "nan"):
+        run_log(tmp_path, vc_min_v=0.04, vc_max_v=0.4, vc_tuned_v=0.2, q_sized=1.4,
+                **{**WINDOW, missing: garbled})
+        with pytest.raises(polefit.BenchFileError, match=missing):
+            polefit.tune_figures(tmp_path)
 
 
 # ------------------------------------------------------------------------------ spectrum
@@ -259,8 +314,45 @@ def test_tune_on_an_ideal_h1_against_its_formulas(tmp_path, bench_posts):
     assert out["fc_vcmin_mhz"] == pytest.approx(0.6, rel=1e-4)
     assert out["q_err_pct"] == pytest.approx(100 * (1.5 / 1.4 - 1), abs=0.01)
     assert out["vn_in_uvrms"] == pytest.approx(noise, rel=0.01)
+    # |H1| at 3.0 MHz by eq. 4.15, 1.29017, against the sized 1.29017 / 1.1
+    assert out["h1_gain_db"] == pytest.approx(20 * math.log10(1.29017), abs=0.01)
+    assert out["h1_gain_err_pct"] == pytest.approx(10, abs=0.1)
     # 2 uA reference, 100 uA and 200 uA/V x Vc: greatest at vc_max
     assert out["idd_max_ua"] == pytest.approx(2 + 100 + 200 * 0.25, rel=1e-4)
+
+
+def test_tune_gain_error_below_the_sized_gain(tmp_path, bench_posts):
+    # sized at 1.29017 / 0.9: the gain reads 10 % low
+    out = run_ideal("tune", bench_posts, tmp_path, ".param h1_gain_sized_db=3.1280")
+    assert out["h1_gain_err_pct"] == pytest.approx(-10, abs=0.1)
+
+
+# the output common mode vcm + fx_cm + fx_cmv Vc against the window 0.85 to 1.00 V, with
+# vc_min 0.04 V and vc_max 0.25 V: (case, fx_cm, fx_cmv, reach judged at vc_min, at vc_max)
+WINDOW_CASES = [
+    ("inside the lower edge", -0.049, 0.0, True, True),
+    ("past the lower edge", -0.051, 0.0, False, False),
+    ("inside the upper edge", 0.099, 0.0, True, True),
+    ("past the upper edge", 0.101, 0.0, False, False),
+    ("past the upper edge at vc_max only", 0.0, 0.404, True, False),
+    ("past the lower edge at vc_min only", -0.0607143, 0.242857, False, True),
+]
+
+
+@pytest.mark.parametrize("case, cm, cmv, at_min, at_max", WINDOW_CASES, ids=[c[0] for c in WINDOW_CASES])
+def test_tune_reach_only_in_the_window(tmp_path, bench_posts, case, cm, cmv, at_min, at_max):
+    out = run_ideal("tune", bench_posts, tmp_path, f".param fx_cm={cm} fx_cmv={cmv}")
+    for end, vc in (("vcmin", 0.04), ("vcmax", 0.25)):
+        report(f"out_cm_{end}_expected_v", 0.9 + cm + cmv * vc)
+        assert out[f"out_cm_{end}_v"] == pytest.approx(0.9 + cm + cmv * vc, abs=1e-5)
+    if at_min:
+        assert out["fc_vcmin_mhz"] == pytest.approx(0.6, rel=1e-4)
+    else:
+        assert "fc_vcmin_mhz" not in out
+        assert out["fc_vcmin_out_of_window_mhz"] == pytest.approx(0.6, rel=1e-4)
+    assert out["fc_vcmax_mhz"] == (pytest.approx(3.75, rel=1e-4) if at_max else 0)
+    # the tuned figures do not depend on the window
+    assert "q_err_pct" in out and "h1_gain_err_pct" in out
 
 
 def test_tune_takes_the_greatest_current_where_it_falls_with_vc(tmp_path, bench_posts):
@@ -305,10 +397,10 @@ def test_hd3_out_of_range_prints_no_tuned_row(tmp_path, bench_posts):
 # ------------------------------------------------------------------ power-up bench
 
 
-def run_settle(tmp_path, dmv):
+def run_settle(tmp_path, dmv, dcm=0):
     extra = tmp_path / "extra.param.sp"
     extra.write_text(f"* parameters of this case\n.param h1_vcm=0.9 h1_vc_min=0.03 h1_iref=2e-6 "
-                     f"fx_dmv={dmv}\n")
+                     f"fx_dmv={dmv} fx_dcm={dcm}\n")
     print(f"\nrunning power_up on the settling H1 with d4 of core 2 {dmv} mV off")
     figures = benchrun.run_bench(ROOT / "benches" / "power_up.sp", corners.header(KIT, corners.TT),
                                  [CASES / "settle_h1.spice", extra], tmp_path / f"power_up_{dmv}")
@@ -324,6 +416,16 @@ def test_power_up_settling_against_its_time_constant(tmp_path):
     assert out["drain_settle_vcmin_us"] == pytest.approx(10 + math.log(30 / 2), abs=0.03)
     assert out["drain_err_vcmin_mv"] < 0.01
     assert out["out_cm_end_v"] == pytest.approx(0.9, abs=1e-6)
+    assert out["node1_cm_end_v"] == pytest.approx(0.9, abs=1e-6)
+    assert out["out_cm_end_err_mv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("dcm", [25.0, -35.0])
+def test_power_up_output_common_mode_error_and_its_sign(tmp_path, dcm):
+    # the outputs held dcm mV from vcm, node 1 at vcm
+    out = run_settle(tmp_path, 0, dcm)
+    assert out["out_cm_end_err_mv"] == pytest.approx(dcm, abs=1e-3)
+    assert out["out_cm_end_v"] == pytest.approx(0.9 + dcm / 1e3, abs=1e-6)
     assert out["node1_cm_end_v"] == pytest.approx(0.9, abs=1e-6)
 
 

@@ -48,7 +48,7 @@ def test_cited_pending_rows_exist():
 
     # match any name whose prefix is one of the pending list's own
     prefixes = sorted({name.split(":")[0] for name in known}, key=len, reverse=True)
-    pattern = r"\b(?:" + "|".join(map(re.escape, prefixes)) + r"):[\w:*]+"
+    pattern = r"\b(?:" + "|".join(map(re.escape, prefixes)) + r"):[\w:*\[\]-]+"
     cited = {name.rstrip(":") for name in re.findall(pattern, REVIEW.read_text())}
     print(f"{len(cited)} pending rows cited, {len(known)} in signoff/pending")
 

@@ -121,6 +121,23 @@ def test_w0_q_lagged_mirror_pole_raises_q():
     assert w0_l == pytest.approx(w0, rel=0.01)
 
 
+def test_lagged_response_without_lag_is_eq_4_15():
+    w = 2 * math.pi * 2.5e6
+    assert h1.h1_response_lagged(SEC, w, (0.0, None), (0.0, None)) == \
+        pytest.approx(h1.h1_response(SEC, w), rel=1e-12)
+
+
+def test_lagged_response_with_x_and_resistors():
+    # as eq. 4.15 with the core's part over 1 + x and the resistors added, one core at a time,
+    # so that a swapped lag shows
+    r1, r2, w = 1e-6, 2e-6, 2 * math.pi * 3e6
+    for x1, x2 in ((0.3, 0.1), (0.1, 0.3)):
+        s = Section(SEC.gm1 / (1 + x1), SEC.gm2 / (1 + x2), SEC.gm3 / (1 + x2), SEC.gm4 / (1 + x1),
+                    SEC.g1 / (1 + x1) + r1, SEC.g2 / (1 + x2) + r2, SEC.c)
+        got = h1.h1_response_lagged(SEC, w, (x1, None), (x2, None), r1, r2)
+        assert got == pytest.approx(h1.h1_response(s, w), rel=1e-12)
+
+
 # node gains and dynamic scaling
 
 @pytest.mark.parametrize("f", FREQS_HZ)

@@ -11,7 +11,7 @@ from betweenkitsgmc.kits import get_kit
 from betweenkitsgmc.ledger import KIT_SKY130_TT, gm_ekv
 from betweenkitsgmc.ledger_h1 import NOISE_SPAN, leaf_totals
 from betweenkitsgmc.netlist import load
-from betweenkitsgmc.sizing_h1 import GROUPS, Model
+from betweenkitsgmc.sizing_h1 import GROUPS, Model, lagged_q
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import polefit  # noqa: E402
@@ -339,8 +339,13 @@ def ac_response(design, vc, point, resonator, work):
             np.array([complex(figs[f"re{i}"], figs[f"im{i}"]) for i in range(count)]))
 
 
-def test_q_sized_against_the_tune_bench_at_tt(design, params, resonator, work, bench_posts):
-    figs = bench("tune", corners.TT, [resonator, params], work, post=bench_posts["tune"])
+@pytest.fixture(scope="module")
+def tune_tt(params, resonator, work, bench_posts):
+    return bench("tune", corners.TT, [resonator, params], work, post=bench_posts["tune"])
+
+
+def test_q_sized_against_the_tune_bench_at_tt(design, tune_tt):
+    figs = tune_tt
     for name in ("vc_tuned_v", "fc_tuned_mhz", "q_tuned", "q_sized", "q_err_pct"):
         report(name, figs[name])
     report("vc_tt_sizing_v", design["vc_tt_V"])
@@ -352,20 +357,54 @@ def test_q_sized_against_the_tune_bench_at_tt(design, params, resonator, work, b
     assert off_by(figs["vc_tuned_v"], design["vc_tt_V"]) < 0.05
 
 
+@pytest.mark.parametrize("where", ["vc_max", "vc_min"])
+def test_both_reach_figures_printed_where_each_binds(design, params, resonator, work, bench_posts,
+                                                     where):
+    # design review Q1: the healthy H1 at ss_high/125 C/1.62 V, where fc at vc_max is lowest,
+    # and at the point where the sizing finds fc at vc_min highest
+    point = corners.SS_HOT if where == "vc_max" else design["vc_range"]["vc_min_binds"].split()[0]
+    figs = bench("tune", point, [resonator, params], work, post=bench_posts["tune"])
+    for name in ("out_cm_vcmin_v", "out_cm_vcmax_v", "win_lo_v", "win_hi_v", "fc_vcmax_mhz",
+                 "fc_vcmin_mhz"):
+        report(name, figs.get(name, float("nan")))
+    assert figs["cm_in_window_vcmin"] == 1 and figs["cm_in_window_vcmax"] == 1
+    assert figs["fc_vcmax_mhz"] > 0 and "fc_vcmin_mhz" in figs
+
+
+def test_gain_against_eq_4_15_numerator_at_tt(design, model, tune_tt):
+    # abs(H1) at w0 is Q |N(j w0)| / (w0 C)^2, since the denominator of eq. 4.15 is
+    # j w0 C (G1 + G2) = j (w0 C)^2 / Q there: N = Gm3 (j w0 C + G1) + Gm1 Gm2 with every Gm
+    # by the law with x at the bench's tuned Vc, w0 and Q from the bench's fit
+    s = model.whole(corners.TT, tune_tt["vc_tuned_v"])
+    w0 = 2 * math.pi * tune_tt["fc_tuned_mhz"] * 1e6
+    num = s.gm3 * (1j * w0 * s.c + s.g1) + s.gm1 * s.gm2
+    hand = tune_tt["q_tuned"] * abs(num) / (w0 * s.c) ** 2
+    bench_gain = 10 ** (tune_tt["h1_gain_db"] / 20)
+    report("gain_hand", hand)
+    report("gain_bench", bench_gain)
+    report("gain_sized", 10 ** (design["gain_sized_dB"] / 20))
+    assert off_by(bench_gain, hand) < 0.10, "the bench's gain is off eq. 4.15's numerator"
+    assert tune_tt["h1_gain_err_pct"] == pytest.approx(
+        100 * (bench_gain / 10 ** (design["gain_sized_dB"] / 20) - 1), abs=0.01)
+
+
 @pytest.mark.parametrize("share", [1.0, 0.5])
 def test_polefit_against_eq_4_15(design, model, resonator, work, share):
-    # eq. 4.15 with each node's conductance, every Gm by the law with x at Vc
+    # eq. 4.15 with each node's conductance, every Gm by the law with x at Vc; Q also with each
+    # core's mirror pole, as Q_sized is lagged (the poles raise Q by about 10 % here)
     vc = share * design["vc_tt_V"]
     w0, q = h1.w0_q(model.whole(corners.TT, vc))
+    cores = {int(n): core for n, core in design["cores"].items()}
+    _, q_lagged, _ = lagged_q(KIT, model, cores, design["params"], vc)
     fit = polefit.fit_response(*ac_response(design, vc, corners.TT, resonator, work))
     report("vc_v", vc)
     report("fc_eq_4_15_mhz", w0 / 2 / math.pi / 1e6)
     report("fc_fit_mhz", fit["fc"] / 1e6)
     report("q_eq_4_15", q)
+    report("q_eq_4_15_lagged", q_lagged)
     report("q_fit", fit["q"])
     assert off_by(fit["fc"], w0 / 2 / math.pi) < 0.05, "the fit's fc is off eq. 4.15"
-    # the mirror poles raise Q by a few percent, which eq. 4.15 leaves out
-    assert off_by(fit["q"], q) < 0.10, "the fit's Q is off eq. 4.15"
+    assert off_by(fit["q"], q_lagged) < 0.05, "the fit's Q is off eq. 4.15 with the mirror poles"
 
 
 def ringdown(time, values):

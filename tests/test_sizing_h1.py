@@ -537,3 +537,62 @@ def test_cmfb_sink_length_without_room_fails():
     meas, _, _ = bias_case({})
     with pytest.raises(SizingH1Error, match="outputs' trough"):
         sizing_h1.cmfb_sink_length(meas, 0.3, 0.1, list(meas))
+
+
+# the small-signal window: vcm 1.08 V, edges 0.92 and 1.25 V, so 160 mV of room below and 170 mV
+# above; vcm must sit inside by the largest common-mode error, of either sign and either end
+WIN = {"lo": 0.92, "lo_at": "ss_high/125/1.1", "hi": 1.25, "hi_at": "ss_high/125/0.9"}
+# and one whose upper edge is the nearer: 180 mV below, 170 mV above
+WIN_HI = {**WIN, "lo": 0.90}
+
+
+def cm_case(small, large, end="vcmax", order=1):
+    """Two points' common mode; the second point's error at end is large (V, signed)."""
+    pts = [("tt/27/1", {"out_cm_vcmin": 1.08 + small, "out_cm_vcmax": 1.08 - small}),
+           ("ff_low/-40/0.9", {"out_cm_vcmin": 1.08, "out_cm_vcmax": 1.08})]
+    pts[1][1][f"out_cm_{end}"] = 1.08 + large
+    return dict(pts[::order])
+
+
+@pytest.mark.parametrize("win, large, fails, edge", [
+    (WIN, -0.160, False, ""), (WIN, -0.1601, True, "lo"), (WIN, 0.1601, True, "lo"),
+    (WIN_HI, 0.170, False, ""), (WIN_HI, 0.1701, True, "hi"), (WIN_HI, -0.1701, True, "hi")])
+@pytest.mark.parametrize("end", ["vcmin", "vcmax"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_window_at_each_edge(win, large, fails, edge, end, order):
+    cm = cm_case(0.01, large, end, order)
+    if fails:
+        with pytest.raises(SizingH1Error, match=rf"ff_low/-40/0.9 at {end}\) to the small-signal window's {edge} \("):
+            sizing_h1.check_window(win, cm, 1.08)
+    else:
+        out = sizing_h1.check_window(win, cm, 1.08)
+        assert out["cm_error_at"] == f"ff_low/-40/0.9 at {end}"
+        assert out["cm_error_max_mV"] == pytest.approx(abs(large) * 1e3)
+        assert out["room_mV"] == pytest.approx({"lo": 1e3 * (1.08 - win["lo"]), "hi": 170.0})
+
+
+def test_check_window_takes_the_largest_error_of_either_sign():
+    # -50 mV at one point outweighs +40 mV at the other, in both orders
+    for order in (1, -1):
+        out = sizing_h1.check_window(WIN, cm_case(0.04, -0.05, order=order), 1.08)
+        assert out["cm_error_max_mV"] == pytest.approx(50.0)
+
+
+def test_check_window_without_figures_fails():
+    with pytest.raises(SizingH1Error, match="no common-mode figures"):
+        sizing_h1.check_window(WIN, {}, 1.08)
+    with pytest.raises(KeyError):
+        sizing_h1.check_window(WIN, {"tt/27/1": {"out_cm_vcmin": 1.08}}, 1.08)
+
+
+def test_small_signal_window_is_the_sizing_window_at_zero_swing():
+    # vdsat = vgs - 0.6 V at every point: the lowest vcm reaches each need + 0.6 V
+    meas = {p: {"vdsat": [v - 0.6 for v in sizing_h1.VGS_GRID], "vdsat_p": 0.2} for p in corners.POINTS}
+    tuned = {p: 0.1 for p in corners.POINTS}
+    tuned["ff_low/27/1"] = 0.2
+    win = sizing_h1.small_signal_window(KIT, meas, tuned, 0.3)
+    # tuned 0.2 V plus the triode margin, against vc_max 0.3 V at ss_high/125 C
+    assert win["lo"] == pytest.approx(max(0.2 + sizing_h1.TRIODE_MARGIN, 0.3) + 0.6, abs=1.5e-3)
+    assert win["lo_at"] == f"{corners.SS_HOT} at vc_max"
+    assert win["hi"] == pytest.approx(1.62 - 0.2 - sizing_h1.PMOS_MARGIN)
+    assert win["hi_at"].endswith("/0.9")

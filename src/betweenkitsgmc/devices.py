@@ -10,7 +10,7 @@ from .kits import Kit, KitError
 class Instance:
     """One instance of a cell: a device of a generic kind, or a sub-cell."""
     name: str                 # as in the topology, e.g. XM1
-    kind: str                 # nmos, pmos, mim, rpoly, or "cell" for a sub-cell
+    kind: str                 # nmos, pmos, pmos_lvt, mim, rpoly, or "cell" for a sub-cell
     model: str                # the kit's device name, or the sub-cell name
     pins: dict                # pin -> net, ordered: d g s b / top bot / a b / the sub-cell's ports
     w: float | None = None    # um, total width of all fingers (None for a sub-cell)

@@ -82,6 +82,22 @@ def w0_q_lagged(s: Section, lag1: tuple, lag2: tuple, r1: float = 0.0, r2: float
     return w0, w0 / (-2 * p.real)
 
 
+def h1_response_lagged(s: Section, w: float, lag1: tuple, lag2: tuple, r1: float = 0.0,
+                       r2: float = 0.0) -> complex:
+    """v2 / x of eq. 4.15 with each core's groups lagged as in w0_q_lagged: node 1
+    (j w C + r1 + G1 L1) v1 = L1 (Gm1 x + Gm4 v2), node 2 (j w C + r2 + G2 L2) v2 =
+    L2 (Gm3 x + Gm2 v1)."""
+    sw = 1j * w
+    lags = []
+    for lag in (lag1, lag2):
+        n, d = core_lag(*lag)
+        lags.append(n(sw) / d(sw))
+    l1, l2 = lags
+    y1 = sw * s.c + r1 + s.g1 * l1
+    y2 = sw * s.c + r2 + s.g2 * l2
+    return (s.gm3 * l2 * y1 + s.gm1 * s.gm2 * l1 * l2) / (y1 * y2 - s.gm2 * s.gm4 * l1 * l2)
+
+
 # ---------------------------------------------------------------------- swing and scaling
 
 

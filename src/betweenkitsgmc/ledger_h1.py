@@ -29,7 +29,8 @@ ROLES = [
     (re.compile(r"^xm3[1-3]$"), "bias"),
 ]
 # Devices that draw from vdd: (path under the core, kind).
-FROM_VDD = ([(f"xm{n}", "pmos") for n in (9, 10, 13, 14, 25, 26, 27, 33)]
+FROM_VDD = ([(f"xm{n}", "pmos_lvt") for n in (9, 10, 13, 14)]
+            + [(f"xm{n}", "pmos") for n in (25, 26, 27, 33)]
             + [("xmr3", "nmos"), ("xmt1", "pmos"), ("xa1.xm7", "pmos")])
 
 

@@ -25,11 +25,13 @@ BUILD = ROOT / "build"
 PINS = {
     "nmos": ("d", "g", "s", "b"),
     "pmos": ("d", "g", "s", "b"),
+    "pmos_lvt": ("d", "g", "s", "b"),
     "mim": ("top", "bot"),
     "rpoly": ("a", "b"),
 }
 # Size parameters each kind takes; nf only for transistors.
-SIZES = {"nmos": ("w", "l", "nf"), "pmos": ("w", "l", "nf"), "mim": ("w", "l"), "rpoly": ("w", "l")}
+SIZES = {"nmos": ("w", "l", "nf"), "pmos": ("w", "l", "nf"), "pmos_lvt": ("w", "l", "nf"),
+         "mim": ("w", "l"), "rpoly": ("w", "l")}
 ALL_SIZES = ("w", "l", "nf")
 
 SOURCES = set("VIBEFGH")        # independent and controlled sources

@@ -231,7 +231,12 @@ def param_lines(data: dict) -> list:
     d = data["h1"]["design"]
     vals = {"h1_vcm": d["vcm_V"], "h1_vc_tt": d["vc_tt_V"], "h1_vc_min": d["vc_min_V"],
             "h1_vc_max": d["vc_max_V"], "h1_q_sized": round(float(d["q_sized"]), 4),
-            "h1_c_pf": d["c_pF"], "h1_iref": 2e-6}
+            "h1_c_pf": d["c_pF"], "h1_iref": 2e-6,
+            "h1_gain_sized_db": round(float(d["gain_sized_dB"]), 4)}
+    # the small-signal window that the reach figures are judged in
+    win = d["window"]["small_signal"]
+    for name in ("lo", "hi"):
+        vals[f"h1_win_{name}"] = round(win[name], 4)
     for g, t in d["groups"].items():
         vals[f"h1_{g}_uav"] = round(t["gm_target_uA_V"], 4)
     return [f".param {k}={v:g}" for k, v in vals.items()]

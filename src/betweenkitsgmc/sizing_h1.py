@@ -13,6 +13,7 @@ from .corners import CornerError, POINTS
 from .kits import Kit, KitError
 from .ledger import KIT_SKY130_TT, gm_ekv, thermal_voltage
 from .ledger_h1 import LedgerError, bind, ledgers
+from .netlist import load
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -29,6 +30,7 @@ VC_MIN_MARGIN = 0.90       # fc at vc_min at the fastest point is 0.75 MHz times
 TRIODE_MARGIN = 0.05       # V, vdsat at the swing's trough above Vc
 PMOS_MARGIN = 0.05         # V, the mirror output's vsd above its vdsat at the swing's peak
 L_MIR = 2.0                # um, the PMOS mirrors' length
+MIRROR_KIND = "pmos_lvt"   # the mirrors' device: a standard PMOS diode needs 1.35 V at -40 C
 MIRROR_UM_PER_UA = 0.64    # um of mirror width a uA at L_MIR, for the output's vsd in the window
 VCM_MARGIN = 0.03          # V, vcm above the window's lower edge
 W_GROUP = 0.5              # um, least width of a triode device
@@ -124,9 +126,9 @@ def measure_point(kit: Kit, point: str, mirror_ua: float = 12.5, tc: dict | None
     VGS_GRID; the vdsat of a PMOS mirror device at the mirrors' current density; the vdsat of a
     bias unit at each length of L_BIAS_CANDIDATES; MIM capacitance per um2 and the poly
     resistance per um of a 0.69 um strip, as simulated and, with tc, over temperature."""
-    nm, pm = kit.device("nmos"), kit.device("pmos")
+    nm, pm = kit.device("nmos"), kit.device(MIRROR_KIND)
     tn = cn.inner(kit, "xtri", "nmos")
-    tp = cn.inner(kit, "xmir", "pmos")
+    tp = cn.inner(kit, "xmir", MIRROR_KIND)
     body = [f"xtri d g 0 0 {nm} w={REF_W} l={REF_L}", "vg g 0 1.0", f"vd d 0 {VC_REF}",
             f"xmir m m vdd vdd {pm} w={MIRROR_UM_PER_UA * mirror_ua:g} l={L_MIR} nf=2", "vdd vdd 0 {vdd}", f"im m 0 {mirror_ua}u",
             f"xcap ct 0 {kit.device('mim')} w=20 l=20", "vct ct 0 0 ac 1",
@@ -277,20 +279,72 @@ def choose_vcm(kit: Kit, meas: dict, cfac: dict, swing: float, vc_tt: float) -> 
             "tuned_hand": {p: tuned_vc(p, vcm) for p in POINTS}}
 
 
+def lowest_vcm(meas: dict, point: str, swing: float, need: float) -> float:
+    """The lowest vcm (V, 1 mV steps) whose trough, vcm - swing, keeps the triode devices'
+    vdsat at point at least need."""
+    v = VGS_GRID[0] + swing
+    while interp(VGS_GRID, meas[point]["vdsat"], v - swing) < need:
+        v += 0.001
+        if v > VGS_GRID[-1]:
+            raise SizingH1Error(f"no vcm keeps the triode devices in their law at {point}")
+    return v
+
+
 def window_edges(kit: Kit, meas: dict, swing: float, tuned: dict, vc_max: float) -> tuple:
     """The window's lower and upper edges (V) with the given tuned Vc at each point and vc_max:
     the lowest vcm whose trough keeps vdsat above each, and the highest whose peak keeps the
     mirror output saturated."""
-    def lowest(point, need):
-        v = VGS_GRID[0] + swing
-        while interp(VGS_GRID, meas[point]["vdsat"], v - swing) < need:
-            v += 0.001
-            if v > VGS_GRID[-1]:
-                raise SizingH1Error(f"no vcm keeps the triode devices in their law at {point}")
-        return v
-    lows = {p: lowest(p, tuned[p] + TRIODE_MARGIN) for p in tuned}
-    lows[f"{cn.SS_HOT} at vc_max"] = lowest(cn.SS_HOT, vc_max)
+    lows = {p: lowest_vcm(meas, p, swing, tuned[p] + TRIODE_MARGIN) for p in tuned}
+    lows[f"{cn.SS_HOT} at vc_max"] = lowest_vcm(meas, cn.SS_HOT, swing, vc_max)
     return lows, window_highs(kit, meas, swing)
+
+
+def small_signal_window(kit: Kit, meas: dict, tuned: dict, vc_max: float) -> dict:
+    """The sizing's window inequalities at zero swing (design review Q1): the narrowest edges
+    over every point, each point at its tuned Vc and ss_high/125 C also at vc_max. The tune
+    bench prints the reach figures only where the output common mode lies inside them."""
+    lows, highs = window_edges(kit, meas, 0.0, tuned, vc_max)
+    lo_at, hi_at = max(lows, key=lows.get), min(highs, key=highs.get)
+    return {"lo": lows[lo_at], "lo_at": lo_at, "hi": highs[hi_at], "hi_at": hi_at}
+
+
+def cm_errors(kit: Kit, h1_net: Path, vcm: float, vc_min: float, vc_max: float) -> dict:
+    """H1's output and node 1 common mode (V) at vc_min and vc_max at every point, from an
+    operating point as the tune bench takes it (inputs at vcm, a 2 uA reference)."""
+    body = ["vdd vdd 0 {vdd}", "ib vdd ib 2u", f"vvc vc 0 {vc_min}", f"vvcm vcm 0 {vcm}",
+            "x1 vcm vcm outp outn vc vcm ib vdd 0 resonator_h1", ".option rshunt=1e12"]
+    ctrl = []
+    for end, vc in (("vcmin", vc_min), ("vcmax", vc_max)):
+        ctrl += [f"alter vvc dc = {vc}", "op",
+                 f"let out_cm_{end} = (v(outp) + v(outn))/2",
+                 f"let n1_cm_{end} = (v(x1.n1p) + v(x1.n1n))/2",
+                 f'echo "out_cm_{end} = $&out_cm_{end}"', f'echo "n1_cm_{end} = $&n1_cm_{end}"']
+    names = [f"{k}_{end}" for end in ("vcmin", "vcmax") for k in ("out_cm", "n1_cm")]
+
+    def one(point):
+        figs = cn.run(kit, point, "sizing: H1's common mode at both ends of the Vc range", body,
+                      ctrl, includes=(h1_net,))
+        return dict(zip(names, cn.need(figs, names, f"H1's common mode at {point}")))
+    return dict(zip(POINTS, cn.map_jobs(one, list(POINTS))))
+
+
+def check_window(win: dict, cm: dict, vcm: float) -> dict:
+    """vcm inside the small-signal window by at least the largest output common-mode error at
+    either end of the Vc range (design review Q1); the figures of the check."""
+    errs = {f"{p} at {end}": cm[p][f"out_cm_{end}"] - vcm for p in cm for end in ("vcmin", "vcmax")}
+    if not errs:
+        raise SizingH1Error("no common-mode figures to judge the window with")
+    at = max(errs, key=lambda q: abs(errs[q]))
+    err = abs(errs[at])
+    room = {"lo": vcm - win["lo"], "hi": win["hi"] - vcm}
+    short = [f"{edge} ({win[edge]:.3f} V, {win[edge + '_at']})"
+             for edge, r in room.items() if r < err]
+    if short:
+        raise SizingH1Error(f"vcm {vcm:.3f} V is nearer than the largest output common-mode error "
+                            f"{err * 1e3:.1f} mV ({at}) to the small-signal window's "
+                            + ", ".join(short))
+    return {"cm_error_max_mV": err * 1e3, "cm_error_at": at,
+            "room_mV": {k: v * 1e3 for k, v in room.items()}}
 
 
 def window_highs(kit: Kit, meas: dict, swing: float) -> dict:
@@ -779,7 +833,7 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
                  for q, name, vc in ((cn.TT, "the tuned Vc", vc_design), (cn.TT, "vc_min", vc_min),
                                      (cn.FF_COLD, "vc_min", vc_min))}
     mismatch = mismatch_check(kit, nets, vcm, {"tuned": vc_design, "vc_min": vc_min}, core)
-    w0_l, q_sized = lagged_q(kit, model, core, p, vc_design)
+    w0_l, q_sized, gain = lagged_q(kit, model, core, p, vc_design)
     w0_n, q_n = h1.w0_q(s_tt)
     vcs = {"vc_min": vc_min, "vc_max": vc_max}
     return {
@@ -797,6 +851,7 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
         "vc_min_V": round(vc_min, 4), "vc_max_V": round(vc_max, 4), "vc_range": rng,
         "fc_floor_MHz": floor / 1e6,
         "q_unlagged": q_n, "q_sized": q_sized, "w0_lagged_MHz": w0_l / (2 * math.pi * 1e6),
+        "gain_sized_dB": 20 * math.log10(gain),
         "tuned_vc_V": tuned, "x_tuned": x_tuned, "own_share": own_share, "replica_hold": hold,
         "law": law_table(model, groups, (cn.TT, cn.SS_HOT), vcs, tuned),
         "group_need_ss_hot_uA_V": {g: t * 1e6 * cfac[cn.SS_HOT] for g, t in group_targets(s_tt).items()},
@@ -807,9 +862,9 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
 
 
 def lagged_q(kit: Kit, model: Model, core: dict, p: dict, vc: float) -> tuple:
-    """w0 and Q_sized at tt and vc: the groups' complex Gm with each core's x and mirror pole,
-    the resistors and the own conductance unlagged; each core's mirror pole is written into
-    core."""
+    """w0, Q_sized and |H1| at w0 (the gain at the tuned point) at tt and vc: the groups'
+    complex Gm with each core's x and mirror pole, the resistors and the own conductance
+    unlagged; each core's mirror pole is written into core."""
     for n in (1, 2):
         i_mir = (core[n]["i_drain_tt_uA"] + core[n]["i_fix_uA"]) * 1e-6
         core[n]["mirror_wp_MHz"] = mirror_wp(kit, i_mir, p[f"w_mir{n}"], L_MIR) / (2e6 * math.pi)
@@ -818,7 +873,9 @@ def lagged_q(kit: Kit, model: Model, core: dict, p: dict, vc: float) -> tuple:
     raw = h1.Section(s.gm1 * (1 + x[1]), s.gm2 * (1 + x[2]), s.gm3 * (1 + x[2]), s.gm4 * (1 + x[1]),
                      s.g1 * (1 + x[1]), s.g2 * (1 + x[2]), s.c)
     lags = [(x[n], core[n]["mirror_wp_MHz"] * 2e6 * math.pi) for n in (1, 2)]
-    return h1.w0_q_lagged(raw, lags[0], lags[1], extra[0], extra[1])
+    w0, q = h1.w0_q_lagged(raw, lags[0], lags[1], extra[0], extra[1])
+    gain = abs(h1.h1_response_lagged(raw, w0, lags[0], lags[1], extra[0], extra[1]))
+    return w0, q, gain
 
 
 # ------------------------------------------------------------------ checks of a design
@@ -982,6 +1039,12 @@ def size(kit: Kit, table: dict, folder: Path) -> dict:
     nets = bind(kit, design["params"], folder / "chosen")
     checks = {"mismatch": design.pop("mismatch"),
               "chord_ss_hot_vc_max": chord_check(kit, design, nets, design["swing_mV"] / 1e3)}
+    # the small-signal window that the tune bench judges its reach in, and H1's common mode
+    win = small_signal_window(kit, meas, design["tuned_vc_V"], design["vc_max_V"])
+    h1_net = load("resonator_h1", kit, design["params"]).write(folder / "chosen" / "resonator_h1.spice")
+    cm = cm_errors(kit, h1_net, design["vcm_V"], design["vc_min_V"], design["vc_max_V"])
+    design["window"]["small_signal"] = {**win, **check_window(win, cm, design["vcm_V"]),
+                                        "common_mode_V": cm}
     return {
         "limits": lim, "rpoly_tc": tc,
         "measured": {q: {"uncox_at_vcm_uA_V2": interp(VGS_GRID, m["uncox"], design["vcm_V"]),

@@ -13,12 +13,14 @@ cd2 d2 vss 1n
 cd3 d3 vss 1n
 cd4 d4 vss 1n
 .ends settle_core
-* the outputs and node 1 at vcm through 10 kohm a side; core 2's d4 off by fx_dmv
+* node 1 at vcm and the outputs at vcm + fx_dcm (mV) through 10 kohm a side; core 2's d4 off
+* by fx_dmv
 .subckt resonator_h1 inp inn outp outn vc vcm ibias vdd vss
 xcore1 vc vdd vss settle_core
 xcore2 vc vdd vss settle_core dmv={fx_dmv}
-rop outp vcm 10k
-ron outn vcm 10k
+vdcm vcmo vcm {fx_dcm*1m}
+rop outp vcmo 10k
+ron outn vcmo 10k
 r1p n1p vcm 10k
 r1n n1n vcm 10k
 rb ibias vss 10k

@@ -1,6 +1,7 @@
 """Flat device list."""
 from __future__ import annotations
 
+from ..primitives.geom import LayoutError
 from .engine import Device, Floorplan
 
 
@@ -26,7 +27,11 @@ def flat_devices(netlist, cell: str | None = None, prefix: str = "", netmap: dic
 
 
 def default_plan(devices, rings=(), track_order=(), bands=1) -> Floorplan:
-    """nmos row and pmos row in netlist order, MIMs in their row; `rings` groups come first."""
+    """nmos row and pmos row in netlist order, MIMs in their row; `rings` groups come first.
+    A device of any other kind has no row here and fails."""
+    unplaced = sorted({f"{d.name} ({d.kind})" for d in devices if d.kind not in ("nmos", "pmos", "mim")})
+    if unplaced:
+        raise LayoutError("no row of this floorplan takes " + ", ".join(unplaced))
     ringed = {n for g in rings for n in g}
     nmos = [("ring", list(g)) for g in rings]
     nmos += [d.name for d in devices if d.kind == "nmos" and d.name not in ringed]

@@ -9,6 +9,7 @@ KIT = Kit(
     devices={
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
+        "pmos_lvt": "sky130_fd_pr__pfet_01v8_lvt",
         "mim": "sky130_fd_pr__cap_mim_m3_1",
         "rpoly": "sky130_fd_pr__res_xhigh_po",
     },
@@ -19,7 +20,7 @@ KIT = Kit(
     model_lib="sky130A/libs.tech/combined/sky130.lib.spice",
     model_corner={"tt": "tt", "ss_high": "ss", "ff_low": "ff"},
     spiceinit=["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"],
-    min_width={"nmos": 0.42, "pmos": 0.42, "rpoly": 0.35},
+    min_width={"nmos": 0.42, "pmos": 0.42, "pmos_lvt": 0.42, "rpoly": 0.35},
     tie_pins={"rpoly": ("sub",)},     # res_xhigh_po has pins r0 r1 sub
 )
 

@@ -60,18 +60,19 @@ the one written through klayout.db, and each build report says so and why.
 | sky130 | opamp (two stages, Miller) | netlists/opamp.spice | yes | signoff run signoff/modulator-sky130.toml |
 | sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
 | sky130 | booster, gm_core1, gm_core2 (the merged Gm cores of H1, each with a replica loop that sets its cascodes' gate line) | netlists/ | not yet | the cores' group Gm and node conductance (bench gmcore) and their replica loops (bench replicaloop) on the schematics |
-| sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | every binding row but area judged on the schematic (benches tune and hd3), and its power-up (bench powerup) |
+| sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | every binding row but area, and the project's gain row, judged on the schematic (benches tune and hd3), and its power-up (bench powerup) |
 | sky130 | quantizer | not yet | not yet | open in signoff/pending |
 
 Sizing (`python -m betweenkitsgmc.sizing --kit sky130`) writes build/sizing/KIT.json with the
 quantities below, and KIT.param.sp beside it, the `.param` include of the benches (h1_vcm,
-h1_vc_tt, h1_vc_min, h1_vc_max, h1_q_sized, h1_c_pf, h1_iref and each group's Gm target). On
-SKY130 un Cox of nfet_01v8 reads 220 uA/V2 at VGS 0.9 V and VDS 0.2 V (the BSIM gm of a
+h1_vc_tt, h1_vc_min, h1_vc_max, h1_q_sized, h1_c_pf, h1_iref, h1_gain_sized_db for the gain
+at the tuned point that the h1_gain row compares against, h1_win_lo and h1_win_hi for the edges
+of the small-signal common-mode window, and each group's Gm target). On SKY130 un Cox of nfet_01v8 reads 220 uA/V2 at VGS 0.9 V and VDS 0.2 V (the BSIM gm of a
 W = L = 1 um device). Eight printed entries of Table 5.3 lie outside their rounding of the
 exact scaling; each is the thesis's row above halved and rounded again (tests/test_sizing.py
 names them). H1's part looks at all 27 points of the specification (three corners, -40, 27
-and 125 C, 1.62, 1.8 and 1.98 V), runs about 310 ngspice decks the first time, two at once
-(set SIZING_JOBS for more), in about 8 minutes, and keeps their figures in build/sizing/runs/.
+and 125 C, 1.62, 1.8 and 1.98 V), runs about 340 ngspice decks the first time, two at once
+(set SIZING_JOBS for more), in about 9 minutes, and keeps their figures in build/sizing/runs/.
 
 | quantity | unit | from |
 |---|---|---|
@@ -95,12 +96,12 @@ with the drain voltage. tests/test_h1_sim.py holds the law with x to the bench g
 
 | point | Vc (V) | x, core 1 and 2 | Gm over the thesis's law, core 1 and 2 |
 |---|---|---|---|
-| tt/27 C/1.8 V, vc_min | 0.0299 | 1.16, 1.16 | 0.468, 0.473 |
-| tt/27 C/1.8 V, tuned | 0.182 | 0.160, 0.160 | 0.878, 0.889 |
-| tt/27 C/1.8 V, vc_max | 0.347 | 0.045, 0.045 | 0.946, 0.956 |
-| ss_high/125 C/1.62 V, vc_min | 0.0299 | 1.46, 1.47 | 0.417, 0.422 |
-| ss_high/125 C/1.62 V, tuned | 0.329 | 0.076, 0.077 | 0.951, 0.964 |
-| ss_high/125 C/1.62 V, vc_max | 0.347 | 0.068, 0.068 | 0.956, 0.969 |
+| tt/27 C/1.8 V, vc_min | 0.0247 | 1.42, 1.42 | 0.432, 0.437 |
+| tt/27 C/1.8 V, tuned | 0.151 | 0.197, 0.196 | 0.866, 0.879 |
+| tt/27 C/1.8 V, vc_max | 0.282 | 0.063, 0.061 | 0.944, 0.958 |
+| ss_high/125 C/1.62 V, vc_min | 0.0247 | 1.80, 1.81 | 0.375, 0.379 |
+| ss_high/125 C/1.62 V, tuned | 0.266 | 0.106, 0.104 | 0.939, 0.959 |
+| ss_high/125 C/1.62 V, vc_max | 0.282 | 0.094, 0.092 | 0.946, 0.966 |
 
 H1's noise ledger takes each device's noise from a .noise run of both cores with their outputs
 held at vcm, at each ledger point's tuned Vc, and refers it to the input through the node
@@ -151,8 +152,8 @@ on a false state, with a booster's tail above vdd, at ff_low/27 C/1.98 V.
 | gm_cell_noise.sp | gmnoise | vn_in_3mhz_nvrthz, gm_3mhz_uav, vn_in_band_uvrms | outputs held at vcm, noise referred to v_inp - v_inn, band 2.9 to 3.1 MHz over 201 points, integrated by trapezoid |
 | gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us, g1_own_us, g2_own_us, g1_own_pct, g2_own_pct | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs, and the core's own with every gate at vcm |
 | replica_loop.sp | replicaloop | loop_pm1_vcmin_deg, loop_pm1_vcmax_deg, loop_ugf1_vcmin_mhz, loop_ugf1_vcmax_mhz and the same for core 2; core1_dr_vcmin_mv, core1_d1_vcmin_mv to core1_d4_vcmin_mv and the same for core 2 | both cores at vc_min, then at vc_max, outputs held at vcm; the replica and signal drains against vc at vc_min; AC source on vc, the loop gain v(dr) / (v(vc) - v(dr)), since vc reaches dr only through the booster and the replica cascode; rows at -40, 27 and 125 C |
-| power_up.sp | powerup | drain_settle_vcmin_us, drain_err_vcmin_mv, out_cm_end_v, node1_cm_end_v | H1 at vc_min with vdd and the reference ramped from 0 in 10 us, 60 us of transient; the last time any of the eight signal drains lies more than 2 mV from vc, and both nodes' common mode at the end |
-| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, vn_in_uvrms, idd_max_ua; out_cm_v, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, integrated by trapezoid: ngspice's own integral read nan at ff_low/27 C/1.62 V, where a bias diode's share came out below zero) and the supply current; the response and current at vc_min and vc_max; the largest current of a 17-point sweep of Vc over its range. Post script benches/polefit.py |
+| power_up.sp | powerup | drain_settle_vcmin_us, drain_err_vcmin_mv, out_cm_end_err_mv; out_cm_end_v, node1_cm_end_v | H1 at vc_min with vdd and the reference ramped from 0 in 10 us, 60 us of transient; the last time any of the eight signal drains lies more than 2 mV from vc, and both nodes' common mode at the end |
+| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, h1_gain_err_pct, vn_in_uvrms, idd_max_ua; h1_gain_db, out_cm_v, out_cm_vcmin_v, out_cm_vcmax_v, cm_in_window_vcmin, cm_in_window_vcmax, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, integrated by trapezoid: ngspice's own integral read nan at ff_low/27 C/1.62 V, where a bias diode's share came out below zero) and the supply current; the response, current and output common mode at vc_min and vc_max; the largest current of a 17-point sweep of Vc over its range. Post script benches/polefit.py |
 | hd3.sp | hd3 | hd3_dbc; hd2_dbc, fund_vpk, out_swing_vpp, out_cm_mean_v, out_cm_pp_mv for the datasheet | tuned as tune.sp, then a 200 mVpp differential sine at 3.0 MHz, 20 periods to settle and 10 saved at 64 points a period (step at most a quarter of that). Post script benches/spectrum.py: an FFT of the saved periods with no window |
 | gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |
 
@@ -165,12 +166,29 @@ that the deck loads. The first step takes fc in proportion to Vc, and secant ste
 most 8 sweeps, until fc is within 0.02 % of 3.0 MHz. A step that finds no pole pair ends the
 search, and the deck goes on at the last Vc tried.
 
-q_err_pct, vn_in_uvrms and hd3_dbc are printed under these names only where fc is within
-0.1 % of 3.0 MHz and Vc lies inside (vc_min, vc_max). Otherwise they are printed as
-q_err_untuned_pct, vn_in_untuned_uvrms and hd3_untuned_dbc, which no row reads, so the rows
-fail. Where nothing resonates at vc_max, fc_vcmax_mhz reads 0; fc_vcmin_mhz, an upper limit,
-is then not printed. A dead output prints no harmonic. The post scripts exit non-zero only for
-a missing or garbled file, or a record that does not hold a whole number of periods.
+h1_gain_db is abs(H1) at the fitted fc, abs(a1 j w0 + a0) / (b1 w0), and h1_gain_err_pct
+compares it with h1_gain_sized_db of the `.param` include, the sizing's abs(H1) at tt with the
+cores' x and mirror poles. q_err_pct, h1_gain_err_pct, vn_in_uvrms and hd3_dbc are printed under
+these names only where fc is within 0.1 % of 3.0 MHz and Vc lies inside (vc_min, vc_max).
+Otherwise they are printed as q_err_untuned_pct, h1_gain_err_untuned_pct, vn_in_untuned_uvrms
+and hd3_untuned_dbc, which no row reads, so the rows fail.
+
+The reach figures count only where H1 is in its small-signal operating range. fc_vcmax_mhz
+and fc_vcmin_mhz are printed only where the output common mode at that end of the range lies
+inside the window h1_win_lo to h1_win_hi of the include, edges included. The sizing writes the
+window as its common-mode inequalities at zero swing, the narrowest over the 27 points, and
+refuses a vcm that lies nearer an edge than the largest output common-mode error that it
+measures on H1 at vc_min and vc_max at every point. Outside the window, or where nothing
+resonates at vc_max, fc_vcmax_mhz reads 0; fc_vcmin_mhz, an upper limit, is then not printed,
+and the fit goes under fc_vcmax_out_of_window_mhz or fc_vcmin_out_of_window_mhz. A dead output
+prints no harmonic. The post scripts exit non-zero only for a missing or garbled file or
+figure, or a record that does not hold a whole number of periods.
+
+signoff's corner decks leave R1 and R2 at their 27 C value at every temperature (the kit's
+combined library applies no tc to res_xhigh_po in ngspice 45), so tests/test_h1_rtemp.py runs
+tune with R1 and R2 drawn longer or shorter by their tc at ss_high/125 C/1.62 V,
+ff_low/125 C/1.98 V and ff_low/-40 C/1.62 V and judges every row that tune prints there;
+signoff/pending holds this as the 'tool:' row project:rpoly_temperature.
 
 signoff/pending lists everything that is not met or not built yet. doc/design_review.rst maps
 each design-review finding to the test or run that handles it; doc/ci-time.md is the measured

@@ -8,6 +8,7 @@ Device lines use generic kinds, always as `X` instances:
 
     XM1  d g s b  nmos  w=2.0 l=1.0 nf=2     * W is the total width in um, L in um, nf fingers
     XM5  d g s b  pmos  w={w_mir} l=4 nf=4   * {name}: a size from the sizing parameters of the kit
+    XM9  d g s b  pmos_lvt w=4 l=2 nf=2      * low-threshold PMOS
     XC1  top bot  mim   w=10 l=10            * MIM capacitor, top plate first, sides in um
     XR1  a b      rpoly w=0.35 l=20          * poly resistor, body width and length in um
     XA1  inp inn out vbn vdd vss opamp       * a cell of this folder, by its subckt name
@@ -17,6 +18,8 @@ Rules:
   the kit's minimum. nf defaults to 1.
 - A size is a number in um or `{name}` (a sizing parameter). Other parameters are refused.
 - No V, I, B or E source and no ideal R or C: every element is one of the kinds above.
+- A kit maps each kind to its device. pmos_lvt is sky130_fd_pr__pfet_01v8_lvt on SKY130; the
+  SG13G2 kit is not written yet and will need its own map for it.
 - Comments start with `*`. Continuation lines start with `+`.
 - Dummies are not written here: the finger-row templates draw them, tied off, and LVS drops them.
 
@@ -128,7 +131,7 @@ out rises when inp rises, because the first-stage output x is the drain of the i
 
 A booster draws 8 uA with its 4 uA tail. Its noise no longer reaches the signal differentially
 (see gm_core1 and gm_core2 below), so the tail is set for the loop's speed, not for noise. The
-input pair is PMOS because the inputs sit near Vc (0.030 to 0.347 V as sized). The nmos loads
+input pair is PMOS because the inputs sit near Vc (0.025 to 0.282 V as sized). The nmos loads
 are long for a low gm and wide enough to keep the input pair saturated with vc at vc_min and
 125 C. The nulling element is a poly resistor because its value moves by only about +/-15 %
 over the corners, where the on-resistance of the nmos nulling device in opamp spreads about 4x.
@@ -151,7 +154,7 @@ with the current of its groups and every group of the drain is degenerated alike
 term of the triode current is common to a drain and cancels differentially.
 
 The gate line is set by a replica loop. The replica triode device XMR1 (gate at vcm) copies
-the groups of one drain at a twelfth (core 1) or a fourteenth (core 2) of their current, its
+the groups of one drain at a tenth (core 1) or a twelfth (core 2) of their current, its
 cascode XMR2 is one finger of XM5, and the booster XA1 holds the replica drain dr at vc through
 XMR2's gate gb. Because XMR1 and XMR2 run at the current density of a signal drain and its
 cascode, the signal cascodes' gates at the same voltage put d1 to d4 at Vc too. gb reaches
@@ -164,9 +167,9 @@ d3 and d4 by 0.5 V, and fc at vc_max read 1.58 MHz at tt/-40 C/1.62 V (a run of 
 tune, not kept). With the follower the replica holds dr within 0.62 mV of Vc over the whole
 Vc range at every corner, temperature and supply of the sizing.
 
-Simple PMOS mirrors copy d1 (through XM5 into the diode XM9) to outp with XM10, and d2
-(through XM6 into the diode XM13) to outn with XM14. The direct branches d3 (XM7) and d4 (XM8)
-draw from outp and outn, so the common-mode current cancels as in gm_cell. The fixed sinks
+Simple low-threshold PMOS mirrors copy d1 (through XM5 into the diode XM9) to outp with XM10,
+and d2 (through XM6 into the diode XM13) to outn with XM14. The direct branches d3 (XM7) and d4
+(XM8) draw from outp and outn, so the common-mode current cancels as in gm_cell. The fixed sinks
 XM17 and XM18 add a current on the mirror inputs a1 and a2, which the mirrors carry to the
 outputs. There the CMFB sinks XM29 and XM30 take it back. The CMFB (XM19 to XM30) is the same
 differential-difference CMFB as in gm_cell. XM29 and XM30 are sized like the fixed sinks, so
@@ -201,28 +204,29 @@ The crossed gates set the signs. Core 1 drives -Gm4 v2 into node 1, so Gm4 comes
 as eq. 4.15 of the thesis needs. Each damping group has its gates crossed on the node it drives,
 so it feeds back -Gd v and loads that node like a conductance Gd.
 
-The group sizes below are from the sizing of this commit, written to build/sizing/sky130.json
-by `python -m betweenkitsgmc.sizing --kit sky130`. Every group device has nf=1. Each group is
-sized for its Gm at tt with Vc = 0.18 V, where x is about 0.16, so its raw Gm
-2 un Cox (W/L) Vc is the target times 1 + x; the model of the sizing then tunes tt to 3.0 MHz
-at Vc = 0.182 V.
+The group sizes below are from the sizing of the present sources, written to
+build/sizing/sky130.json by `python -m betweenkitsgmc.sizing --kit sky130`. Every group device
+has nf=1. Each group is sized for its Gm at tt with Vc = 0.15 V, so its raw Gm 2 un Cox (W/L) Vc
+is the target times 1 + x, with a first estimate of x (0.17) made before the cores are run. The
+runs of the cores then put x at 0.197 (core 1) and 0.196 (core 2), and the model of the sizing
+tunes tt to 3.0 MHz at Vc = 0.151 V.
 
 | Group | Core | W (um) | L (um) | Gm at tt (uA/V) |
 |-------|------|--------|--------|-----------------|
-| Gm1 | 1 | 0.5 | 1.51 | 21.6 |
-| Gm4 | 1 | 0.86 | 1.07 | -55.4 (55.4 in the group, negative by the crossing) |
-| Gd1 | 1 | 0.5 | 2.21 | 14.6 |
-| Gm3 | 2 | 1.11 | 1.09 | 72.0 |
-| Gm2 | 2 | 0.5 | 1.08 | 30.8 |
-| Gd2 | 2 | 0.5 | 2.21 | 14.6 |
+| Gm1 | 1 | 0.5 | 1.26 | 21.6 |
+| Gm4 | 1 | 1.04 | 1.09 | -55.4 (55.4 in the group, negative by the crossing) |
+| Gd1 | 1 | 0.5 | 1.84 | 14.6 |
+| Gm3 | 2 | 1.35 | 1.12 | 72.0 |
+| Gm2 | 2 | 0.58 | 1.05 | 30.8 |
+| Gd2 | 2 | 0.5 | 1.84 | 14.6 |
 
 Every bias of a core is mirrored from its 1 uA reference, through bias units of w=0.5 and a
 length that the sizing sets (l_bias, 8 um as sized): the longest whose vdsat leaves 50 mV below
-the least vds of a bias device at 1.62 V (a1 of core 1 at ss_high/-40 C/1.62 V, 0.304 V), for
-the lowest gm/I and so the least noise of the sinks. The CMFB's own mirror, the diode XM28 into
-the output sinks XM29 and XM30, has a length of its own (l_cmfb, 20 um as sized), since its
-sinks sit on the outputs and have room to the swing's trough (0.96 V). The models bin
-nfet_01v8 up to l = 20 um.
+the vds of every bias device at the 1.62 V points, for the lowest gm/I and so the least noise
+of the sinks. The least of those vds is 0.338 V, on the CMFB tail node tcp of core 1 at
+ss_high/-40 C/1.62 V. The CMFB's own mirror, the diode XM28 into the output sinks XM29 and
+XM30, has a length of its own (l_cmfb, 20 um as sized), since its sinks sit on the outputs and
+have room to the swing's trough (0.89 V). The models bin nfet_01v8 up to l = 20 um.
 
 | Device | Core 1 | Core 2 | Use |
 |--------|--------|--------|-----|
@@ -230,16 +234,16 @@ nfet_01v8 up to l = 20 um.
 | XM23, XM24 | nmos w=0.5 l=l_bias, 0.5 uA each | The same | CMFB tails |
 | XM32, XM33 | nmos w=0.5 l=l_bias into pmos w=2 l=2 nf=2, 0.5 uA | The same | Booster bias vbp |
 | XMT1 | pmos w=16 l=2 nf=16, 4 uA | The same | Booster tail |
-| XM17, XM18 | nmos w=5.5 l=l_bias nf=11, 5.5 uA each | nmos w=5 l=l_bias nf=10, 5 uA each | Fixed sinks on the mirror inputs |
+| XM17, XM18 | nmos w=3 l=l_bias nf=6, 3 uA each | nmos w=4 l=l_bias nf=8, 4 uA each | Fixed sinks on the mirror inputs |
 | XM28 | nmos w=0.5 l=l_cmfb, 0.5 uA at balance | The same | Diode of the CMFB's sinks, vcmfb |
-| XM29, XM30 | As XM17 with l=l_cmfb, 5.5 uA each at balance | As XM17 with l=l_cmfb, 5 uA each at balance | CMFB sinks, range +/-5.5 uA (core 1) and +/-5 uA (core 2) |
-| XM5 to XM8 | nmos w=44 l=0.5 nf=12 | nmos w=54 l=0.5 nf=14 | Signal cascodes on gc, 2 um a uA of the tt drain current |
-| XMR1 | nmos w=0.5 l=4.63 | nmos w=0.5 l=4.27 | Replica triode device, gate at vcm |
-| XMR2 | nmos w=3.667 l=0.5, one finger of XM5 | nmos w=3.857 l=0.5 | Replica cascode |
+| XM29, XM30 | As XM17 with l=l_cmfb, 3 uA each at balance | As XM17 with l=l_cmfb, 4 uA each at balance | CMFB sinks, range +/-3 uA (core 1) and +/-4 uA (core 2) |
+| XM5 to XM8 | nmos w=38 l=0.5 nf=10 | nmos w=48 l=0.5 nf=12 | Signal cascodes on gc, 2 um a uA of the tt drain current |
+| XMR1 | nmos w=0.5 l=3.24 | nmos w=0.5 l=3.06 | Replica triode device, gate at vcm |
+| XMR2 | nmos w=3.8 l=0.5, one finger of XM5 | nmos w=4 l=0.5 | Replica cascode |
 | XMR3 | nmos w=1 l=1 | The same | Replica load, a follower from vdd |
 | XRG | rpoly w=0.69 l=240.7 (759 kohm) | The same | Gate line resistor |
 | XCG | mim w=l=25 (1.27 pF) | The same | Gate line capacitor to vss |
-| XM9, XM10, XM13, XM14 | pmos w=25.8 l=2 nf=14 | pmos w=30.6 l=2 nf=16 | Simple mirrors, 1.5 times as wide as the output's saturation in the window needs |
+| XM9, XM10, XM13, XM14 | pmos_lvt w=20.7 l=2 nf=12 | pmos_lvt w=26.4 l=2 nf=14 | Simple mirrors, 1.5 times as wide as the output's saturation in the window needs |
 
 The gate line's pole sits at 165 kHz at tt and at most 250 kHz at ff_low/125 C/1.62 V, where
 its R C is least, with R over temperature. The replica's XMR1 has the summed W/L of its drain's
@@ -248,14 +252,35 @@ is that share of theirs.
 
 The sizing checks each CMFB range against four standard deviations of the common-mode current
 that mismatch leaves at the outputs (20 mismatch samples at tt and the tuned Vc, scaled to the
-worst-case drain current), and sets it to 1.25 times that need: core 1 needs 4.87 uA and core 2
-4.26 uA. By the sizing's triode law, one drain carries 21.3 uA in core 1 and 26.9 uA in core 2
-at tt with Vc = 0.18 V, and 47.2 uA and 59.5 uA at ff_low, -40 C, 1.98 V near vc_max. Each
-mirror carries that current plus the fixed sink.
+worst-case drain current), and sets it to 1.25 times that need. The check of the sized cores
+reads a need of 2.57 uA in core 1 and 3.09 uA in core 2, within their ranges of 3 and 4 uA. By
+the sizing's triode law, one drain carries 18.5 uA in core 1 and 23.5 uA in core 2 at tt with
+Vc = 0.15 V, and 39.9 uA and 50.6 uA at ff_low, -40 C, 1.98 V near vc_max. Each mirror carries
+that current plus the fixed sink.
 
-Where the mirrors' diodes leave XM5 and XM6 no vds, near vc_max at -40 C and 1.62 V (a1 reads
-about 0.27 V there), d1 and d2 sag below Vc and Gm falls on their side, while the replica and
-d3 and d4 stay at Vc; fc at vc_max still reads 5.8 MHz or more at those points.
+The mirrors are low-threshold devices (pmos_lvt, sky130_fd_pr__pfet_01v8_lvt on SKY130)
+because a standard pmos diode takes too much of a 1.62 V supply at -40 C. The tune bench judges
+the reach rows only where H1's output common mode lies inside the small-signal common-mode
+window, so the common mode must stay near vcm at both ends of the Vc range. With pfet_01v8
+mirrors, the sizing's check of H1 at vc_min and vc_max at all 27 points found the output common
+mode 240 mV below vcm at vc_max at ff_low/-40 C/1.62 V (0.840 V against 1.08 V), 107 mV below
+at tt/-40 C/1.62 V and 72 mV below at ss_high/-40 C/1.62 V. An operating point at the first of
+these read the mirror diode's |Vth| at 1.10 V and its vsg at 1.345 V. The node a1 of core 2
+then sat at 0.275 V, which left the cascode XM5 10 mV of vds, d1 sagged to 0.265 V against
+Vc = 0.347 V, and the CMFB sinks of core 2 were cut off. With the same sizes and pmos_lvt
+mirrors, a probe run put the largest common-mode error at either end of the range, over the 27
+points, at 21.5 mV.
+
+At the mirrors' current density the low-threshold device has the larger vdsat (0.308 V at
+tt/27 C, against 0.268 V for pfet_01v8), which lowers the upper edge of the sizing's
+common-mode window with the signal swing to 1.058 V (ff_low/125 C/1.62 V). vcm must sit at
+least 30 mV below that edge, so the sizing settles on vcm = 1.01 V and groups sized at
+Vc = 0.15 V at tt, the largest Vc on its 10 mV step that still fits. The sizing then checks
+the small-signal window on the sized H1. At zero swing the window spans 0.846 to 1.179 V, and
+the largest output common-mode error is 25.4 mV (ff_low/125 C/1.98 V at vc_max), well inside
+the 164 mV and 169 mV that vcm leaves to the lower and upper edges. On the schematic the
+sign-off run reads fc at vc_max at 3.14 MHz at worst (ss_high/125 C/1.98 V, row fc_3mhz_reach)
+and fc at vc_min at 0.686 MHz (ff_low/-40 C/1.62 V, row fc_075mhz_reach).
 
 The mirrors are simple, not cascoded as in gm_cell, because the netlists are kit-neutral and
 the same topology must fit SG13G2 at 1.08 V and 125 C. A probe run on SG13G2 found that the
@@ -272,7 +297,7 @@ with a swing of about 1 V, which no AC run shows: the outputs carry little capac
 ground, because C is floating across each node, and the vcmfb pole falls inside the loop's
 bandwidth. With them a common-mode kick settles within 1 us at all five sizing points of the
 first sizing. For the differential signal vcmfb is quiet, so each capacitor adds its value to C
-of one side; the sizing measures each core's capacitance at its outputs (251 fF a side in core
+of one side; the sizing measures each core's capacitance at its outputs (244 fF a side in core
 2, the CMFB's capacitors among it) and takes it off the MIM halves.
 
 ## resonator_h1
@@ -325,7 +350,7 @@ You must source one 2 uA reference into ibias. The pin is the ibias net of both 
 two reference diodes XM31 split it, 1 uA each, and every bias of both cores is mirrored from
 it. The split relies on the matching of the two diodes.
 
-The sized values below are from the sizing of this commit, written by `python -m
+The sized values below are from the sizing of the present sources, written by `python -m
 betweenkitsgmc.sizing --kit sky130` to build/sizing/sky130.json (h1["design"]). The same
 command writes the .param include build/sizing/sky130.param.sp, whose names are given for the
 benches.
@@ -333,22 +358,25 @@ benches.
 | Quantity | Value | Bench parameter |
 |----------|-------|-----------------|
 | C a side of each node (impedance level k = 2.375) | 2.375 pF | h1_c_pf |
-| MIM half, node 1 and node 2 | 525 and 523 fF (w=l=16.09 and 16.04 um), with Cg 27 and 34 fF and the cores' 246 and 251 fF | |
+| MIM half, node 1 and node 2 | 528 and 524 fF (w=l=16.12 and 16.07 um), with Cg 25 and 34 fF and the cores' 238 and 244 fF | |
 | R1, R2 | 774 kohm each (w=0.69 l=245.5 um), 2/R = 2.58 uS of G1 = G2 = 17.2 uS | |
-| vcm | 1.08 V | h1_vcm |
-| Vc range | 0.0299 to 0.347 V | h1_vc_min, h1_vc_max |
-| Vc tuned for 3.0 MHz at tt, by the sizing's model | 0.182 V | h1_vc_tt |
-| Q_sized | 1.321 | h1_q_sized |
+| vcm | 1.01 V | h1_vcm |
+| Small-signal common-mode window at zero swing | 0.846 to 1.179 V | h1_win_lo, h1_win_hi |
+| Vc range | 0.0247 to 0.282 V | h1_vc_min, h1_vc_max |
+| Vc tuned for 3.0 MHz at tt, by the sizing's model | 0.151 V | h1_vc_tt |
+| Q_sized | 1.273 | h1_q_sized |
+| Gain at the tuned point, tt | 7.42 dB | h1_gain_sized_db |
 
 Within the Vc range, by the sizing's model, every one of the 27 points can be tuned from
 0.75 to 3.0 MHz. Q_sized includes each core's x and mirror pole; the damping alone gives 1.30.
 
 The sizing also writes a current ledger and a noise ledger (h1["ledgers"]), from schematic runs
 of both cores with their outputs held at vcm, at six points. They put the supply current of H1
-at 351 uA at tt at vc_max and at 449 uA at worst (ff_low, -40 C, 1.98 V at vc_max), against the
-500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is 41.9 uV rms
-at tt and 53.7 uV rms at worst (ff_low, 125 C, 1.98 V), against the 60 uV of the noise_3mhz
-row.
+at 303 uA at tt at vc_max and at 384 uA at worst (ff_low, -40 C, 1.98 V at vc_max), a margin of
+23.1 % on the 500 uA of the supply_current row. The input-referred noise from 2.9 to 3.1 MHz is
+37.2 uV rms at tt and 47.8 uV rms at worst (ff_low, 125 C, 1.98 V), a margin of 20.3 % on the
+60 uV of the noise_3mhz row. The sign-off run on the schematic reads 381 uA and 48.6 uV at the
+same worst points.
 
 booster, gm_core1, gm_core2 and resonator_h1 have no layout yet. `make netlists` binds them to
 the kit, taking the `{name}` sizes from build/sizing/sky130.json, or you can bind one cell with

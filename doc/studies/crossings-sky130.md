@@ -1,66 +1,136 @@
 # Corner crossings on SKY130
 
-The specification's corners push the process and the passives the same way: ss with high R
-and C, ff with low R and C. The kit also allows the process and the passives to move apart, and
-H1 depends on both, the Gm on the process and fc on C and, at vc_min, on R1 and R2. This study
-tunes H1 at the two crossings that push them apart, ss with low R and C and ff with high R and
-C, at each of the nine combinations of -40, 27 and 125 C with 1.62, 1.8 and 1.98 V.
+H1 depends on both the process and the passives. Gm follows the process, fc follows C, and at
+vc_min it also follows R1 and R2. The specification's corners push the process and the passives
+the same way (ss with high R and C, ff with low R and C), but the kit also allows them to move
+apart. This study tunes H1 at the two crossings that push them apart, ss with low R and C
+(ss_low) and ff with high R and C (ff_high), at each of the nine combinations of -40, 27 and
+125 C with 1.62, 1.8 and 1.98 V.
 
-## How it was run
+Sign-off's corner decks use the kit's combined library, and under ngspice 45 its res_xhigh_po
+does not follow temperature because the tc1 and tc2 of the model card are not applied. The study
+therefore draws R1 and R2 longer or shorter at each temperature by the factor R(T) / R(27 C) =
+1 + tc1 dT + tc2 dT^2, with tc1 = -1.47e-3 /K and tc2 = 2.7e-6 /K^2 from the kit's ngspice library
+(sky130_fd_pr__res_xhigh_po__base), as the sizing carries them. A strip's resistance follows its
+length, and its ends are about 0.1 % of a 245 um strip, so scaling l_r1 and l_r2 scales R1 and
+R2.
 
-    python doc/studies/crossings_sky130.py
+| temp (C) | R(T) / R(27 C) | l_r1, l_r2 (um) |
+|---|---|---|
+| -40 | 1.1106 | 272.633 |
+| 27 | 1.0000 | 245.48 |
+| 125 | 0.8819 | 216.482 |
 
-The script runs the bench tune (benches/tune.sp with its post script benches/polefit.py) through
-`betweenkitsgmc.benchrun.run_bench`, which builds each deck as sign-off does, on
-build/netlist/sky130/resonator_h1.spice and build/sizing/sky130.param.sp as `make` left them
-for the commit that holds this file. The models are the kit's combined library, with
-corners/ss.spice or corners/ff.spice and rescap/res_low__cap_low.spice or
-rescap/res_high__cap_high.spice. It ran once, outside CI, in 3 min 4 s on this machine, and it
-is not part of CI. The figures below are its output, on the schematic.
+Only R1 and R2 are scaled. The other poly resistors of H1 (RG and R8) stay as drawn and flat
+over temperature, as in sign-off.
 
-## Results
+## How to run it
 
-| crossing | temp (C) | vdd (V) | Vc tuned (V) | fc at vc_max (MHz) | fc at vc_min (MHz) | Q error (%) | noise (uV) | current, largest (uA) | out_cm_v (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_low | -40 | 1.62 | 0.1113 | 7.486 | 0.6221 | -3.506 | 65.03 | 341.9 | 1.075 |
-| ss_low | -40 | 1.8 | 0.1111 | 8.398 | 0.6188 | -2.8 | 65.12 | 357.2 | 1.078 |
-| ss_low | -40 | 1.98 | 0.111 | 8.419 | 0.6163 | -2.436 | 65.02 | 359.3 | 1.079 |
-| ss_low | 27 | 1.62 | 0.1637 | 5.962 | 0.5205 | -3.22 | 64.94 | 331.3 | 1.076 |
-| ss_low | 27 | 1.8 | 0.1636 | 6.093 | 0.5131 | -2.159 | 65 | 334.1 | 1.078 |
-| ss_low | 27 | 1.98 | 0.1636 | 6.101 | 0.5107 | -1.671 | 64.97 | 335.7 | 1.079 |
-| ss_low | 125 | 1.62 | 0.2547 | 4.063 | 0.5513 | -3.904 | 65.7 | 306.8 | 1.077 |
-| ss_low | 125 | 1.8 | 0.2549 | 4.063 | 0.533 | -2.305 | 65.83 | 308.6 | 1.079 |
-| ss_low | 125 | 1.98 | 0.2549 | 4.065 | 0.5206 | -1.621 | 65.89 | 309.8 | 1.08 |
-| ff_high | -40 | 1.62 | 0.1214 | 7.062 | 0.5034 | 2.335 | 62.41 | 419.7 | 1.074 |
-| ff_high | -40 | 1.8 | 0.1212 | 8.11 | 0.5018 | 3.288 | 62.45 | 444.3 | 1.077 |
-| ff_high | -40 | 1.98 | 0.1211 | 8.127 | 0.5008 | 3.749 | 62.34 | 446.7 | 1.078 |
-| ff_high | 27 | 1.62 | 0.1781 | 5.512 | 0.3802 | 3.121 | 61.28 | 399.9 | 1.075 |
-| ff_high | 27 | 1.8 | 0.178 | 5.736 | 0.3778 | 4.517 | 61.32 | 403 | 1.077 |
-| ff_high | 27 | 1.98 | 0.178 | 5.742 | 0.3765 | 5.14 | 61.29 | 404.8 | 1.079 |
-| ff_high | 125 | 1.62 | 0.2773 | 3.767 | 0.3064 | 2.364 | 60.79 | 358.8 | 1.076 |
-| ff_high | 125 | 1.8 | 0.2775 | 3.766 | 0.3009 | 4.466 | 60.93 | 361 | 1.078 |
-| ff_high | 125 | 1.98 | 0.2775 | 3.767 | 0.2992 | 5.346 | 61 | 362.4 | 1.079 |
+From the root of the checkout, with build/sizing/sky130.json and build/sizing/sky130.param.sp
+in place:
 
-Every run tuned to 3.0 MHz inside the Vc range, since each printed q_err_pct under its row
-name. Against the rows of the specification:
+    taskset -c 4,5 build/venv/bin/python doc/studies/crossings_sky130.py
+    taskset -c 4,5 build/venv/bin/python doc/studies/crossings_sky130.py --flat-r
 
-| row | limit | worst at the crossings | where |
-|---|---|---|---|
-| fc_3mhz_reach | at least 3.0 MHz | 3.77 MHz | ff_high, 125 C |
-| fc_075mhz_reach | at most 0.75 MHz | 0.622 MHz | ss_low, -40 C, 1.62 V |
-| q_3mhz | -20 to +20 % | -3.9 and +5.3 % | ss_low, 125 C, 1.62 V and ff_high, 125 C, 1.98 V |
-| noise_3mhz | at most 60 uV | 65.9 uV (every run over 60 uV) | ss_low, 125 C, 1.98 V |
-| supply_current | at most 500 uA | 447 uA | ff_high, -40 C, 1.98 V |
+The first command scales R1 and R2 with temperature, and `--flat-r` keeps them as sized. Each
+run binds its own resonator_h1 from the sizing's parameters with l_r1 and l_r2 set, writes it
+into its folder under build/studies/crossings/scaled_r/ (or flat_r/), and runs the tune
+testbench (benches/tune.sp with its post script benches/polefit.py) through
+`betweenkitsgmc.benchrun.run_bench`, which builds the deck as sign-off does. The sizing's .param
+include is copied once into the same folder. The models are the kit's combined library with
+corners/ss.spice and rescap/res_low__cap_low.spice for ss_low, or corners/ff.spice and
+rescap/res_high__cap_high.spice for ff_high. The script runs two decks at a time, each ngspice
+on one thread, reports each run as it finishes and prints the table at the end. A run that
+fails keeps its row, with the error in place of the figures.
 
-H1 keeps working at both crossings, and every row but noise_3mhz holds there with about the
-margins of the specification's own corners. The slowest reach, fc at vc_max, stays at
-ss_high/125 C/1.62 V (3.14 MHz in the sign-off run), because low C at ss_low raises fc. The
-fastest fc at vc_min stays at ff_low/-40 C/1.62 V (0.700 MHz), because high C at ff_high lowers
-it.
+Both forms were run once, outside CI, on commit d83b8fc with the working-tree changes of the
+reach window, the gain row and the low-threshold mirrors. On this machine the R-scaled run took
+59 s and the flat-R run 60 s of wall time, pinned to two cores while other simulations used the
+rest. The study is not part of CI. Every figure below is from these two runs, on the schematic.
 
-noise_3mhz misses at every crossing, from 60.8 to 65.9 uV. With low C (ss_low) the noise rises
-to about 65 uV from the 49 to 51 uV of ss_high, since every noise current is referred through a
-Gm that is tuned down with C. This is the same row that misses at tt and ff_low, and it stays
-open in signoff/pending with the crossings named there. No crossing case was added as a row of
-the project's own configuration, because no row other than noise missed. HD3 was not run at the
+## Results with R1 and R2 over temperature
+
+| crossing | temp (C) | vdd (V) | Vc tuned (V) | fc at vc_max (MHz) | fc at vc_min (MHz) | Q error (%) | noise (uV) | current, largest (uA) | gain error (%) | out CM, tuned (V) | out CM at vc_max (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low | -40 | 1.62 | 0.1018 | 8.697 | 0.5916 | -1.568 | 36.07 | 276.2 | -1.35 | 1 | 0.9989 |
+| ss_low | -40 | 1.8 | 0.1024 | 8.78 | 0.5831 | -0.3468 | 36.36 | 282.7 | 0.2847 | 1.009 | 1.007 |
+| ss_low | -40 | 1.98 | 0.103 | 8.837 | 0.577 | 0.04119 | 36.61 | 288 | 0.9603 | 1.015 | 1.014 |
+| ss_low | 27 | 1.62 | 0.1428 | 6.286 | 0.4762 | -0.7265 | 39.27 | 257.9 | -2.012 | 1.005 | 1.002 |
+| ss_low | 27 | 1.8 | 0.1438 | 6.281 | 0.468 | 1.267 | 39.53 | 262.9 | 0.4743 | 1.013 | 1.011 |
+| ss_low | 27 | 1.98 | 0.1444 | 6.277 | 0.4649 | 1.926 | 39.73 | 266.9 | 1.447 | 1.019 | 1.017 |
+| ss_low | 125 | 1.62 | 0.2111 | 4.127 | 0.4914 | -2.291 | 44.16 | 234.1 | -5.765 | 1.012 | 1.008 |
+| ss_low | 125 | 1.8 | 0.2133 | 4.085 | 0.4788 | 1.345 | 44.36 | 238 | -1.375 | 1.02 | 1.018 |
+| ss_low | 125 | 1.98 | 0.2147 | 4.064 | 0.473 | 2.542 | 44.52 | 241.1 | 0.2762 | 1.026 | 1.025 |
+| ff_high | -40 | 1.62 | 0.1112 | 8.284 | 0.485 | 1.005 | 33.42 | 364.3 | -2.764 | 0.9994 | 0.9963 |
+| ff_high | -40 | 1.8 | 0.1122 | 8.306 | 0.4752 | 2.964 | 33.7 | 373.9 | -0.3495 | 1.01 | 1.007 |
+| ff_high | -40 | 1.98 | 0.113 | 8.317 | 0.4686 | 3.573 | 33.92 | 381.3 | 0.5957 | 1.018 | 1.015 |
+| ff_high | 27 | 1.62 | 0.1564 | 5.773 | 0.3597 | 2.03 | 36.09 | 327.9 | -3.136 | 1.005 | 1 |
+| ff_high | 27 | 1.8 | 0.1579 | 5.741 | 0.3515 | 5.344 | 36.35 | 335.2 | 0.6648 | 1.015 | 1.012 |
+| ff_high | 27 | 1.98 | 0.1588 | 5.722 | 0.347 | 6.388 | 36.55 | 340.6 | 2.043 | 1.023 | 1.021 |
+| ff_high | 125 | 1.62 | 0.2326 | 3.717 | 0.2992 | -1.723 | 40.28 | 289.2 | -8.497 | 1.017 | 1.011 |
+| ff_high | 125 | 1.8 | 0.2361 | 3.662 | 0.2895 | 4.581 | 40.51 | 295.2 | -1.437 | 1.028 | 1.025 |
+| ff_high | 125 | 1.98 | 0.2379 | 3.632 | 0.2861 | 6.617 | 40.69 | 299.5 | 1.065 | 1.036 | 1.035 |
+
+Every run tuned to 3.0 MHz inside the Vc range, since each printed q_err_pct and
+h1_gain_err_pct under their row names and none printed q_err_untuned_pct. The output common mode
+lay inside its small-signal window (0.846 to 1.179 V in the sizing) at both vc_min and vc_max in
+every run, so both reach figures count everywhere.
+
+## Results with R1 and R2 as sized
+
+At 27 C the flat-R run is the R-scaled run, and it printed the same figures. At -40 and 125 C
+it differs as follows. The supply current and the output common mode agree with the R-scaled
+run to within 0.1 uA and 0.1 mV and are left out.
+
+| crossing | temp (C) | vdd (V) | Vc tuned (V) | fc at vc_max (MHz) | fc at vc_min (MHz) | Q error (%) | noise (uV) | gain error (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss_low | -40 | 1.62 | 0.1014 | 8.71 | 0.6119 | -3.132 | 36.13 | -3.058 |
+| ss_low | -40 | 1.8 | 0.1021 | 8.794 | 0.603 | -1.956 | 36.42 | -1.471 |
+| ss_low | -40 | 1.98 | 0.1026 | 8.85 | 0.5973 | -1.585 | 36.67 | -0.8169 |
+| ss_low | 125 | 1.62 | 0.2122 | 4.111 | 0.426 | -0.1435 | 44.07 | -3.49 |
+| ss_low | 125 | 1.8 | 0.2145 | 4.069 | 0.4151 | 3.686 | 44.28 | 1.097 |
+| ss_low | 125 | 1.98 | 0.2157 | 4.049 | 0.4114 | 4.945 | 44.44 | 2.814 |
+| ff_high | -40 | 1.62 | 0.111 | 8.293 | 0.4955 | 0.04543 | 33.46 | -3.757 |
+| ff_high | -40 | 1.8 | 0.112 | 8.315 | 0.4857 | 1.961 | 33.73 | -1.386 |
+| ff_high | -40 | 1.98 | 0.1127 | 8.326 | 0.4789 | 2.556 | 33.95 | -0.4571 |
+| ff_high | 125 | 1.62 | 0.2333 | 3.707 | 0.2764 | -0.4899 | 40.23 | -7.245 |
+| ff_high | 125 | 1.8 | 0.2368 | 3.651 | 0.2673 | 6.008 | 40.48 | -0.001445 |
+| ff_high | 125 | 1.98 | 0.2386 | 3.622 | 0.264 | 8.111 | 40.66 | 2.567 |
+
+Every flat-R run also tuned, with the output common mode inside its window at vc_min and vc_max.
+
+## Worst values against the rows
+
+A point is named crossing/temperature/supply.
+
+| row | limit | worst, R scaled | where | worst, R flat | where |
+|---|---|---|---|---|---|
+| fc_3mhz_reach | at least 3.0 MHz | 3.632 MHz | ff_high/125/1.98 | 3.622 MHz | ff_high/125/1.98 |
+| fc_075mhz_reach | at most 0.75 MHz | 0.5916 MHz | ss_low/-40/1.62 | 0.6119 MHz | ss_low/-40/1.62 |
+| q_3mhz, low end | at least -20 % | -2.291 % | ss_low/125/1.62 | -3.132 % | ss_low/-40/1.62 |
+| q_3mhz, high end | at most +20 % | +6.617 % | ff_high/125/1.98 | +8.111 % | ff_high/125/1.98 |
+| noise_3mhz | at most 60 uV | 44.52 uV | ss_low/125/1.98 | 44.44 uV | ss_low/125/1.98 |
+| supply_current | at most 500 uA | 381.3 uA | ff_high/-40/1.98 | 381.3 uA | ff_high/-40/1.98 |
+| h1_gain, low end | at least -20 % | -8.497 % | ff_high/125/1.62 | -7.245 % | ff_high/125/1.62 |
+| h1_gain, high end | at most +20 % | +2.043 % | ff_high/27/1.98 | +2.814 % | ss_low/125/1.98 |
+
+No run voided, and no row misses at either crossing in either form.
+
+## What it shows
+
+H1 tunes at both crossings over the whole temperature and supply range, and every locked row
+and the gain row hold with margin. The slowest reach at vc_max is ff_high at 125 C and 1.98 V
+(3.63 MHz against the 3.0 MHz limit), and the highest fc at vc_min is ss_low at -40 C and
+1.62 V (0.59 MHz against 0.75 MHz). The input noise stays between 33 and 45 uV, well under
+60 uV, and the largest supply current is 381 uA.
+
+Scaling R1 and R2 moves mainly the figures that the resistors set. fc at vc_min falls by 2 to
+3 % at -40 C and rises by 8 % (ff_high) to 15 % (ss_low) at 125 C. The Q error moves by +1.0 to
++1.6 points at -40 C and by -1.2 to -2.4 points at 125 C, and the gain error by +1.0 to +1.8
+and -1.3 to -2.5 points. fc at vc_max changes by less than 0.5 %, the noise by less than 0.1 uV
+and the supply current by at most 0.1 uA. Note that the resistors raise fc at vc_min only at
+125 C and lower it at -40 C, where it is highest, so the flat-R run is the more pessimistic one
+for fc_075mhz_reach and for the high end of q_3mhz. R scaling makes two worst values worse. The
+noise rises by 0.08 uV, and the low end of the gain row at ff_high/125/1.62 falls from -7.2 to
+-8.5 %, which still leaves more than 11 points to the -20 % limit. HD3 was not run at the
 crossings.
