@@ -76,6 +76,23 @@ settle_h1 opens with its title" beside a copy of ../shared, with an empty HOME, 
 takes them from there. The sign-off run's spec check took 81 to 85 s on the development machine's
 eight cores in the runs of this change.
 
+The fifth set was run on 2026-12-22 on the same AMD EPYC, with the reach judged in the
+small-signal window, the gain row and the low-threshold mirrors, from commit "Reach judged in
+the small-signal window, a gain row, R1 and R2 over temperature in a stand-in run; low-threshold
+mirrors, since the window check found the output common mode 240 mV low at vc_max at -40 C and
+1.62 V". The steps were timed with farm-bench pinned to cores 2 and 3 while the `.ci/run` below
+ran on cores 0 and 1.
+
+| step | what runs | wall time (median) |
+|---|---|---|
+| `python -m betweenkitsgmc.sizing --kit sky130` | the fourth set's sizing with H1's common-mode runs at vc_min and vc_max at 27 points; the run cache was kept, but the new mirrors change every deck of the cores and of the device measurements, so nearly every run was simulated; not pinned, while other runs used the machine | 540 s (one run) |
+| `signoff sim signoff/modulator-sky130.toml tune --corner tt --schematic` | bench tune at the 9 points of tt | 22.7 s |
+| `pytest tests/test_cmfb_fault.py tests/test_mutants.py tests/test_h1_rtemp.py` | tune and hd3 at three corners on the CMFB fault, tune at three corners on each of the two mutants, tune at three points with R1 and R2 scaled | 71.6 s |
+| `bash .ci/run` | a cold sizing inside `make test` (391 tests, 742 s), then `make` with the sign-off run (its spec check 248 s) | 1069 s (one run) |
+
+The whole `.ci/run` is one run on a clean clone of that commit beside a copy of ../shared, with
+an empty HOME, pinned to cores 0 and 1. It ends at 18 minutes, inside the 60-minute limit.
+
 What is not in this ledger yet: the two CMFB fault entries (tune and hd3 at 27 points each,
 about 54 more runs), the ring fault, the extraction of H1, the primitives' benches and the
 quantizer's (architecture section 13). They are timed here when they land.
