@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from betweenkitsgmc import benchrun, corners, h1, sizing
+from betweenkitsgmc import benchrun, corners, h1
 from betweenkitsgmc.kits import get_kit
 from betweenkitsgmc.ledger import KIT_SKY130_TT, gm_ekv
 from betweenkitsgmc.ledger_h1 import NOISE_SPAN, leaf_totals
@@ -41,15 +41,18 @@ def work(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def params(sizing_data, work):
-    path = work / "sky130.param.sp"
-    path.write_text("* sizing parameters\n" + "\n".join(sizing.param_lines(sizing_data)) + "\n")
-    return path
+def bound(bind_h1, work):
+    return bind_h1(work)
 
 
 @pytest.fixture(scope="module")
-def resonator(design, work):
-    return load("resonator_h1", KIT, design["params"]).write(work / "resonator_h1.spice")
+def resonator(bound):
+    return bound[0]
+
+
+@pytest.fixture(scope="module")
+def params(bound):
+    return bound[1]
 
 
 def resonator_body(design, vc):
@@ -69,13 +72,6 @@ def resonator_body(design, vc):
 def run(point, title, body, control, includes, work):
     print(f"\nrunning {title} at {point}")
     return corners.run(KIT, point, title, body, control, includes=includes, cache_dir=work / "runs")
-
-
-def bench(name, point, includes, work, post=None):
-    """A bench of benches/ run as signoff runs it, at a sizing point."""
-    print(f"\nrunning benches/{name}.sp at {point}")
-    return benchrun.run_bench(ROOT / "benches" / f"{name}.sp", corners.header(KIT, point), includes,
-                              work / f"{name}_{point.replace('/', '_')}", post=post)
 
 
 def report(name, value):
@@ -203,9 +199,9 @@ def test_gm_law_with_x_against_the_core_bench(design, params, resonator, work, p
 
 
 @pytest.mark.parametrize("point", ["ff_low/-40/1.1", "ff_low/125/1.1", "ff_low/125/0.9"])
-def test_drains_at_vc_min(design, params, resonator, work, point):
+def test_drains_at_vc_min(design, params, resonator, work, point, run_h1_bench):
     # design review Q2: the replica and the four signal drains of each core against Vc at vc_min
-    figs = bench("replica_loop", point, [resonator, params], work)
+    figs = run_h1_bench("replica_loop", point, [resonator, params], work / f"replica_loop_{point.replace('/', '_')}")
     vc = figs["vc_min_v"]
     report("vc_min_v", vc)
     for core in (1, 2):
@@ -225,11 +221,11 @@ def test_drains_at_vc_min(design, params, resonator, work, point):
             assert figs[f"core{core}_{drain}_vcmin_mv"] == pytest.approx(sized, abs=0.3)
 
 
-def test_replica_loop_crossover_by_hand(design, params, resonator, work, sizing_data):
+def test_replica_loop_crossover_by_hand(design, params, resonator, work, sizing_data, run_h1_bench):
     # the loop crosses near gm of one booster input device over its Miller capacitance, times
     # the replica cascode's gain from gate to source, gm / (gm + gmbs + gds + the drain's gds),
     # that is 1 / (n (1 + x)) with n the nmos slope factor
-    figs = bench("replica_loop", corners.TT, [resonator, params], work)
+    figs = run_h1_bench("replica_loop", corners.TT, [resonator, params], work / "replica_loop_tt")
     mim = sizing_data["h1"]["measured"][corners.TT]["mim_fF_per_um2"] * 1e-15
     cc = mim * 15 * 15
     gm1 = gm_ekv(design["cores"]["1"]["booster_tail_uA"] * 1e-6 / 2, 48.0, 1.0, "pmos", 27.0,
@@ -340,8 +336,8 @@ def ac_response(design, vc, point, resonator, work):
 
 
 @pytest.fixture(scope="module")
-def tune_tt(params, resonator, work, bench_posts):
-    return bench("tune", corners.TT, [resonator, params], work, post=bench_posts["tune"])
+def tune_tt(params, resonator, work, run_h1_bench):
+    return run_h1_bench("tune", corners.TT, [resonator, params], work / "tune_tt")
 
 
 def test_q_sized_against_the_tune_bench_at_tt(design, tune_tt):
@@ -358,12 +354,12 @@ def test_q_sized_against_the_tune_bench_at_tt(design, tune_tt):
 
 
 @pytest.mark.parametrize("where", ["vc_max", "vc_min"])
-def test_both_reach_figures_printed_where_each_binds(design, params, resonator, work, bench_posts,
+def test_both_reach_figures_printed_where_each_binds(design, params, resonator, work, run_h1_bench,
                                                      where):
     # design review Q1: the healthy H1 at ss_high/125 C/1.62 V, where fc at vc_max is lowest,
     # and at the point where the sizing finds fc at vc_min highest
     point = corners.SS_HOT if where == "vc_max" else design["vc_range"]["vc_min_binds"].split()[0]
-    figs = bench("tune", point, [resonator, params], work, post=bench_posts["tune"])
+    figs = run_h1_bench("tune", point, [resonator, params], work / f"tune_{point.replace('/', '_')}")
     for name in ("out_cm_vcmin_v", "out_cm_vcmax_v", "win_lo_v", "win_hi_v", "fc_vcmax_mhz",
                  "fc_vcmin_mhz"):
         report(name, figs.get(name, float("nan")))
