@@ -4,9 +4,9 @@ PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 KITS    := sky130
-CELLS_sky130 := opamp gm_cell
+CELLS_sky130 := opamp gm_cell gm_core1 gm_core2 cap_c1 cap_c2 res_r1 res_r2
 # cells with a schematic and no layout yet
-SCHEMATICS_sky130 := booster gm_core1 gm_core2 resonator_h1
+SCHEMATICS_sky130 := booster resonator_h1
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 export PDK_ROOT ?= /opt/pdk
 

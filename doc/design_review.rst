@@ -202,6 +202,14 @@ datasheet or report figure is affected.
        against it (1.322, 3.9 % above), and ``test_polefit_against_eq_4_15`` holds the fit's Q to
        eq. 4.15 with the mirror poles within 5 %. On the schematic q_3mhz is met at the 27 points
        (-7.4 to +13.7 %). The row waits for the layout: ``modulator-sky130:spec:q_3mhz``.
+       The cores are laid out and extracted (``signoff run signoff/modulator-sky130.toml`` of
+       the commit that lays them out). On the extracted cores the bench gmcore gives every
+       group's Gm at tt within 0.05 % of the schematic's (Gm1 20.95 uA/V, Gm3 69.93 uA/V), so the
+       degeneration 1 / (1 + x) that Q_sized holds is unchanged by the layout; x itself is not
+       printed by any bench and stays the sizing's figure. The bench replicaloop reads the
+       replica loop's phase margin at 57.8 deg at least (core 1 at vc_max, ff_low/125 C),
+       against 66.6 deg on the schematic, and every signal drain within 1.16 mV of Vc at vc_min
+       over the nine points of the bench (core 2's d3 at ss_high/125 C).
    * - R3
      - The CMFB's correction range does not scale with the drain current. Core 1 at k = 2 has
        a range of 1.0 sigma of the mismatch between mirrored and direct currents, the chance
@@ -330,8 +338,11 @@ datasheet or report figure is affected.
        RC's MIM over core devices where no m3 or m4 track runs.
      - Each core keeps one booster, the replica devices (XMR1 w=0.5 l=3.06 to 3.24, XMR2 one
        cascode finger, XMR3 w=1 l=1) and the gate line's RC: a 0.69 x 240.7 um poly strip and
-       a 25 x 25 um MIM. The cores are not laid out yet, so no area is measured; the row waits
-       for the layout: ``modulator-sky130:spec:area``.
+       a 25 x 25 um MIM. Laid out by the dense generator and clean in DRC and LVS in the sign-off
+       run, core 1 is 8,890 um2 and core 2 10,485 um2, each under the 16,000 um2 budget without
+       the MIM over the devices; with the capacitor and resistor arrays H1 projects to about
+       28,000 um2 (doc/studies/area-sky130.md). H1 itself is not laid out yet, so the row waits:
+       ``modulator-sky130:spec:area``.
    * - Q6
      - The poly resistance does not follow temperature in sign-off runs: the combined
        library's res_xhigh_po body keeps its value at -40 and 125 C, where the kit's ngspice
@@ -471,3 +482,29 @@ and from 53.7 to 47.8 uV at their worst points, and raised x at the tuned Vc fro
 The stretch rows of the cores' own conductance now read up to 17.0 and 21.0 % at ss_high
 against the 15 % aimed at (11 and 14 % at tt), since the cascodes' gain falls with Vc. The
 layout of the cores must draw the low-threshold implant around the mirrors.
+
+Weaknesses found while laying out the cores
+-------------------------------------------
+
+The mirrors are drawn with the low-threshold marker (lvtn over each mirror row, to the row's
+full height), and the cores are clean in DRC and LVS. These findings come from the sign-off run
+of the commit that lays the cores out, and gate nothing.
+
+The replica loop loses about 9 deg of phase margin to the layout: 57.8 deg at least after
+extraction (core 1 at vc_max, ff_low/125 C) against 66.6 deg on the schematic. The crossover
+stays above 2.3 MHz. The extraction is of capacitance only (parasitics = "c"), so the gate
+line's poly strip keeps its drawn resistance and no wire resistance is added.
+
+The cores' own conductance reads 16.9 and 20.9 % of the node's at ss_high after extraction,
+as on the schematic (17.0 and 21.0 %), since the extraction changes no DC figure: every group's
+Gm at tt is within 0.05 % of the schematic's.
+
+gm_cell was rebuilt with the dense generator (11,329 um2, from 16,231 um2). Its two stretch
+rows that missed before still miss: the noise in band reads 63.8 uV at ss_high (63.8 uV with
+the first floorplan, run again here with `signoff sim` on that commit's GDS) and the loop's
+margin above the crossover 2.49 dB at ss_high (2.76 dB before).
+
+A MIM drawn with a full m4 sheet over its plate reads about 4 % high after Magic's extraction,
+which counts m4 over the plate as m4 over m3 (the kit's tech file says so). The MIM template
+therefore draws its top plate's m4 as a single spine, and the routing keeps every m4 riser off
+the whole outline of a MIM.

@@ -28,8 +28,14 @@ def test_track_pitch_holds_width_and_space(metal):
 @pytest.mark.parametrize("name,vm,hm,via", ROUTING)
 def test_routing_grid_pitch_and_via_pads_inside_rails(name, vm, hm, via):
     g = make_grids(KIT)[name]
-    assert coord(g.vgrid, 1) - coord(g.vgrid, 0) == pitch(KIT, vm)
-    assert coord(g.hgrid, 1) - coord(g.hgrid, 0) == pitch(KIT, hm)
+    # m2 on every placement column, m4 on every other; m3 tracks on every other row line, and
+    # r12's lines are the rows' strap lines, where no horizontal m1 is routed
+    vp = pitch(KIT, vm) if vm == "m2" else 2 * KIT.place_pitch_nm
+    hp = KIT.row_pitch_nm if hm == "m1" else pitch(KIT, hm)
+    assert vp >= pitch(KIT, vm) and hp in (KIT.row_pitch_nm, pitch(KIT, hm))
+    assert coord(g.vgrid, 1) - coord(g.vgrid, 0) == vp
+    assert coord(g.hgrid, 1) - coord(g.hgrid, 0) == hp
+    assert coord(g.vgrid, 0) == KIT.place_pitch_nm // 2
     size, lower, upper = via_pad(KIT, via)
     lower_metal, upper_metal = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4")}[via]
     # A via pad across its track is no wider than the track: neighbours keep their spacing.
@@ -43,7 +49,21 @@ def test_placement_pitch_is_contacted_poly_pitch_and_m2_pitch():
     cpp = r["poly.1a"] + 2 * r["licon.11"] + r["licon.1"]
     assert coord(g.vgrid, 1) - coord(g.vgrid, 0) == cpp == 430
     assert pitch(KIT, "m2") == cpp
-    assert coord(g.hgrid, 1) - coord(g.hgrid, 0) == pitch(KIT, "m3")
+    assert 2 * (coord(g.hgrid, 1) - coord(g.hgrid, 0)) == pitch(KIT, "m3")
+
+
+def test_m3_tracks_fall_on_strap_lines_and_m4_on_m2_lines():
+    grids = make_grids(KIT)
+    lines = {coord(grids["r12"].hgrid, k) for k in range(0, 40)}
+    assert {coord(grids["r23"].hgrid, k) for k in range(0, 20)} <= lines
+    m2 = {coord(grids["r23"].vgrid, k) for k in range(0, 40)}
+    assert {coord(grids["r34"].vgrid, k) for k in range(0, 20)} <= m2
+
+
+def test_check_fails_when_m4_does_not_fit_every_other_m2_line():
+    k = copy.deepcopy(KIT)
+    k.track["m4"] = (600, 300)          # 900 nm pitch, over two m2 pitches (860 nm)
+    assert any("m4 pitch" in b for b in check(k))
 
 
 def test_check_passes_on_the_kit():

@@ -169,9 +169,9 @@ def test_sizing_json(tmp_path):
         assert t["w_um"] >= 0.42 and t["l_um"] >= 1.0
         assert t["gm_result_uA_V"] == pytest.approx(t["gm_uA_V"], rel=0.01)
     assert len(d["table_5_3"]) == 5
-    # the parameters are those that the topologies of H1 use, and no other
+    # the parameters are those that the topologies of H1 and its arrays use, and no other
     used = set()
-    for cell in ("gm_core1", "gm_core2", "resonator_h1"):
+    for cell in ("gm_core1", "gm_core2", "resonator_h1", "cap_c1", "cap_c2", "res_r1", "res_r2"):
         used |= topology_params(cell)
     assert set(d["params"]) == used
     inc = (tmp_path / "sky130.param.sp").read_text().splitlines()

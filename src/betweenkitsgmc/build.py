@@ -14,18 +14,38 @@ from .primitives.geom import LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
-CELLS = ("opamp", "gm_cell")
+CELLS = ("opamp", "gm_cell", "gm_core1", "gm_core2", "cap_c1", "cap_c2", "res_r1", "res_r2")
+
+
+def area_lines(info: dict) -> str:
+    """The cell's area and the share of each part: devices, routing, rings and taps, the rest."""
+    total = info["width_um"] * info["height_um"]
+    shares = info["shares"]
+    if not shares:
+        raise LayoutError("the build info has no area shares")
+    if sum(shares.values()) > total * 1.001:
+        raise LayoutError(f"the area shares add up to {sum(shares.values()):.0f} um2, more than "
+                          f"the cell's {total:.0f} um2")
+    rest = total - sum(shares.values())
+    parts = [f"{k} {v:.0f} um2 ({100 * v / total:.1f} %)" for k, v in shares.items()]
+    parts.append(f"unused {rest:.0f} um2 ({100 * rest / total:.1f} %)")
+    return f"area: {total:.0f} um2\nshares: " + "; ".join(parts) + "\n"
 
 
 def build(kit_name: str, cell: str, out: Path = BUILD) -> dict:
     kit = get_kit(kit_name)
     if cell not in CELLS:
         raise LayoutError(f"no generator for cell '{cell}' (cells: {', '.join(CELLS)})")
-    net = nl.load(cell, kit)
+    params = nl.sizing_params(kit.name) if nl.topology_params(cell) else {}
+    net = nl.load(cell, kit, params)
     spice = net.write(out / "netlist" / kit.name / f"{cell}.spice")
     gen = importlib.import_module(f"betweenkitsgmc.cells.{cell}")
-    devices, plan = gen.floorplan(net)
-    design, drawing, labels, info = build_cell(kit, cell, net.top_cell.ports, devices, plan)
+    if hasattr(gen, "layout"):
+        # an array cell draws itself
+        design, drawing, labels, info = gen.layout(kit, net)
+    else:
+        devices, plan = gen.floorplan(net)
+        design, drawing, labels, info = build_cell(kit, cell, net.top_cell.ports, devices, plan)
     gds = out / "gds" / kit.name / f"{cell}.gds"
     line = export(kit, design, cell, str(gds))
     rep = out / "reports" / kit.name / f"{cell}.txt"
@@ -34,8 +54,12 @@ def build(kit_name: str, cell: str, out: Path = BUILD) -> dict:
         f"cell: {cell}\nkit: {kit.name}\n{line}\n"
         f"size: {info['width_um']:.2f} um x {info['height_um']:.2f} um\n"
         f"devices: {info['devices']} (dummies not counted)\n"
-        f"channel tracks: {info['tracks']}; vertical routes: {info['stubs']}\n"
-        f"netlist: {spice.relative_to(out.parent) if spice.is_relative_to(out.parent) else spice}\n")
+        + (f"channel tracks: {info['tracks']}; vertical routes: {info['stubs']}\n"
+           if "tracks" in info else "")
+        + area_lines(info)
+        + "".join(f"{note}\n" for note in info.get("notes", []))
+        + f"netlist: "
+        f"{spice.relative_to(out.parent) if spice.is_relative_to(out.parent) else spice}\n")
     return {"gds": gds, "spice": spice, "report": rep, "exporter": line, **info}
 
 

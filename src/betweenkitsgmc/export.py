@@ -37,9 +37,11 @@ def flatten(design):
                     y0, y1 = sorted([xy[0][1], xy[1][1]])
                     rects.append((el.layer[0], el.layer[1], int(x0), int(y0), int(x1), int(y1)))
         elif isinstance(obj, lo.Rect):
+            # a routed wire holds its centre line; its extensions give the width and the ends
             xy = np.sort(np.asarray(obj.xy), axis=0)
-            rects.append((obj.layer[0], obj.layer[1], int(xy[0][0]), int(xy[0][1]),
-                          int(xy[1][0]), int(xy[1][1])))
+            hx, vx = int(obj.hextension or 0), int(obj.vextension or 0)
+            rects.append((obj.layer[0], obj.layer[1], int(xy[0][0]) - hx, int(xy[0][1]) - vx,
+                          int(xy[1][0]) + hx, int(xy[1][1]) + vx))
         elif isinstance(obj, lo.Text):
             texts.append((obj.layer[0], obj.layer[1], obj.text, int(obj.xy[0]), int(obj.xy[1])))
         elif isinstance(obj, lo.Pin):

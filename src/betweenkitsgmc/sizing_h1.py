@@ -435,6 +435,11 @@ def _even(n: int) -> int:
     return max(2, n + (n % 2))
 
 
+def on_finger_grid(w: float, nf: int) -> float:
+    """w (um) raised to the nearest width whose nf equal fingers lie on the 5 nm grid."""
+    return round(math.ceil(round(w * 200 / nf, 6)) * nf / 200, 4)
+
+
 def mirror_width(i_ua: float, drawn: float) -> float:
     """Drawn width (um) of a PMOS mirror device that carries i_ua at L_MIR."""
     return max(1.0, round(drawn * MIRROR_UM_PER_UA * i_ua, 1))
@@ -745,8 +750,10 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
         i_mir = i_d[n] + w_fix * 1e-6
         w_mir = mirror_width(i_mir * 1e6, drawn)
         p[f"w_fix{n}"], p[f"nf_fix{n}"] = w_fix, int(round(w_fix / 0.5))
+        w_casc = on_finger_grid(w_casc, nf_casc)
         p[f"w_casc{n}"], p[f"nf_casc{n}"] = w_casc, nf_casc
-        p[f"w_mir{n}"], p[f"l_mir{n}"], p[f"nf_mir{n}"] = w_mir, L_MIR, _even(math.ceil(w_mir / 2))
+        nf_mir = _even(math.ceil(w_mir / 2))
+        p[f"w_mir{n}"], p[f"l_mir{n}"], p[f"nf_mir{n}"] = on_finger_grid(w_mir, nf_mir), L_MIR, nf_mir
         # replica: one cascode finger and its triode copy, at the drain's current density
         p[f"w_rcasc{n}"] = round(w_casc / nf_casc, 3)
         p[f"w_rep{n}"], p[f"l_rep{n}"] = size_replica(kit, groups, n, nf_casc, vcm, vc_tt)
@@ -805,6 +812,8 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
             raise SizingH1Error(f"node {n}'s gates and core carry "
                                 f"{(cg[n] + c_own[n]) * 1e15:.0f} fF, more than C")
         p[f"w_c{n}"] = round(math.sqrt(c_mim[n] / meas[cn.TT]["c_f_per_um2"]), 2)
+        # the unit of the node's capacitor array: each half drawn as two units
+        p[f"w_cu{n}"] = round(p[f"w_c{n}"] / math.sqrt(2), 2)
     # the model with the cores' x and own conductance
     model = Model(s_tt.c, model_points(meas, vcm), tables, r_ohm)
     tuned = {q: model.tuned(q) for q in POINTS}
@@ -958,7 +967,8 @@ def set_fixed_sink(p: dict, core: dict, n: int, i_fix_ua: float, drawn: float) -
     p[f"w_fix{n}"], p[f"nf_fix{n}"] = w_fix, int(round(w_fix / 0.5))
     i_mir = core["i_drain_tt_uA"] + w_fix
     w_mir = mirror_width(i_mir, drawn)
-    p[f"w_mir{n}"], p[f"nf_mir{n}"] = w_mir, _even(math.ceil(w_mir / 2))
+    nf_mir = _even(math.ceil(w_mir / 2))
+    p[f"w_mir{n}"], p[f"nf_mir{n}"] = on_finger_grid(w_mir, nf_mir), nf_mir
     core["i_fix_uA"] = w_fix
 
 

@@ -26,15 +26,16 @@ def flat_devices(netlist, cell: str | None = None, prefix: str = "", netmap: dic
     return out
 
 
-def default_plan(devices, rings=(), track_order=(), bands=1) -> Floorplan:
-    """nmos row and pmos row in netlist order, MIMs in their row; `rings` groups come first.
-    A device of any other kind has no row here and fails."""
-    unplaced = sorted({f"{d.name} ({d.kind})" for d in devices if d.kind not in ("nmos", "pmos", "mim")})
+def default_plan(devices, rings=(), bands=1) -> Floorplan:
+    """nmos and resistors in the nmos row, pmos in the pmos row, MIMs in their row, each in netlist
+    order; `rings` groups come first. A device of any other kind has no row here and fails."""
+    rows = {"nmos": "n", "rpoly": "n", "pmos": "p", "pmos_lvt": "p", "mim": "c"}
+    unplaced = sorted({f"{d.name} ({d.kind})" for d in devices if d.kind not in rows})
     if unplaced:
         raise LayoutError("no row of this floorplan takes " + ", ".join(unplaced))
     ringed = {n for g in rings for n in g}
     nmos = [("ring", list(g)) for g in rings]
-    nmos += [d.name for d in devices if d.kind == "nmos" and d.name not in ringed]
-    pmos = [d.name for d in devices if d.kind == "pmos" and d.name not in ringed]
-    mim = [d.name for d in devices if d.kind == "mim"]
-    return Floorplan(nmos=nmos, pmos=pmos, mim=mim, track_order=list(track_order), bands=bands)
+    nmos += [d.name for d in devices if rows[d.kind] == "n" and d.name not in ringed]
+    pmos = [d.name for d in devices if rows[d.kind] == "p" and d.name not in ringed]
+    mim = [d.name for d in devices if rows[d.kind] == "c"]
+    return Floorplan(nmos=nmos, pmos=pmos, mim=mim, bands=bands)

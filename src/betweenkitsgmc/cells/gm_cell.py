@@ -7,10 +7,12 @@ INPUT_PAIR = ("XM1", "XM2", "XM3", "XM4")
 
 # Keep each opamp beside its cascode, so that the loop's high-impedance nets (first-stage
 # output, opamp output, cascode gate) stay short; the first floorplan lost phase margin there.
-def _opamp_band(k: int):
+# The Miller capacitor sits on the side that faces no other band's capacitor across a strip.
+def _opamp_band(k: int, cap_side: str = "p"):
     a = f"XA{k}."
     nmos = [a + "XM3", a + "XM4", a + "XM8", a + "XM6", f"XM{4 + k}"]
-    pmos = [a + "XM1", a + "XM2", a + "XM5", a + "XM7", a + "XC1"]
+    pmos = [a + "XM1", a + "XM2", a + "XM5", a + "XM7"]
+    (pmos if cap_side == "p" else nmos).append(a + "XC1")
     return nmos, pmos
 
 
@@ -22,7 +24,7 @@ def floorplan(netlist):
         raise ValueError(f"gm_cell: the netlist has no input device {', '.join(missing)}")
     bands = [
         _opamp_band(1),
-        _opamp_band(2),
+        _opamp_band(2, cap_side="n"),
         # input devices in a ptap ring of their own
         ([("ring", list(INPUT_PAIR)), "XM19", "XM20", "XM21", "XM22"],
          ["XM9", "XM11", "XM10", "XM12", "XM13", "XM15", "XM14", "XM16"]),

@@ -36,9 +36,14 @@ def make_grids(kit) -> dict:
         vgrid=OneDimGrid(name="px", scope=[0, px], elements=[0]),
         hgrid=OneDimGrid(name="py", scope=[0, py], elements=[0]))
     for name, vm, hm, via in ROUTING:
-        vp, hp = pitch(kit, vm), pitch(kit, hm)
-        gv = OneDimGrid(name=f"{name}_x", scope=[0, vp], elements=[vp // 2])
-        gh = OneDimGrid(name=f"{name}_y", scope=[0, hp], elements=[hp // 2])
+        # m1 straps sit on the row grid and m3 tracks on every other row line, so a vertical m2
+        # route meets both in a via; m4 takes every other m2 line, so that an m3 track reaches it
+        vp = pitch(kit, vm) if vm == "m2" else 2 * px
+        gv = OneDimGrid(name=f"{name}_x", scope=[0, vp], elements=[px // 2])
+        if hm == "m1":
+            gh = OneDimGrid(name=f"{name}_y", scope=[0, py], elements=[0])
+        else:
+            gh = OneDimGrid(name=f"{name}_y", scope=[0, 2 * py], elements=[py])
         tvia = via_template(kit, via)
         out[name] = RoutingGrid(
             name=f"{kit.name}_{name}", vgrid=gv, hgrid=gh,
@@ -79,6 +84,10 @@ def check(kit) -> list:
         bad.append(f"placement x pitch {kit.place_pitch_nm} nm is not the contacted poly pitch {cpp} nm")
     if kit.place_pitch_nm != pitch(kit, "m2"):
         bad.append(f"placement x pitch {kit.place_pitch_nm} nm is not the m2 pitch {pitch(kit, 'm2')} nm")
-    if kit.row_pitch_nm != pitch(kit, "m3"):
-        bad.append(f"placement y pitch {kit.row_pitch_nm} nm is not the m3 pitch {pitch(kit, 'm3')} nm")
+    if 2 * kit.row_pitch_nm != pitch(kit, "m3"):
+        bad.append(f"placement y pitch {kit.row_pitch_nm} nm is not half the m3 pitch "
+                   f"{pitch(kit, 'm3')} nm")
+    if 2 * kit.place_pitch_nm < pitch(kit, "m4"):
+        bad.append(f"two m2 pitches ({2 * kit.place_pitch_nm} nm) are under the m4 pitch "
+                   f"{pitch(kit, 'm4')} nm")
     return bad

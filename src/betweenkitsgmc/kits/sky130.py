@@ -59,11 +59,12 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "lvtn": (125, 44),
     "li_pin": (67, 16), "li_label": (67, 5),
     "m1_pin": (68, 16), "m1_label": (68, 5), "m2_pin": (69, 16), "m2_label": (69, 5),
     "m3_pin": (70, 16), "m3_label": (70, 5), "m4_pin": (71, 16), "m4_label": (71, 5),
     "boundary": (235, 4),
+    "polyres": (66, 13), "urpm": (79, 20),
 }
 
 # Rule values in nm, named by the kit's rule names (SkyWater periodic rules, as the kit's Magic
@@ -104,16 +105,26 @@ RULES = {
     "m4.1": 300, "m4.2": 300, "m4.3": 65, "m4.4a": 240000,
     "nwell.1": 840, "nwell.2a": 1270,
     "nsd.1": 380, "nsd.2": 380, "nsd.5": 125,   # implant width, spacing, enclosure of diff/tap
+    "lvtn.1a": 380, "lvtn.2": 380, "lvtn.4b": 180,   # lvtn width, spacing, enclosure of the gate
     "capm.1": 1000, "capm.2a": 840, "capm.3": 140, "capm.4": 80, "capm.5": 80,
     "capm.8": 100, "capm.11": 1340,
+    "capm.2b": 1200,      # MIM bottom plate (capm grown by capm.3) to another plate or other m3
+    # res_xhigh_po: head contact slot, URPM width, space and enclosure, resistor to diffusion
+    "licon.1b": 190, "licon.1c": 2000, "urpm.1a": 1270, "urpm.2": 840, "rpm.3": 200,
+    "poly.9": 480,
+    # Space between head slots and the NPC and PSDM margins around the resistor's poly, as the
+    # kit's Magic tech file draws them (350 nm is the least slot space; 520 keeps the count rule).
+    "xpc.slot_space": 520, "xpc.npc": 95, "xpc.psdm": 110,
 }
 
 
 KIT.layers = LAYERS
 KIT.rules = RULES
 KIT.min_finger_w_nm = 420          # nfet_01v8 and pfet_01v8 take W >= 0.42 um per finger
+KIT.rpoly_widths_nm = (350, 690, 1410, 2850, 5730)   # res_xhigh_po exists at these widths only
+KIT.rpoly_min_l_nm = 500           # shortest res_xhigh_po body
 # Placement: x pitch = contacted poly pitch at the shortest gate (150 + 2 * 55 + 170 nm), which
-# is also the m2 track pitch; y pitch = one m3 track, the unit of row heights.
+# is also the m2 track pitch; y pitch = half an m3 track, the grid of m1 straps.
 KIT.place_pitch_nm = RULES["poly.1a"] + 2 * RULES["licon.11"] + RULES["licon.1"]   # 430
 # Routing tracks (width, space) in nm: a track is as wide as the via pad that lands on it.
 KIT.track = {
@@ -122,4 +133,4 @@ KIT.track = {
     "m3": (RULES["via2.1a"] + 2 * RULES["m3.4"] + 10, RULES["m3.2"]),    # 340 + 300 = 640
     "m4": (RULES["via3.1"] + 2 * RULES["m4.3"] + 10, RULES["m4.2"]),     # 340 + 300 = 640
 }
-KIT.row_pitch_nm = sum(KIT.track["m3"])                                  # 640
+KIT.row_pitch_nm = sum(KIT.track["m3"]) // 2                             # 320

@@ -1,65 +1,117 @@
 """MIM capacitor unit."""
 from __future__ import annotations
 
-from .geom import Drawing, LayoutError, Strap, snap_up
+import math
+
+from .geom import GRID_NM, Drawing, LayoutError, Strap, snap_up
 from .vias import add_via
 
 
-def draw_mim(kit, w_nm: int, l_nm: int) -> Drawing:
+def _side(kit, name: str, value) -> int:
+    """A side length in nm, refused unless it is a whole number on the grid and at least capm.1."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LayoutError(f"MIM {name} must be a length in nm, not {value!r}")
+    if not math.isfinite(value) or value != int(value):
+        raise LayoutError(f"MIM {name} = {value!r} nm is not a whole number of nm")
+    value = int(value)
+    if value < kit.rule("capm.1"):
+        raise LayoutError(f"MIM {name} = {value} nm is under capm.1 ({kit.rule('capm.1')} nm)")
+    if value % GRID_NM:
+        raise LayoutError(f"MIM {name} = {value} nm is off the {GRID_NM} nm manufacturing grid")
+    return value
+
+
+def _on_grid(v: float) -> int:
+    return int(v // GRID_NM) * GRID_NM
+
+
+def draw_mim(kit, w_nm, l_nm, centred: bool = False) -> Drawing:
+    """A MIM of w_nm by l_nm, capm on an m3 bottom plate with a column of via3 up to an m4 spine
+    on the top plate. Strap 'top' is an m2 bar below the plate and strap 'bot' an m2 bar above
+    it. The bbox holds half of capm.2b around the bottom plate, so units abut, and any other m3
+    must keep the other half outside the bbox. With centred, the plate sits midway between the
+    strap zones, so a copy mirrored about x (MX) keeps its plate in line with this one."""
+    w = _side(kit, "w", w_nm)
+    l = _side(kit, "l", l_nm)
     r = kit.rules
-    if min(w_nm, l_nm) < r["capm.1"]:
-        raise LayoutError(f"MIM side {min(w_nm, l_nm)} nm is under capm.1 ({r['capm.1']} nm)")
     pitch = kit.place_pitch_nm
-    m2w, m2s = kit.track["m2"]
+    line = sum(kit.track["m3"])         # strap lines lie at line / 2 + k line
     d = Drawing()
-    enc3 = r["capm.3"] + 60                     # m3 bottom plate around the cap
-    # Landing pads: two m2 pads side by side below the plate, each two m2 tracks wide.
-    pad_w = 4 * pitch - m2s
-    pad_h = 2 * (r["via2.1a"] // 2 + r["via2.4a"]) + 200
-    y_pad0 = 0
-    y_pad1 = y_pad0 + pad_h
-    # Bottom plate sits above the pads, clear of the top plate's m3 landing by capm.11.
-    y_cap0 = y_pad1 + r["capm.11"] + 200
-    x_cap0 = max(enc3 + 100, 3 * pitch)
-    cap = (x_cap0, y_cap0, x_cap0 + w_nm, y_cap0 + l_nm)
+
+    # derive rule distances from the via cuts
+    plate = r["capm.3"]
+    halo = r["capm.2b"] // 2
+    cut_inset = r["capm.4"] + r["via3.4"]
+    via2_clear = r["capm.8"] + r["via2.4"]
+    land_clear = max(r["capm.11"], r["capm.2b"] + plate)
+    v2, v3 = r["via2.1a"], r["via3.1"]
+    bar_h = v2 + 2 * r["via2.4a"]
+    land_h = kit.track["m3"][0]
+    land_w = snap_up(max(v3 + 2 * r["via3.5"], -(-r["m3.6"] // land_h)), 10)
+    tongue_h = v2 + 2 * r["m3.4"]
+
+    # size the outline, straps half a line inside the bottom and top edges
+    y_top = line // 2
+    y_cap0 = y_top + land_h // 2 + land_clear
+    height = snap_up(y_cap0 + l + max(plate + halo, via2_clear + v2 // 2 + line // 2), line)
+    if centred:
+        height = max(height, snap_up(2 * y_cap0 + l, line))
+        y_cap0 = _on_grid((height - l) / 2)
+    y_bot = height - line // 2
+    width = snap_up(w + 2 * (plate + halo), pitch)
+    x_cap0 = _on_grid((width - w) / 2)
+    cap = (x_cap0, y_cap0, x_cap0 + w, y_cap0 + l)
+
+    # Draw the plates. Keep the top plate's m4 to one spine, because Magic's extraction counts m4
+    # over the plate as m4-m3 overlap (its capm plane is not between them). An m4 sheet added
+    # about 10 fF between the plates of an 11.4 um unit.
     d.add("capm", *cap)
-    d.add("m3", cap[0] - enc3, cap[1] - enc3, cap[2] + enc3, cap[3] + enc3)
-    # Top plate: via3 array inside the cap, m4 over it.
-    v3 = r["via3.1"]
-    inset = r["capm.4"] + r["via3.4"] + 60
-    sp = r["via3.2"] + 100
-    xs = range(cap[0] + inset, cap[2] - inset - v3 + 1, v3 + sp)
-    ys = range(cap[1] + inset, cap[3] - inset - v3 + 1, v3 + sp)
-    if not list(xs) or not list(ys):
-        raise LayoutError(f"MIM {w_nm} x {l_nm} nm has no room for a top-plate via")
-    for x in xs:
-        for y in ys:
-            d.add("via3", x, y, x + v3, y + v3)
-    m4e = r["m4.3"] + 40
-    d.add("m4", cap[0], cap[1], cap[2], cap[3])
-    # 'bot': a strip of the bottom plate down to its pad, via2 onto m2.
-    bx0 = 0
-    bx1 = bx0 + pad_w
-    d.add("m2", bx0, y_pad0, bx1, y_pad1)
-    bcx = (bx0 + bx1) // 2
-    d.add("m3", bx0, y_pad0, bx1, cap[1] - enc3 + 10)
-    d.add("m3", bx0, cap[1] - enc3, cap[0] - enc3 + 10, cap[3] + enc3) if bx1 < cap[0] - enc3 else None
-    add_via(kit, d, "via2", bcx, (y_pad0 + y_pad1) // 2)
-    # 'top': the m4 plate runs left, then down to its own pad, via3 and via2 onto m2.
-    tx0 = cap[2] + enc3 + r["capm.11"]
-    tx0 = snap_up(tx0, pitch)
-    tx1 = tx0 + pad_w
-    tcx = (tx0 + tx1) // 2
-    d.add("m4", cap[2] - 10, cap[3] - 2 * m4e - 400, tx1, cap[3])
-    d.add("m4", tx0, y_pad0, tx1, cap[3])
-    d.add("m2", tx0, y_pad0, tx1, y_pad1)
-    add_via(kit, d, "via2", tcx, (y_pad0 + y_pad1) // 2)
-    add_via(kit, d, "via3", tcx, (y_pad0 + y_pad1) // 2)
-    side = 520                                   # m3 landing of m3.6 area at least
-    d.add("m3", tcx - side // 2, (y_pad0 + y_pad1) // 2 - side // 2,
-          tcx + side // 2, (y_pad0 + y_pad1) // 2 + side // 2)
-    d.straps = {"bot": Strap("bot", "m2", bx0, y_pad0, bx1, y_pad1),
-                "top": Strap("top", "m2", tx0, y_pad0, tx1, y_pad1)}
-    x1 = snap_up(tx1 + m2s, pitch)
-    d.bbox = (0, y_pad0, x1, cap[3] + enc3 + 300)
+    d.add("m3", cap[0] - plate, cap[1] - plate, cap[2] + plate, cap[3] + plate)
+    step = v3 + r["via3.2"]
+    count = (l - 2 * cut_inset - v3) // step + 1
+    x_c = _on_grid((cap[0] + cap[2]) / 2)
+    y_v = _on_grid(cap[1] + (l - (count - 1) * step - v3) / 2)
+    for j in range(count):
+        d.add("via3", x_c - v3 // 2, y_v + j * step, x_c - v3 // 2 + v3, y_v + j * step + v3)
+    spine = v3 + 2 * r["m4.3"]
+
+    # pick two m2 track pairs for the strap bars, bot on the left and top on the right
+    m2_half = kit.track["m2"][0] // 2
+    pad = v2 // 2 + r["via2.4a"]
+    edge = r["m3.2"] // 2
+
+    def fits(k):
+        x_b, x_t = (k + 1) * pitch, (k + 3) * pitch
+        return (x_b - pad >= cap[0] - plate and x_b + pad <= cap[2] + plate
+                and x_t + land_w // 2 <= width - edge and k * pitch + pitch // 2 - m2_half >= 0)
+
+    tracks = width // pitch
+    ks = sorted((k for k in range(tracks - 3) if fits(k)), key=lambda k: abs(k + 2 - tracks / 2))
+    if not ks:
+        raise LayoutError(f"MIM {w} x {l} nm: no two m2 track pairs fit its straps")
+    first = ks[0]
+    bot_x0, bot_x1 = first * pitch + pitch // 2 - m2_half, (first + 1) * pitch + pitch // 2 + m2_half
+    top_x0, top_x1 = bot_x0 + 2 * pitch, bot_x1 + 2 * pitch
+    x_b = (bot_x0 + bot_x1) // 2
+    x_t = (top_x0 + top_x1) // 2
+
+    # bring the top plate down to its landing, then via3 and via2 onto the 'top' bar
+    d.add("m2", top_x0, y_top - bar_h // 2, top_x1, y_top + bar_h // 2)
+    d.add("m3", x_t - land_w // 2, y_top - land_h // 2, x_t + land_w // 2, y_top + land_h // 2)
+    add_via(kit, d, "via2", x_t, y_top)
+    add_via(kit, d, "via3", x_t, y_top)
+    d.add("m4", min(x_c, x_t) - spine // 2, y_top - spine // 2, max(x_c, x_t) + spine // 2,
+          y_top + spine // 2)
+    d.add("m4", x_c - spine // 2, y_top - spine // 2, x_c - spine // 2 + spine,
+          y_v + (count - 1) * step + v3 + r["m4.3"])
+
+    # lift the bottom plate to the 'bot' bar within the plate's width
+    d.add("m3", max(x_b - land_w // 2, cap[0] - plate), cap[3],
+          min(x_b + land_w // 2, cap[2] + plate), y_bot + tongue_h // 2)
+    d.add("m2", bot_x0, y_bot - bar_h // 2, bot_x1, y_bot + bar_h // 2)
+    add_via(kit, d, "via2", x_b, y_bot)
+
+    d.straps = {"top": Strap("top", "m2", top_x0, y_top - bar_h // 2, top_x1, y_top + bar_h // 2),
+                "bot": Strap("bot", "m2", bot_x0, y_bot - bar_h // 2, bot_x1, y_bot + bar_h // 2)}
+    d.bbox = (0, 0, width, height)
     return d

@@ -16,11 +16,23 @@ def _contacts_along(length: int, size: int, space: int, margin: int) -> list:
     return [start + i * (size + space) for i in range(n)]
 
 
+KINDS = ("nmos", "pmos", "pmos_lvt")
+
+
+def _on_row(kit, y_centre: int) -> int:
+    """The first strap line of the row grid at or above y_centre."""
+    return snap_up(y_centre, kit.row_pitch_nm)
+
+
 def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
-    """A finger row of total width w_nm (nm), length l_nm, nf fingers, dummies at both ends."""
+    """A finger row of total width w_nm (nm), length l_nm, nf fingers, dummies at both ends.
+    The box starts at (0, 0) and spans whole grid pitches; each strap is centred on a row line."""
     r = kit.rules
-    if kind not in ("nmos", "pmos"):
-        raise LayoutError(f"finger row kind must be nmos or pmos, not '{kind}'")
+    if kind not in KINDS:
+        raise LayoutError(f"finger row kind must be one of {', '.join(KINDS)}, not '{kind}'")
+    lvt = kind == "pmos_lvt"
+    if lvt:
+        kind = "pmos"
     if nf < 1:
         raise LayoutError(f"finger count must be at least 1, not {nf}")
     if w_nm % nf:
@@ -50,17 +62,18 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
     diff_w = col_x[-1] + lic + ext
     assert poly_x[0] - lic - ext >= 0 and poly_x[0] - 0 >= r["poly.7"], "poly.7 at the row ends"
 
-    # y: S strap, then diffusion, then D strap, then gate.
+    # y: S strap, then diffusion, then D strap, then gate, each strap on a row track
     strap_h = r["via.1a"] + 2 * r["via.4a"]           # 260: holds a via1 with via.4a all round
-    y_s0, y_s1 = 0, strap_h
+    y_s0 = _on_row(kit, strap_h // 2 + r["m1.2"] // 2) - strap_h // 2
+    y_s1 = y_s0 + strap_h
     y_d0 = y_s1 + r["m1.2"] + r["m1.5"] - r["licon.5a"] + 20   # diffusion bottom
     pw = max(ld, lic + 2 * r["licon.8a"])           # poly pad of a dummy tie
     if pw > ld:
         # A pad wider than the finger: keep poly.2 to the next finger's endcap below it.
-        pad_top = strap_h // 2 + (lic + 1) // 2 + r["licon.8a"]
+        pad_top = (y_s0 + y_s1) // 2 + (lic + 1) // 2 + r["licon.8a"]
         y_d0 = max(y_d0, pad_top + r["poly.2"] + r["poly.8"])
     # Poly licon of a dummy tie to diffusion: licon.14, and licon.9 + psdm.5a for p-diffusion.
-    lic_top = strap_h // 2 + (lic + 1) // 2
+    lic_top = (y_s0 + y_s1) // 2 + (lic + 1) // 2
     y_d0 = max(y_d0, lic_top + (r["licon.9"] if kind == "pmos" else r["licon.14"]) + 10)
     y_d1 = y_d0 + wf
     cts = _contacts_along(wf, lic, max(r["licon.2"], r["ct.2"]), r["licon.5a"])
@@ -68,12 +81,13 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
     c_hi = y_d0 + cts[-1] + lic
     # m1 columns: mcon stack with m1.4 sideways and m1.5 at the ends.
     m1_lo, m1_hi = c_lo - r["m1.5"], c_hi + r["m1.5"]
-    y_dstrap0 = max(m1_hi + r["m1.2"], y_d1 + r["licon.9"] + 20)
+    y_dstrap0 = _on_row(kit, max(m1_hi + r["m1.2"], y_d1 + r["licon.9"] + 20) + strap_h // 2) \
+        - strap_h // 2
     y_dstrap1 = y_dstrap0 + strap_h
     odd = nf % 2 == 1
     # A right dummy tied to the D strap (odd nf) needs its poly pad clear of the gate bar.
     gate_lift = (r["poly.2"] + 2 * r["licon.8a"]) if odd else 0
-    y_g0 = y_dstrap1 + r["m1.2"] + gate_lift
+    y_g0 = _on_row(kit, y_dstrap1 + r["m1.2"] + gate_lift + strap_h // 2) - strap_h // 2
     y_g1 = y_g0 + strap_h
     gc = (y_g0 + y_g1) // 2                          # gate contact row centre
     bar0, bar1 = gc - lic // 2 - r["licon.8a"], gc + (lic + 1) // 2 + r["licon.8a"]
@@ -141,11 +155,11 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
 
     # Left dummy: its stripe runs down to the S strap.
     px = poly_x[0]
-    d.add("poly", px, y_s0 + strap_h // 2, px + ld, y_d0)
+    d.add("poly", px, (y_s0 + y_s1) // 2, px + ld, y_d0)
     dummy_tie(px, y_s0, y_s1)
     px = poly_x[nf + 1]
     if not odd:
-        d.add("poly", px, y_s0 + strap_h // 2, px + ld, y_d0)
+        d.add("poly", px, (y_s0 + y_s1) // 2, px + ld, y_d0)
         dummy_tie(px, y_s0, y_s1)
     else:
         d.add("poly", px, y_d1, px + ld, (y_dstrap0 + y_dstrap1) // 2)
@@ -163,7 +177,8 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
         "G": Strap("G", "m1", 0, y_g0, diff_w, y_g1),
     }
 
-    # Implant and well: the template's box, with diff-to-diff spacing kept by its margins.
+    # Implant, well and threshold marker fill the template's box, so that rows abut and merge;
+    # the box's margins keep diff-to-diff spacing across a side.
     mx = (r["difftap.3"] + 1) // 2
     if kind == "pmos":
         mx = max(mx, r["difftap.8"])
@@ -171,13 +186,14 @@ def draw_finger_row(kit, kind: str, w_nm: int, l_nm: int, nf: int) -> Drawing:
     x_lo = -mx
     width = snap_up(diff_w + 2 * mx, pitch)
     x_hi = x_lo + width
-    y_lo = min(y_s0, y_d0 - r["poly.8"]) - r["m1.2"] // 2 - 20
-    y_hi = max(y_g1, bar1) + r["m1.2"] // 2 + 20
-    imp = r["nsd.5"]
-    d.add(sd, x_lo, min(y_lo, y_d0 - imp), x_hi, max(y_hi, y_d1 + imp))
+    y_lo = min(y_s0, y_d0 - r["poly.8"]) - r["m1.2"] // 2
+    y_hi = max(y_g1, bar1, y_d1 + r["nsd.5"]) + r["m1.2"] // 2
+    assert y_lo >= 0 and y_d0 - r["nsd.5"] >= 0, "row bottom margin"
+    height = snap_up(y_hi, kit.row_pitch_nm)
+    d.add(sd, x_lo, 0, x_hi, height)
     if kind == "pmos":
-        nw = r["difftap.8"]
-        d.add("nwell", x_lo, min(y_lo, y_d0 - nw), x_hi, max(y_hi, y_d1 + nw))
-    d.bbox = (x_lo, min(y_lo, y_d0 - imp), x_hi, max(y_hi, y_d1 + imp))
-    # Shift so that the box starts at x = 0.
+        d.add("nwell", x_lo, 0, x_hi, height)
+    if lvt:
+        d.add("lvtn", x_lo, 0, x_hi, height)
+    d.bbox = (x_lo, 0, x_hi, height)
     return d.moved(-x_lo, 0)

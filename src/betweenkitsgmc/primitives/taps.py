@@ -54,27 +54,42 @@ def _implant(kit, d: Drawing, kind: str, x0, y0, x1, y1):
 
 
 def draw_tap_strip(kit, kind: str, length_nm: int) -> Drawing:
-    """A horizontal ptap or ntap strip, length_nm long, its strap 'B' on m1."""
+    """A horizontal ptap or ntap strip in a box of length_nm by two rows, its strap 'B' on m1
+    along the middle row line. The implant fills the box, so that it abuts the rows beside it."""
     if kind not in ("ptap", "ntap"):
         raise LayoutError(f"tap kind must be ptap or ntap, not '{kind}'")
     r = kit.rules
     tw = tap_width(kit)
+    row = kit.row_pitch_nm
+    height = 2 * row
+    margin = kit.place_pitch_nm // 2
+    if length_nm < 2 * margin + r["licon.1"] + 2 * r["licon.7"]:
+        raise LayoutError(f"tap strip of {length_nm} nm is too short for one contact")
     d = Drawing()
-    m = r["nsd.5"] + (r["difftap.10"] if kind == "ntap" else 0)
-    x0, y0 = m, m
-    _bar(kit, d, kind, x0, y0, x0 + length_nm, y0 + tw)
-    _implant(kit, d, kind, x0, y0, x0 + length_nm, y0 + tw)
-    cy = y0 + tw // 2
+    cy = row
+    _bar(kit, d, kind, margin, cy - tw // 2, length_nm - margin, cy - tw // 2 + tw)
+    d.add("psdm" if kind == "ptap" else "nsdm", 0, 0, length_nm, height)
+    # the well passes the box edge where the tap is nearer to it than difftap.10
+    if kind == "ntap":
+        e = r["difftap.10"]
+        d.add("nwell", 0, min(0, cy - tw // 2 - e), length_nm, max(height, cy - tw // 2 + tw + e))
     h = (r["licon.1"] + 2 * r["m1.4"] + 60) // 2
-    d.straps = {"B": Strap("B", "m1", x0, cy - h, x0 + length_nm, cy + h)}
-    d.bbox = (0, 0, length_nm + 2 * m, tw + 2 * m)
+    d.straps = {"B": Strap("B", "m1", margin, cy - h, length_nm - margin, cy + h)}
+    d.bbox = (0, 0, length_nm, height)
     return d
 
 
-def draw_tap_ring(kit, kind: str, inner_w: int, inner_h: int) -> Drawing:
-    """A closed ptap or ntap ring whose inner opening is inner_w x inner_h (nm), opening at (0, 0).
+def ring_margins(kit) -> tuple:
+    """(x, y) width of a ring's side in nm: two placement pitches across, three rows high, so
+    that the bar keeps difftap.3 to a tap strip or ring abutting the box."""
+    return 2 * kit.place_pitch_nm, 3 * kit.row_pitch_nm
 
-    The ring's m1 is closed too; the strap 'B' is its bottom side.
+
+def draw_tap_ring(kit, kind: str, inner_w: int, inner_h: int) -> Drawing:
+    """A closed ptap or ntap ring around an opening of inner_w x inner_h (nm), box at (0, 0).
+
+    The opening starts at ring_margins(); its sides are whole grid pitches when the opening's are.
+    The ring's m1 is closed too; the strap 'B' is its bottom side, on a row line.
     """
     if kind not in ("ptap", "ntap"):
         raise LayoutError(f"ring kind must be ptap or ntap, not '{kind}'")
@@ -82,29 +97,29 @@ def draw_tap_ring(kit, kind: str, inner_w: int, inner_h: int) -> Drawing:
     tw = tap_width(kit)
     if inner_w < r["difftap.3"] or inner_h < r["difftap.3"]:
         raise LayoutError(f"ring opening {inner_w} x {inner_h} nm is under difftap.3")
+    mx, my = ring_margins(kit)
+    w, h = inner_w + 2 * mx, inner_h + 2 * my
     d = Drawing()
-    ox0, oy0, ox1, oy1 = -tw, -tw, inner_w + tw, inner_h + tw
-    # Four bars; the vertical ones span between the horizontal ones, so the tap is one loop.
-    _bar(kit, d, kind, ox0, oy0, ox1, 0)
-    _bar(kit, d, kind, ox0, inner_h, ox1, oy1)
-    _bar(kit, d, kind, ox0, 0, 0, inner_h)
-    _bar(kit, d, kind, inner_w, 0, ox1, inner_h)
-    h = (r["licon.1"] + 2 * r["m1.4"] + 60) // 2
-    cy = oy0 + tw // 2
-    # The side bars' m1 runs the full ring height, so the m1 loop has no notch at a corner.
-    for xc in (ox0 + tw // 2, ox1 - tw // 2):
-        d.add("m1", xc - h, oy0 + tw // 2 - h, xc + h, oy1 - tw // 2 + h)
-    # Implant over the ring only (the devices inside keep their own implant).
-    e = r["nsd.5"]
+    # tap bars on the middle of each side; the side bars span between the others
+    bx0, bx1 = mx // 2 - tw // 2, mx // 2 - tw // 2 + tw
+    cy = 2 * kit.row_pitch_nm
+    by0, by1 = cy - tw // 2, cy - tw // 2 + tw
+    _bar(kit, d, kind, bx0, by0, w - bx0, by1)
+    _bar(kit, d, kind, bx0, h - by1, w - bx0, h - by0)
+    _bar(kit, d, kind, bx0, by1, bx1, h - by1)
+    _bar(kit, d, kind, w - bx1, by1, w - bx0, h - by1)
+    hm = (r["licon.1"] + 2 * r["m1.4"] + 60) // 2
+    # side m1 runs the full height, so the m1 loop has no notch at a corner
+    for xc in (mx // 2, w - mx // 2):
+        d.add("m1", xc - hm, cy - hm, xc + hm, h - cy + hm)
     imp = "psdm" if kind == "ptap" else "nsdm"
-    d.add(imp, ox0 - e, oy0 - e, ox1 + e, e)            # bottom
-    d.add(imp, ox0 - e, inner_h - e, ox1 + e, oy1 + e)   # top
-    d.add(imp, ox0 - e, oy0 - e, e, oy1 + e)             # left
-    d.add(imp, inner_w - e, oy0 - e, ox1 + e, oy1 + e)   # right
+    d.add(imp, 0, 0, w, my)
+    d.add(imp, 0, h - my, w, h)
+    d.add(imp, 0, my, mx, h - my)
+    d.add(imp, w - mx, my, w, h - my)
     if kind == "ntap":
-        n = r["difftap.10"]
-        d.add("nwell", ox0 - n, oy0 - n, ox1 + n, oy1 + n)
-    d.straps = {"B": Strap("B", "m1", ox0, cy - h, ox1, cy + h)}
-    m = e + (r["difftap.10"] if kind == "ntap" else 0)
-    d.bbox = (ox0 - m, oy0 - m, ox1 + m, oy1 + m)
+        e = max(0, r["difftap.10"] - min(bx0, by0))
+        d.add("nwell", -e, -e, w + e, h + e)
+    d.straps = {"B": Strap("B", "m1", bx0, cy - hm, w - bx0, cy + hm)}
+    d.bbox = (0, 0, w, h)
     return d

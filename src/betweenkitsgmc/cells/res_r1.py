@@ -1,0 +1,4 @@
+"""R1 of H1."""
+from .res_array import layout
+
+__all__ = ["layout"]

@@ -30,24 +30,48 @@ Both set up build/venv (Python 3.11, `pip install -e .[test]`) on a fresh machin
 
 ## How a cell is made
 
-    netlists/CELL.spice            kit-neutral topology (nmos, pmos, mim, rpoly; sizes in um)
+    netlists/CELL.spice            kit-neutral topology (nmos, pmos, pmos_lvt, mim, rpoly; um)
       -> betweenkitsgmc.netlist     binds the kit's devices and sizes: build/netlist/KIT/CELL.spice
-      -> betweenkitsgmc.cells.CELL  the cell's floorplan (row order, guard rings)
-      -> cells/engine.py            places each device by its netlist name on the kit's laygo2
-                                    placement grid and routes each net over its pins
+      -> betweenkitsgmc.cells.CELL  the cell's floorplan (bands, rows, rings, split devices), or
+                                    an array cell's own layout()
+      -> cells/place.py             places every template with laygo2's Design.place
+      -> cells/route.py             routes every net with Design.route and Design.via
       -> betweenkitsgmc.export      build/gds/KIT/CELL.gds, and build/reports/KIT/CELL.txt
       -> signoff run signoff/modulator-KIT.toml
 
-    python -m betweenkitsgmc.build --kit sky130 --cell gm_cell     # one cell
+    python -m betweenkitsgmc.build --kit sky130 --cell gm_core1    # one cell
     python -m betweenkitsgmc.build --kit sky130 --templates         # each template alone
     python -m betweenkitsgmc.sizing --kit sky130                    # build/sizing/sky130.json
     python -m betweenkitsgmc.netlist --kit sky130 --cell opamp      # the bound netlist only
 
-The generator's floorplan, from the bottom of each band: a ptap strip, the nmos row (devices
-and ringed groups), the routing channel (one m3 track a net), the pmos row and an ntap strip;
-bands stack, and nets that span bands rise on m4; the MIM row sits on top. Each device terminal
-has an m1 strap and its own vertical m2 track to the channel. A net that finds no track stops
-the build with its name.
+The grids come first. Placement columns are one contacted poly pitch wide (430 nm on SKY130),
+which is also the m2 pitch, and placement rows are half an m3 pitch high (320 nm). Every
+template starts at its lower left corner, spans whole columns and rows, and centres each
+terminal's m1 strap on a row line. m3 channel tracks lie on every other row line and m4 on
+every other m2 line, so a vertical m2 route meets a strap and a track in vias that
+laygo2's route and via place on the routing grids.
+
+A floorplan lists bands from the bottom. Each band holds nmos rows, a routing channel and pmos
+rows, and every other band is flipped, so that two bands share the tap strip between them and
+their pmos rows share one n-well. Rows are listed from the channel outward. An entry of a row
+is a device, a part of a split device (`XM29#2`: the floorplan's `split` draws a wide finger row
+as equal parallel parts, which LVS merges), a guard ring around rows of devices, or a stack of
+rows with no ring. The engine works in four steps that can be read alone:
+
+1. place.place_rows lays each row out left to right, the templates abutting.
+2. route.assign_stubs gives each strap its own m2 column in the band, nearest the strap's
+   middle, never across the m2 of an item nearer the channel; assign_risers gives each net
+   that spans bands an m4 line clear of every MIM.
+3. route.assign_tracks packs each band's nets onto channel tracks by the left-edge rule, so
+   that nets whose spans don't meet share a track, and keeps the tracks capm.11 and m3.2
+   clear of the rows beside the channel.
+4. place.stack sets every row's height and the channels', then the Design is made: the
+   templates placed, the n-wells and the implant over each row drawn as rectangles (laygo2 has
+   no well object), and every stub, track, riser and via routed.
+
+A strap with no free column, or a net with no track when the floorplan caps the tracks, stops
+the build with the net's name. The build report gives the cell's area and the share taken by
+devices, routing channels and rings and taps; the rest is row slack.
 
 Export: laygo2's own GDS export is tried on every template and cell. laygo2 0.6.9 writes the
 nm coordinates as um (its scale argument is unused) and drops Text labels, so the file kept is
@@ -59,7 +83,9 @@ the one written through klayout.db, and each build report says so and why.
 |---|---|---|---|---|
 | sky130 | opamp (two stages, Miller) | netlists/opamp.spice | yes | signoff run signoff/modulator-sky130.toml |
 | sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
-| sky130 | booster, gm_core1, gm_core2 (the merged Gm cores of H1, each with a replica loop that sets its cascodes' gate line) | netlists/ | not yet | the cores' group Gm and node conductance (bench gmcore) and their replica loops (bench replicaloop) on the schematics |
+| sky130 | gm_core1, gm_core2 (the merged Gm cores of H1, each with a replica loop and booster that set its cascodes' gate line) | netlists/ | yes (8,890 and 10,485 um2) | the same; the cores' group Gm and node conductance (bench gmcore) and their replica loops (bench replicaloop) on the extracted netlists |
+| sky130 | cap_c1, cap_c2 (each node's capacitor: two halves of two MIM units in a D A B B A D row) | netlists/ | yes | the same |
+| sky130 | res_r1, res_r2 (R1 and R2: poly strips in series in a ptap ring, a dummy strip at each end) | netlists/ | yes | the same |
 | sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | every binding row but area, and the project's gain row, judged on the schematic (benches tune and hd3), and its power-up (bench powerup) |
 | sky130 | quantizer | not yet | not yet | open in signoff/pending |
 

@@ -93,6 +93,24 @@ ran on cores 0 and 1.
 The whole `.ci/run` is one run on a clean clone of that commit beside a copy of ../shared, with
 an empty HOME, pinned to cores 0 and 1. It ends at 18 minutes, inside the 60-minute limit.
 
+The sixth set was run on 2026-12-22 on the same AMD EPYC, with the dense generator and the
+cores, capacitor and resistor arrays laid out (eight cells), from the sources of commit
+"Dense generator on laygo2's place and route; the merged cores and the C and R arrays laid
+out". `make layouts` was timed with farm-bench pinned to cores 4 and 5; `make test` and `make`
+were one run each in the development checkout, pinned to cores 0 and 1, with nothing else
+running, after the machine had been restarted (no build folder: the venv and the cold sizing
+are inside `make test`).
+
+| step | what runs | wall time (median) |
+|---|---|---|
+| `make layouts` | bound netlists and layouts of the eight cells, both exporters | 13.75 s |
+| `make test` | the venv, a cold sizing, pytest with 481 tests | 767 s (one run) |
+| `make` | the layouts, then the sign-off run: DRC, LVS and extraction of eight cells (10, 11 and 11 s) and the spec check with gmcore and replicaloop on the extracted cores (495 s) | 539 s (one run) |
+
+The spec check grew from 248 s to 495 s, since gmcore and replicaloop now run on the extracted
+cores, each run of ngspice near 1.7 GB. The whole `.ci/run` of this commit on a clean clone is
+named in the closing note of its issue.
+
 What is not in this ledger yet: the two CMFB fault entries (tune and hd3 at 27 points each,
 about 54 more runs), the ring fault, the extraction of H1, the primitives' benches and the
 quantizer's (architecture section 13). They are timed here when they land.

@@ -378,6 +378,26 @@ at 303 uA at tt at vc_max and at 384 uA at worst (ff_low, -40 C, 1.98 V at vc_ma
 60 uV of the noise_3mhz row. The sign-off run on the schematic reads 381 uA and 48.6 uV at the
 same worst points.
 
-booster, gm_core1, gm_core2 and resonator_h1 have no layout yet. `make netlists` binds them to
-the kit, taking the `{name}` sizes from build/sizing/sky130.json, or you can bind one cell with
-`python -m betweenkitsgmc.netlist --kit sky130 --cell resonator_h1`.
+## cap_c1, cap_c2, res_r1 and res_r2
+
+These are H1's passive arrays as cells of their own. cap_c1 and cap_c2 are the capacitor
+across node 1 and node 2: half A (top plates on a) and half B (top plates on b), each of two
+unit MIMs of side w_cu1 or w_cu2, which the sizing sets to the node's MIM side w_c1 or w_c2
+over the square root of 2. The layout puts them in a D A B B A D row, so that both halves share
+one centroid, with a dummy unit at each end. res_r1 and res_r2 are R1 and R2, each one
+res_xhigh_po of w_r1 by l_r1 (or w_r2 by l_r2) that the layout draws as strips in series
+(LVS merges them), with a dummy strip at each end, in a ptap ring on vss.
+
+| Port | Meaning |
+|---|---|
+| a, b | The two ends (the node's two nets in H1) |
+| vss | Substrate of the resistor and its ring (res_r1 and res_r2 only) |
+
+resonator_h1 still writes its capacitors as two MIMs of side w_c1 or w_c2 and its resistors as
+one device each; it takes these cells when it is laid out.
+
+gm_core1 and gm_core2 are laid out (booster is drawn inside each, flattened); resonator_h1 has
+no layout yet. `make netlists` binds the cells that have no layout to the kit, taking the
+`{name}` sizes from build/sizing/sky130.json, and `make layouts` binds the others as it builds
+them, or you can bind one cell with `python -m betweenkitsgmc.netlist --kit sky130 --cell
+resonator_h1`.

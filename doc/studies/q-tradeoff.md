@@ -200,7 +200,7 @@ Chosen: k = 2.375, mirrors 1.5 times as wide as the window needs.
 | point | tuned Vc (V) | noise (uV, row 60) | current at the tuned Vc (uA) | current at vc_max (uA, row 500) | largest noise terms (uV) |
 |---|---|---|---|---|---|
 | tt/27/1 | 0.1506 | 37.2 | 223 | 303 | core2 mirror 18.7, core2 triode gm3 18.3, core2 triode gm2 12.0 |
-| ss_high/125/0.9 | 0.2659 | 36.6 | 235 | 241 | core2 triode gm3 19.6, core2 mirror 18.0, core2 triode gm2 12.6 |
+| ss_high/125/0.9 | 0.2659 | 36.6 | 235 | 241 | core2 triode gm3 19.6, core2 mirror 18.1, core2 triode gm2 12.6 |
 | ff_low/-40/1.1 | 0.0907 | 40.3 | 211 | 384 | core2 mirror 19.7, core2 triode gm3 18.0, core2 cascode 14.2 |
 | ff_low/125/1.1 | 0.1888 | 47.8 | 242 | 300 | core2 mirror 24.4, core2 triode gm3 22.7, core2 triode gm2 15.4 |
 | ff_low/-40/0.9 | 0.0894 | 39.9 | 206 | 380 | core2 mirror 19.4, core2 triode gm3 17.9, core2 cascode 14.2 |
