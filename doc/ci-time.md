@@ -108,8 +108,10 @@ are inside `make test`).
 | `make` | the layouts, then the sign-off run: DRC, LVS and extraction of eight cells (10, 11 and 11 s) and the spec check with gmcore and replicaloop on the extracted cores (495 s) | 539 s (one run) |
 
 The spec check grew from 248 s to 495 s, since gmcore and replicaloop now run on the extracted
-cores, each run of ngspice near 1.7 GB. The whole `.ci/run` of this commit on a clean clone is
-named in the closing note of its issue.
+cores, each run of ngspice near 1.7 GB. The whole `.ci/run` of that commit took 1,290 s
+(21.5 minutes), one run on a clean clone beside a copy of ../shared, with an empty HOME, pinned
+to cores 0 and 1: `make test` 683 s with 481 tests, and the sign-off run's spec check 536 s. It
+ends inside the 60-minute limit.
 
 What is not in this ledger yet: the two CMFB fault entries (tune and hd3 at 27 points each,
 about 54 more runs), the ring fault, the extraction of H1, the primitives' benches and the

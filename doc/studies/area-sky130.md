@@ -86,11 +86,11 @@ Core 2 is 10 um wider than core 1 because its mirrors carry more current (14 fin
 | a routing channel between the cores and the arrays (ten m3 tracks) and the ring around the block | about 1,900 um2 |
 | projected H1 | about 28,000 um2, against 50,000 um2 |
 
-The projection is a sum of the parts' boxes placed by hand, not a layout. It leaves 22,000 um2
-for what the whole block will add: the inputs routed to both cores, the two nodes' nets crossed
-between them, and any spacing that the block's DRC asks for. Architecture section 14 and
-design review Q5 proposed putting the gate line's MIM over core devices; it was not needed, so
-it was not done.
+The projection adds up the parts' boxes in the arrangement of the table above; it is not a
+layout. It leaves 22,000 um2 for what the whole block will add: the inputs routed to both
+cores, the two nodes' nets crossed between them, and any spacing that the block's DRC asks for.
+Architecture section 14 and design review Q5 proposed putting the gate line's MIM over core
+devices; it was not needed, so it was not done.
 
 ## What was tried
 
