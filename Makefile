@@ -4,13 +4,13 @@ PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 KITS    := sky130
-CELLS_sky130 := opamp gm_cell gm_core1 gm_core2 cap_c1 cap_c2 res_r1 res_r2
+CELLS_sky130 := opamp gm_cell gm_core1 gm_core2 cap_c1 cap_c2 res_r1 res_r2 resonator_h1
 # cells with a schematic and no layout yet
-SCHEMATICS_sky130 := booster resonator_h1
+SCHEMATICS_sky130 := booster
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv sizing netlists layouts templates signoff test clean
+.PHONY: all venv sizing netlists layouts templates signoff datasheets test clean
 all: sizing netlists layouts templates signoff
 
 venv: $(VENV)/.stamp
@@ -39,7 +39,15 @@ templates: venv
 signoff: netlists layouts
 	@rc=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml || rc=1; done; exit $$rc
 
-test: venv
+# H1's datasheet: its schematic column from two sims, the rest from the last sign-off run.
+# Run it after `make signoff`, which it does not repeat. A sim exits 1 where a row misses on
+# the schematic, which the datasheet reports; any other failure stops here.
+datasheets: venv
+	signoff sim signoff/modulator-sky130.toml tune --schematic || test $$? -eq 1
+	signoff sim signoff/modulator-sky130.toml hd3 --schematic || test $$? -eq 1
+	$(PY) -m betweenkitsgmc.views.datasheet --kit sky130 --cell resonator_h1
+
+test: sizing
 	$(PY) -m pytest -q -p no:cacheprovider
 
 clean:

@@ -15,7 +15,10 @@ vvmax vcmax 0 {h1_vc_max}
 
 * Find operating points by source stepping: dynamic gmin stepping once settled H1 on a
 * state with a booster's tail 0.8 V above vdd, held there by the model's gate current.
+* Skip the first direct iteration too: in a mismatch sample of the extracted H1 it took a
+* poly resistor body to 1e162 V, and ngspice's error on the body's power voids the run.
 .option gminsteps=0
+.option noopiter
 
 .control
 set wr_singlescale
@@ -64,9 +67,10 @@ alter vvc dc = $vc_tried
 let vc_tuned_v = $vc_tried
 echo "vc_tuned_v = $&vc_tuned_v"
 
-* 20 periods to settle, 10 saved at 64 points a period
+* 6 periods to settle (about 14 time constants 2 Q / w0), 5 saved at 64 points a period, the
+* step at most half a point
 echo "f_in_hz = 3e6"
-tran 5.208333333n 10u 6.666666667u 1.302083333n
+tran 5.208333333n 3.666666667u 2u 2.604166667n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn))/2

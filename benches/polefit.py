@@ -195,6 +195,12 @@ def search_step(folder, args):
         searching = 0 if done else 1
     state_path.write_text(json.dumps(state) + "\n")
     last = state["steps"][-1] if state["steps"] else [state["next"], 0.0]
+    # A search that ends untuned leaves the step nearest 3.0 MHz: the fitted fc can move by
+    # 0.2 % between Vc steps of tens of uV, where the fit's window shifts by one point.
+    if not searching and abs(last[1] / F_TUNE - 1) > SEARCH_TOL:
+        resonant = [step for step in state["steps"] if step[1] > 0]
+        if resonant:
+            last = min(resonant, key=lambda step: abs(step[1] / F_TUNE - 1))
     write_raw(raw, {"vc_next": state["next"], "searching": searching,
                     "vc_tried": last[0], "fc_tried": last[1], "steps": len(state["steps"])})
 

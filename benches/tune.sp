@@ -22,7 +22,10 @@ vwh winhi 0 {h1_win_hi}
 
 * Find operating points by source stepping: dynamic gmin stepping once settled H1 on a
 * state with a booster's tail 0.8 V above vdd, held there by the model's gate current.
+* Skip the first direct iteration too: in a mismatch sample of the extracted H1 it took a
+* poly resistor body to 1e162 V, and ngspice's error on the body's power voids the run.
 .option gminsteps=0
+.option noopiter
 
 .control
 set wr_singlescale
@@ -102,6 +105,7 @@ op
 let idd_vcmin_ua = -i(vdd)*1e6
 let out_cm_vcmin_v = (v(outp) + v(outn))/2
 echo "idd_vcmin_ua = $&idd_vcmin_ua"
+set idd_vcmin = "$&idd_vcmin_ua"
 echo "out_cm_vcmin_v = $&out_cm_vcmin_v"
 ac dec 100 20k 40meg
 let hr = real(v(outp,outn))
@@ -112,18 +116,28 @@ op
 let idd_vcmax_ua = -i(vdd)*1e6
 let out_cm_vcmax_v = (v(outp) + v(outn))/2
 echo "idd_vcmax_ua = $&idd_vcmax_ua"
+set idd_vcmax = "$&idd_vcmax_ua"
 echo "out_cm_vcmax_v = $&out_cm_vcmax_v"
 ac dec 100 20k 40meg
 let hr = real(v(outp,outn))
 let hi = imag(v(outp,outn))
 wrdata ac_vcmax.txt hr hi
 
-* largest current over the Vc range; the kit's models define max(), so vecmax is used
-let vc_step = ($vc_max - $vc_min)/16
-dc vvc $vc_min $vc_max $&vc_step
+* largest current over the Vc range, with both ends and the tuned point; the kit's models
+* define max(), so vecmax is used. The sweep stops half a step past vc_max, because a stop at
+* vc_max itself dropped its last point to rounding.
+let vc_step = ($vc_max - $vc_min)/8
+let vc_stop = $vc_max + vc_step/2
+dc vvc $vc_min $&vc_stop $&vc_step
 let idd_max_ua = vecmax(-i(vdd))*1e6
 if idd_max_ua < $idd_tuned
   let idd_max_ua = $idd_tuned
+end
+if idd_max_ua < $idd_vcmin
+  let idd_max_ua = $idd_vcmin
+end
+if idd_max_ua < $idd_vcmax
+  let idd_max_ua = $idd_vcmax
 end
 echo "idd_max_ua = $&idd_max_ua"
 .endc

@@ -39,9 +39,12 @@ datasheet or report figure is affected.
        (benches/gm_core.sp, the sign-off bench gmcore) prints each group's Gm and each node's
        conductance at the three corners on the core schematics.
        ``tests/test_h1_sim.py::test_q_sized_against_the_tune_bench_at_tt`` holds the bench tune's Q at
-       tt within 5 % of Q_sized. On the schematic the sign-off run's bench tune reads Q -7.9 to
-       +11.0 % off Q_sized at the 27 points (doc/studies/q-tradeoff.md). The row waits for the
-       layout: ``modulator-sky130:spec:q_3mhz``.
+       tt within 5 % of Q_sized. On the schematic the sign-off run's bench tune read Q -7.9 to
+       +11.0 % off Q_sized at the 27 points (doc/studies/q-tradeoff.md). On the extracted H1
+       (the sign-off run of the change that lays H1 out) q_3mhz is met at -4.7 to +18.5 %, the
+       worst at ss_high/125 C/1.98 V, a margin of 1.5 points. The layout adds phase lag that
+       Q_sized, written from nominal component values, does not hold (see "Weaknesses found
+       while laying out H1").
    * - D2
      - The fc read from the peak of abs(H) is not the pole pair's fc. With every Gm at
        0.25 x Table 4.1 the peak sits at 0.731 MHz while the denominator gives 1.051 MHz, so
@@ -79,7 +82,14 @@ datasheet or report figure is affected.
        and feeds the post scripts garbled and missing files
        (``test_search_and_post_refuse_garbled_files``). ``tests/test_cmfb_fault.py`` runs
        both benches on H1 with the CMFB sense cut at three corners with no run voided. The
-       [[fault]] entries come with the layout: ``project:cmfb_sense_fault``.
+       [[fault]] entries cmfb_sense_cut_fc and cmfb_sense_cut_hd3 of
+       signoff/modulator-sky130.toml plant the fault in the extracted H1: in the sign-off run of
+       the change that lays H1 out, fc_3mhz_reach read 0 at all 27 points and hd3_3mhz failed at
+       24 (-40.3 to -49.2 dBc, three of them untuned), with every run measured and none voided.
+       A void that the layout brought is mended too: in mismatch sample 8 the first direct
+       iteration of the operating point took a poly body to 7e162 V and ngspice's error voided
+       the run; tune.sp and hd3.sp now skip that iteration (``.option noopiter``) and source
+       stepping finds the same point.
    * - D4
      - The ring check passes with the input-pair ring deleted, because the block ring still
        encloses the input devices, closed and tied.
@@ -100,8 +110,9 @@ datasheet or report figure is affected.
        vc_max that the cores' x gives: the edges bind at ss_high/125 C/1.98 V (0.967 V) and
        ff_low/125 C/1.62 V (1.058 V) (doc/studies/q-tradeoff.md). ``tests/test_h1.py`` checks the
        window just inside and just past its edge and the dynamic scaling (K = 1.48) against a direct
-       solve. On the schematic HD3 reads -63.3 dBc at worst (tt/125 C/1.62 V), against
-       -50 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz``.
+       solve. On the schematic HD3 read -63.3 dBc at worst (tt/125 C/1.62 V), against
+       -50 dBc. On the extracted H1 hd3_3mhz is met at -61.6 dBc at worst (ff_low/125 C/1.62 V),
+       in the sign-off run of the change that lays H1 out.
    * - D6
      - Noise near 64-69 uV at ff_low/125 C by a hand estimate, and the plain fix (doubling C
        and every Gm) breaks supply_current.
@@ -117,9 +128,12 @@ datasheet or report figure is affected.
        at vc_max for the chosen k = 2.375, margins of 20.3 and 23.1 %.
        ``tests/test_h1_sim.py::test_noise_ledger_against_h1`` compares the ledger with .noise
        runs of H1 at ff_low/125 C/1.62 V and ff_low/-40 C/1.62 V, within 15 % (47.3 against
-       48.4 uV and 39.9 against 40.7 uV). On the schematic the bench tune reads 30.0 to 48.6 uV over
-       the 27 points and 381 uA at worst, margins of 19.0 and 23.7 %. Both rows wait for the
-       layout: ``modulator-sky130:spec:noise_3mhz``, ``modulator-sky130:spec:supply_current``.
+       48.4 uV and 39.9 against 40.7 uV). On the schematic the bench tune read 30.0 to 48.6 uV over
+       the 27 points and 381 uA at worst. On the extracted H1 (the sign-off run of the change
+       that lays H1 out) noise_3mhz reads 48.2 uV at worst (ff_low/125 C/1.98 V) and
+       supply_current 390 uA (ff_low/-40 C/1.98 V), margins of 19.7 and 22.0 %. The current now
+       includes both ends of the Vc range: the bench's 17-point sweep had dropped its last point,
+       vc_max, to rounding, and read 297 against 304 uA at tt.
    * - D7
      - The CI time estimate left out the CMFB fault re-runs and the cost of the Vc search.
        With them it came to 55-70 min on 2 cores, past the 60-minute limit.
@@ -128,9 +142,13 @@ datasheet or report figure is affected.
        a measured time ledger with the whole CI timed on 2 cores.
      - benches/tune.sp tunes by ``alter`` on the Vc source and secant steps, 2 to 4 sweeps
        in the sign-off run. The CI time ledger (doc/ci-time.md) times the sizing, each bench,
-       the sign-off run and the whole .ci/run on cores 0 and 1, now with tune and hd3 at
-       their 27 points and the 10 mismatch samples. The fault runs are timed when the
-       [[fault]] entries land with the layout.
+       the sign-off run and the whole .ci/run on cores 0 and 1, with tune and hd3 at their 27
+       points and the 10 mismatch samples on the extracted H1, and both CMFB fault entries (the
+       seventh set). The faults check runs each planted row at all 27 points again, so the two
+       entries cost about as much as tune and hd3 themselves. To stay within 60 minutes the
+       benches took a shorter form that moves no row's figure beyond 0.1 dB or its rounding:
+       hd3 settles 6 periods and saves 5 at a half-point step (it was 20, 10 and a quarter),
+       and tune sweeps Vc over 9 points for the largest current.
    * - D8
      - With Magic's "c" extraction the resarray units keep their drawn w and l, so res_ratio
        is met by construction however the array is wired. The same holds for mirror_ratio.
@@ -186,8 +204,8 @@ datasheet or report figure is affected.
        the differential share by the drains' Gm sigma (1.85 and 1.70 % at the tuned Vc).
        ``tests/test_h1_sim.py`` checks the referral per core at tt (``test_noise_referral_per_core``)
        and the ledger at two ff_low points (``test_noise_ledger_against_h1``), which print the three
-       largest terms. The sign-off run reads 48.6 uV at worst on the schematic. The row waits for
-       the layout: ``modulator-sky130:spec:noise_3mhz``.
+       largest terms. The sign-off run read 48.6 uV at worst on the schematic, and reads 48.2 uV
+       on the extracted H1 (ff_low/125 C/1.98 V).
    * - R2
      - The regulated cascode's lag is common to every group of a core, Gd included, and raises
        Q. Core 1 at k = 2 with gm_cell's cascode gives Q +16 % at tt and +19 % at
@@ -200,8 +218,8 @@ datasheet or report figure is affected.
        tuned Vc. Q_sized = 1.273 includes x and the mirror pole.
        ``tests/test_h1_sim.py::test_q_sized_against_the_tune_bench_at_tt`` runs the bench tune at tt
        against it (1.322, 3.9 % above), and ``test_polefit_against_eq_4_15`` holds the fit's Q to
-       eq. 4.15 with the mirror poles within 5 %. On the schematic q_3mhz is met at the 27 points
-       (-7.4 to +13.7 %). The row waits for the layout: ``modulator-sky130:spec:q_3mhz``.
+       eq. 4.15 with the mirror poles within 5 %. On the schematic q_3mhz was met at the 27 points
+       (-7.4 to +13.7 %), and on the extracted H1 it reads -4.7 to +18.5 % (row D1).
        The cores are laid out and extracted (``signoff run signoff/modulator-sky130.toml`` of
        the commit that lays them out). On the extracted cores the bench gmcore gives every
        group's Gm at tt within 0.05 % of the schematic's (Gm1 20.95 uA/V, Gm3 69.93 uA/V), so the
@@ -224,8 +242,8 @@ datasheet or report figure is affected.
        3.09 uA needed.
        ``tests/test_h1.py::test_cmfb_range_edge`` and
        ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. The sign-off run holds the
-       schematic to hd3_3mhz_mismatch with 10 fixed-seed samples at tt, and the worst sample reads
-       -67.8 dBc. The row waits for the layout: ``modulator-sky130:spec:hd3_3mhz_mismatch``.
+       schematic to hd3_3mhz_mismatch with 10 fixed-seed samples at tt, and the worst sample read
+       -67.8 dBc. On the extracted H1 the worst of the 10 samples reads -65.8 dBc (sample 10).
    * - R4
      - A patch that ties only one CMFB sense gate to vcm leaves the other output regulated, so
        nothing drifts and the fc and HD3 rows pass under the fault.
@@ -234,7 +252,11 @@ datasheet or report figure is affected.
        output common mode at a rail before the rows are read.
      - tests/faults/cmfb_sense_cut.patch ties XM19 and XM21 of gm_core2 to vss.
        ``tests/test_cmfb_fault.py`` applies it to a copy of netlists/ and checks that both
-       gates moved. The [[fault]] entries come with the layout: ``project:cmfb_sense_fault``.
+       gates moved. The [[fault]] entries cmfb_sense_cut_fc and cmfb_sense_cut_hd3 apply it to a
+       copy of the project, lay out resonator_h1 again from the patched topology and judge
+       fc_3mhz_reach and hd3_3mhz on its extraction. Both were caught in the sign-off run of the
+       change that lays H1 out (row D3), and the time they take is in the seventh set of
+       doc/ci-time.md.
    * - R5
      - At vcm 0.9 V, SKY130 cannot reach 3 MHz at ss_high/125 C/1.62 V. The simple-mirror cell
        gives 33.9 uA/V at Vc 0.4 V against about 35.9 uA/V needed, so fc sits near 2.65 MHz at
@@ -247,8 +269,10 @@ datasheet or report figure is affected.
        x in the model. Its run at ss_high/125 C/1.62 V with each group's gates swung by the node
        swing gives every chord Gm at vc_max 1.5 to 4.4 % above the 3.0 MHz need with C high
        (``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``). On the schematic the
-       bench tune reads 3.14 MHz at vc_max at ss_high/125 C/1.98 V, the lowest of the 27 points.
-       The row waits for the layout: ``modulator-sky130:spec:fc_3mhz_reach``.
+       bench tune read 3.14 MHz at vc_max at ss_high/125 C/1.98 V, the lowest of the 27 points.
+       The first extraction of H1 read 2.85 MHz there, since the layout added 8 and 11 % to C;
+       with that capacitance taken off the MIM halves (README, "Layout capacitance") the
+       extracted H1 reads 3.13 MHz there in the sign-off run of the change that lays H1 out.
    * - R6
      - With simple mirrors and both sense gates tied to vcm, the output common mode stays
        between 0.34 and 0.95 V on SKY130, so the tt points of fc and HD3 pass under the fault
@@ -264,7 +288,13 @@ datasheet or report figure is affected.
        as fc_vcmax_out_of_window_mhz, read 5.37, 3.20 and 8.72 MHz: core 2's output PMOS in
        triode adds conductance to node 2 and raises fc by eq. 4.15). hd3_3mhz fails at every
        corner too. Before the window gate, fc_3mhz_reach passed under the fault, and that listed
-       miss is gone.
+       miss is gone. On the extracted H1 the entries cmfb_sense_cut_fc and cmfb_sense_cut_hd3
+       (the sign-off run of the change that lays H1 out) find the output common mode at vc_max
+       at 1.27 to 1.75 V at the 27 points, above the window's 1.179 V, so fc_vcmax_mhz reads 0
+       everywhere (the fit, out of the window, 2.83 to 9.89 MHz). At the tuned point the output
+       sits at 1.32 to 1.75 V and hd3_3mhz reads -40.3 to -52.2 dBc: it fails at 24 points, of
+       which three are untuned, and holds at ff_low/125 C/1.62 V and /1.98 V. The faults check
+       and its time are in doc/ci-time.md (seventh set).
 
    * - Q1
      - The window gate can zero a healthy fc row: with vcm near the window's lower edge at
@@ -340,9 +370,10 @@ datasheet or report figure is affected.
        cascode finger, XMR3 w=1 l=1) and the gate line's RC: a 0.69 x 240.7 um poly strip and
        a 25 x 25 um MIM. Laid out by the dense generator and clean in DRC and LVS in the sign-off
        run, core 1 is 8,890 um2 and core 2 10,485 um2, each under the 16,000 um2 budget without
-       the MIM over the devices; with the capacitor and resistor arrays H1 projects to about
-       28,000 um2 (doc/studies/area-sky130.md). H1 itself is not laid out yet, so the row waits:
-       ``modulator-sky130:spec:area``.
+       the MIM over the devices; with the capacitor and resistor arrays H1 projected to about
+       28,000 um2 (doc/studies/area-sky130.md). Laid out whole, with two routing channels, a
+       block ring and the passive row wider than the cores, H1 is 33,574 um2 (the sign-off
+       figure resonator_h1.area_um2), core 1 now 8,841 um2 with its ports' m4 escapes.
    * - Q6
      - The poly resistance does not follow temperature in sign-off runs: the combined
        library's res_xhigh_po body keeps its value at -40 and 125 C, where the kit's ngspice
@@ -508,3 +539,33 @@ A MIM drawn with a full m4 sheet over its plate reads about 4 % high after Magic
 which counts m4 over the plate as m4 over m3 (the kit's tech file says so). The MIM template
 therefore draws its top plate's m4 as a single spine, and the routing keeps every m4 riser off
 the whole outline of a MIM.
+
+Weaknesses found while laying out H1
+------------------------------------
+
+The first extraction of the whole block read each node's capacitance a side 199 and 261 fF
+above the schematic's (wiring in the cores and the channels, the drains' junctions, the MIMs'
+own wiring), 8 and 11 % of C. fc at vc_max then fell to 2.85 MHz at ss_high/125 C, the tuned Vc
+there rose past vc_max, and fc_3mhz_reach, q_3mhz, noise_3mhz and h1_gain all failed at those
+three points. The sizing now takes the layout's capacitance off the MIM halves, from a record
+that betweenkitsgmc.node_cap measures on the extracted H1 (README, "Layout capacitance"); the
+second pass read 206 and 258 fF and the third 206 and 258 fF again. With it every row holds.
+
+Q rises after extraction more than the capacitance explains: q_3mhz read +13.7 % at worst on
+the schematic of the earlier sizing and reads +18.5 % on the extracted H1 (ss_high/125 C/1.98 V),
+a margin of 1.5 points. The layout's capacitance on the drains d1 to d4 and on the mirror
+gates adds lag to every group alike, which raises Q, and Q_sized holds only the cores' x and
+the schematic's mirror pole. Q_sized also uses the standard PMOS's constants for the
+low-threshold mirror, 3.9 % below the tune bench at tt; that is mended in the SKY130 review
+repairs. No run here tried more damping.
+
+The schematic alone now carries the layout's capacitance less, so its fc reads about 4 % high.
+A schematic sim of the tune bench read fc at vc_min 0.760 MHz at ff_low/-40 C/1.62 V, above the
+0.75 MHz of fc_075mhz_reach, which the extracted H1 meets at 0.690 MHz; the datasheet's
+schematic column shows it.
+
+The tune bench's Vc search on that schematic once ended 0.12 % off 3.0 MHz after eight steps
+(ss_high/27 C/1.8 V), having passed a step 0.087 % off: the fitted fc moves by up to 0.2 %
+between Vc steps of tens of uV, where the fit's window shifts by a point. A search that ends
+untuned now leaves the step nearest 3.0 MHz (``tests/test_benches.py``).
+

@@ -83,13 +83,25 @@ def judge_rows(spec_rows):
 def bind_h1(sizing_data):
     """A function: resonator_h1 bound to SKY130 with the sizing's parameters (changed by
     overrides) from netlist_dir (default netlists/), and the sizing's .param include, both
-    written into work. Returns the two paths."""
+    written into work. Returns the two paths. With layout_c, as by default, each side of both
+    nodes also carries the capacitance to vss that the layout adds (the sizing's
+    layout_cap_fF), which the sizing took off the MIM halves: the schematic alone would tune
+    about 4 % high, away from the model that the tests hold it to."""
     from betweenkitsgmc.netlist import load
 
-    def bind(work, netlist_dir=None, overrides=None):
+    def bind(work, netlist_dir=None, overrides=None, layout_c=True):
         work.mkdir(parents=True, exist_ok=True)
         params = {**sizing_data["h1"]["design"]["params"], **(overrides or {})}
         net = load("resonator_h1", "sky130", params, netlist_dir=netlist_dir).write(work / "resonator_h1.spice")
+        if layout_c:
+            added = sizing_data["h1"]["design"]["layout_cap_fF"]
+            lines = [f"Clayout{n}{side} {node} vss {added[str(n)]}f"
+                     for n, nodes in ((1, ("n1p", "n1n")), (2, ("outp", "outn")))
+                     for side, node in zip("pn", nodes)]
+            text = net.read_text()
+            if text.count(".ends resonator_h1") != 1:
+                raise AssertionError(f"{net}: no single .ends resonator_h1")
+            net.write_text(text.replace(".ends resonator_h1", "\n".join(lines) + "\n.ends resonator_h1"))
         inc = work / "sky130.param.sp"
         inc.write_text("* sizing parameters\n" + "\n".join(sizing.param_lines(sizing_data)) + "\n")
         return net, inc
@@ -113,3 +125,13 @@ def run_h1_bench(bench_posts):
                 print(f"{folder.name}_{name} = {figures[name]:.6g}")
         return figures
     return run
+
+
+@pytest.fixture(scope="session")
+def extracted_h1(sizing_data):
+    """resonator_h1 built into build/ from the sizing and extracted by `signoff extract`, as the
+    sign-off run extracts it: the flat netlist's path."""
+    from betweenkitsgmc import build, node_cap
+    print("\nbuilding resonator_h1 and extracting it with signoff extract")
+    build.build("sky130", "resonator_h1")
+    return node_cap.extract("sky130")

@@ -1,4 +1,5 @@
 """Resonator benches and their post scripts."""
+import json
 import math
 import subprocess
 import sys
@@ -113,6 +114,45 @@ def test_search_steps():
     assert polefit.next_vc([(0.1, 2.5e6), (0.15, 2.0e6)], 0.01, 1.0) == pytest.approx(0.05)
     assert polefit.next_vc([(0.1, 0.5e6)], 0.01, 0.4) == 0.4
     assert polefit.next_vc([(0.1, 30e6)], 0.02, 0.4) == 0.02
+
+
+def _biquad_ac(path, fc, q=1.3):
+    w0 = 2 * math.pi * fc
+    freq = np.logspace(5.5, 7.5, 201)
+    s = 2j * math.pi * freq
+    write_ac(path, freq, w0 * s / (s * s + w0 / q * s + w0 * w0))
+
+
+def _raw_values(path):
+    lines = Path(path).read_text().splitlines()
+    names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+    values = [float(v) for v in " ".join(lines[lines.index("Values:") + 1:]).split()[1:]]
+    return dict(zip(names, values))
+
+
+@pytest.mark.parametrize("earlier", [[[0.1659, 2.9974e6], [0.1660, 3.0050e6]],
+                                     [[0.1660, 3.0050e6], [0.1659, 2.9974e6]]])
+def test_a_search_that_ends_untuned_leaves_the_step_nearest_3mhz(earlier, tmp_path):
+    # seven steps taken, the eighth lands 0.12 % high: the step of 0.087 % is left, in either order
+    steps = [[0.15, 2.68e6], [0.1685, 3.052e6], [0.1661, 3.0058e6], [0.1658, 2.9947e6],
+             [0.1662, 3.0065e6]] + earlier
+    state = {"vc_min": 0.0247, "vc_max": 0.282, "steps": steps, "next": 0.16598}
+    (tmp_path / "search.json").write_text(json.dumps(state))
+    _biquad_ac(tmp_path / "search.txt", 3.0037e6)
+    polefit.search_step(tmp_path, ["search.txt", "0.16598"])
+    raw = _raw_values(tmp_path / "search.raw")
+    report("search_left_vc", raw["vc_tried"])
+    assert raw["searching"] == 0 and raw["steps"] == 8
+    assert raw["vc_tried"] == pytest.approx(0.1659) and raw["fc_tried"] == pytest.approx(2.9974e6)
+
+
+def test_a_search_that_meets_3mhz_leaves_its_last_step(tmp_path):
+    state = {"vc_min": 0.0247, "vc_max": 0.282, "steps": [[0.15, 2.9e6]], "next": 0.1552}
+    (tmp_path / "search.json").write_text(json.dumps(state))
+    _biquad_ac(tmp_path / "search.txt", 3.0001e6)
+    polefit.search_step(tmp_path, ["search.txt", "0.1552"])
+    raw = _raw_values(tmp_path / "search.raw")
+    assert raw["searching"] == 0 and raw["vc_tried"] == pytest.approx(0.1552)
 
 
 def test_search_and_post_refuse_garbled_files(tmp_path):

@@ -2,19 +2,19 @@
 from __future__ import annotations
 
 import argparse
-import importlib
 import sys
 from pathlib import Path
 
 from . import netlist as nl
-from .cells.engine import build_cell
+from .cells.common import draw
 from .export import export
 from .kits import get_kit, KitError
 from .primitives.geom import LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
-CELLS = ("opamp", "gm_cell", "gm_core1", "gm_core2", "cap_c1", "cap_c2", "res_r1", "res_r2")
+CELLS = ("opamp", "gm_cell", "gm_core1", "gm_core2", "cap_c1", "cap_c2", "res_r1", "res_r2",
+         "resonator_h1")
 
 
 def area_lines(info: dict) -> str:
@@ -39,13 +39,7 @@ def build(kit_name: str, cell: str, out: Path = BUILD) -> dict:
     params = nl.sizing_params(kit.name) if nl.topology_params(cell) else {}
     net = nl.load(cell, kit, params)
     spice = net.write(out / "netlist" / kit.name / f"{cell}.spice")
-    gen = importlib.import_module(f"betweenkitsgmc.cells.{cell}")
-    if hasattr(gen, "layout"):
-        # an array cell draws itself
-        design, drawing, labels, info = gen.layout(kit, net)
-    else:
-        devices, plan = gen.floorplan(net)
-        design, drawing, labels, info = build_cell(kit, cell, net.top_cell.ports, devices, plan)
+    design, drawing, labels, info = draw(kit, net)
     gds = out / "gds" / kit.name / f"{cell}.gds"
     line = export(kit, design, cell, str(gds))
     rep = out / "reports" / kit.name / f"{cell}.txt"

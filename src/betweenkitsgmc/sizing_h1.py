@@ -1,6 +1,7 @@
 """Sizing of the resonator H1."""
 from __future__ import annotations
 
+import json
 import math
 import re
 import statistics
@@ -783,7 +784,7 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
     rc = {"r_ohm": r_cg, "c_F": c_cg[cn.TT], "fastest": fastest,
           "pole_tt_kHz": 1 / (2 * math.pi * r_cg * c_cg[cn.TT]) / 1e3,
           "pole_max_kHz": 1 / (2 * math.pi * r_cg * r_least[fastest] * c_cg[fastest]) / 1e3}
-    p["w_c1"] = p["w_c2"] = 10.0          # set from the cores' own capacitance below
+    p["w_cu1"] = p["w_cu2"] = 10.0        # set from the cores' own capacitance below
     # the bias length from the cores' headroom at the low-supply points, each at its tuned Vc
     # and the slowest also at vc_max
     low = [q for q, (_, _, s) in POINTS.items() if s == min(v[2] for v in POINTS.values())]
@@ -801,19 +802,22 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
     # the cores over Vc at every point
     nets = bind(kit, p, folder / "cores")
     tables = core_tables(kit, nets, vcm, list(POINTS))
-    # C: four MIM halves a node, less the group gates on the node and the capacitance at the
-    # outputs of the core that drives it (the CMFB's Miller caps and sense gates among it)
+    # C: four MIM halves a node, less the group gates on the node, the capacitance at the
+    # outputs of the core that drives it (the CMFB's Miller caps and sense gates among it) and
+    # what the layout adds (wiring, junctions), as the last extraction of H1 measured it
     cg = gate_cap(kit, groups)
     c_own = {n: table_at(tables[cn.TT], f"cown{n}", vc_tt) for n in (1, 2)}
-    c_mim = {}
+    drawn = layout_cap(kit.name)
+    c_mim, half_side = {}, {}
     for n in (1, 2):
-        c_mim[n] = (s_tt.c - cg[n] - c_own[n]) / 4
+        c_mim[n] = (s_tt.c - cg[n] - c_own[n] - drawn["node_F"][n]) / 4
         if c_mim[n] <= 0:
-            raise SizingH1Error(f"node {n}'s gates and core carry "
-                                f"{(cg[n] + c_own[n]) * 1e15:.0f} fF, more than C")
-        p[f"w_c{n}"] = round(math.sqrt(c_mim[n] / meas[cn.TT]["c_f_per_um2"]), 2)
+            raise SizingH1Error(f"node {n}'s gates, core and layout carry "
+                                f"{(cg[n] + c_own[n] + drawn['node_F'][n]) * 1e15:.0f} fF, "
+                                "more than C")
+        half_side[n] = round(math.sqrt(c_mim[n] / meas[cn.TT]["c_f_per_um2"]), 2)
         # the unit of the node's capacitor array: each half drawn as two units
-        p[f"w_cu{n}"] = round(p[f"w_c{n}"] / math.sqrt(2), 2)
+        p[f"w_cu{n}"] = round(half_side[n] / math.sqrt(2), 2)
     # the model with the cores' x and own conductance
     model = Model(s_tt.c, model_points(meas, vcm), tables, r_ohm)
     tuned = {q: model.tuned(q) for q in POINTS}
@@ -856,7 +860,10 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
         "r_ohm": {"R1": r_ohm[0], "R2": r_ohm[1]}, "gate_line": rc,
         "gate_cap_fF": {n: v * 1e15 for n, v in cg.items()},
         "core_cap_fF": {n: v * 1e15 for n, v in c_own.items()},
+        "layout_cap_fF": {n: v * 1e15 for n, v in drawn["node_F"].items()},
+        "layout_cap_from": drawn["from"],
         "c_mim_fF": {n: v * 1e15 for n, v in c_mim.items()},
+        "mim_half_side_um": half_side,
         "vc_min_V": round(vc_min, 4), "vc_max_V": round(vc_max, 4), "vc_range": rng,
         "fc_floor_MHz": floor / 1e6,
         "q_unlagged": q_n, "q_sized": q_sized, "w0_lagged_MHz": w0_l / (2 * math.pi * 1e6),
@@ -868,6 +875,24 @@ def size_candidate(kit: Kit, table: dict, meas: dict, k: float, drawn: float, fo
         "model_points": model.points, "tables": tables,
         "_model": model,
     }
+
+
+def layout_cap(kit_name: str) -> dict:
+    """What the layout adds to C a side of each node (F), from the kit's committed record of the
+    last extraction (betweenkitsgmc.node_cap); zero, and said so, for a kit with no layout yet."""
+    from .node_cap import data_path
+    path = data_path(kit_name)
+    if not path.is_file():
+        return {"node_F": {1: 0.0, 2: 0.0}, "from": f"none: {path.name} does not exist"}
+    try:
+        record = json.loads(path.read_text())
+        node = {n: float(record["node_fF"][str(n)]) * 1e-15 for n in (1, 2)}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as e:
+        raise SizingH1Error(f"{path}: no node_fF for nodes 1 and 2 ({e})") from None
+    for n, c in node.items():
+        if not 0 <= c < 1e-12:
+            raise SizingH1Error(f"{path}: node {n} adds {c * 1e15:g} fF, outside 0 to 1000 fF")
+    return {"node_F": node, "from": path.name}
 
 
 def lagged_q(kit: Kit, model: Model, core: dict, p: dict, vc: float) -> tuple:

@@ -1,8 +1,20 @@
 """Flat device list."""
 from __future__ import annotations
 
+import importlib
+
 from ..primitives.geom import LayoutError
-from .engine import Device, Floorplan
+from .engine import Device, Floorplan, build_cell
+
+
+def draw(kit, netlist):
+    """(design, drawing, labels, info) of the netlist's top cell, by the cell's own generator:
+    its layout(), or its floorplan() through the row-and-channel engine."""
+    gen = importlib.import_module(f"betweenkitsgmc.cells.{netlist.top}")
+    if hasattr(gen, "layout"):
+        return gen.layout(kit, netlist)
+    devices, plan = gen.floorplan(netlist)
+    return build_cell(kit, netlist.top, netlist.top_cell.ports, devices, plan)
 
 
 def flat_devices(netlist, cell: str | None = None, prefix: str = "", netmap: dict | None = None):

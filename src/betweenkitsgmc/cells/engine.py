@@ -28,6 +28,7 @@ class Floorplan:
     tracks: int = 0                # m3 tracks a channel holds (0: as many as its nets need)
     split: dict = field(default_factory=dict)      # device -> parallel parts, named NAME#k
     segments: dict = field(default_factory=dict)   # resistor -> series strips
+    escape: bool = False           # every port leaves at the bottom edge on an m4 line
 
     def band_list(self) -> list:
         if isinstance(self.bands, list):
@@ -62,7 +63,7 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
     # place in x, route in x, then stack the rows and channels in y
     placement = place.place_rows(kit, cellname, by_name, plan, gnd, vdd_net)
     routing = route.assign_stubs(kit, placement, ports)
-    route.assign_risers(kit, placement, routing)
+    route.assign_risers(kit, placement, routing, ports, plan.escape)
     route.assign_tracks(kit, placement, routing, plan.tracks)
     place.stack(kit, placement, routing.channel_rows)
 

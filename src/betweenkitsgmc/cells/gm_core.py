@@ -76,4 +76,4 @@ def floorplan(netlist, n: int):
         ([["XCG", "XRG", "XA1.XC1", ("stack", [["XCC1"], [1], [4, "XCC2"]]), "XA1.XR8"]] + sinks[half:],
          []),
     ]
-    return devices, Floorplan(bands=bands, split=split)
+    return devices, Floorplan(bands=bands, split=split, escape=True)

@@ -30,6 +30,7 @@ class Routing:
     spans: dict = field(default_factory=dict)      # (band, net) -> (k0, k1)
     channel_rows: dict = field(default_factory=dict)
     pad_below: dict = field(default_factory=dict)  # rows left clear under a channel's tracks
+    escapes: set = field(default_factory=set)      # ports whose m4 line reaches the bottom edge
 
 
 def _m2_x(kit, k: int) -> int:
@@ -118,29 +119,38 @@ def assign_stubs(kit, placement: Placement, ports: list) -> Routing:
     return routing
 
 
-def assign_risers(kit, placement: Placement, routing: Routing) -> None:
-    """An m4 line for each net with stubs in more than one band, clear of every MIM's m4."""
+def assign_risers(kit, placement: Placement, routing: Routing, ports=(), escape: bool = False) -> None:
+    """An m4 line for each net with stubs in more than one band, and with escape for every port
+    from the cell's bottom edge up, each clear of every MIM in the bands that it crosses."""
     px = kit.place_pitch_nm
     m4w, m4s = kit.track["m4"]
     by_net = {}
     for s in routing.stubs:
         by_net.setdefault(s.net, set()).add(s.band)
-    # keep off the whole outline of anything with m4 or a MIM plate: an m4 over a plate
-    # couples to it, and Magic's extraction counts it as m4 over m3
-    mims = [(it.m * px, it.m * px + it.drawing.bbox[2]) for it in placement.items()
-            if any(role in ("m4", "capm") for role, *_ in it.drawing.rects)]
+    # keep off the whole outline of anything with m4 or a MIM plate in a band that the line
+    # crosses: an m4 over a plate couples to it, and Magic's extraction counts it as m4 over m3
+    mims = []
+    for band in placement.bands:
+        for it in band.items():
+            if any(role in ("m4", "capm") for role, *_ in it.drawing.rects):
+                mims.append((band.index, it.m * px, it.m * px + it.drawing.bbox[2]))
     taken = set()
     for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
-        if len(by_net[net]) < 2:
+        escaped = escape and net in ports
+        if len(by_net[net]) < 2 and not escaped:
             continue
+        low, high = (0 if escaped else min(by_net[net])), max(by_net[net])
         ks = [s.k for s in routing.stubs if s.net == net]
         centre = sum(ks) / len(ks)
         cands = sorted(range(0, placement.width, 2), key=lambda k: abs(k - centre))
         free = [k for k in cands if k not in taken and not any(
-            a - m4w // 2 - m4s < _m2_x(kit, k) < b + m4w // 2 + m4s for a, b in mims)]
+            low <= b <= high and a - m4w // 2 - m4s < _m2_x(kit, k) < c + m4w // 2 + m4s
+            for b, a, c in mims)]
         if not free:
             raise LayoutError(f"{placement.cellname}: net {net} has no free m4 track")
         routing.risers[net] = free[0]
+        if escaped:
+            routing.escapes.add(net)
         taken.add(free[0])
 
 
@@ -237,12 +247,19 @@ def draw(kit, design, placement: Placement, routing: Routing, ports: list) -> li
     for net, k in routing.risers.items():
         ts = sorted(track_line(kit, bands[b], routing, net)
                     for (b, n) in routing.spans if n == net)
-        design.route(grid=r34, mn=[[k // 2, ts[0]], [k // 2, ts[-1]]])
+        low = 0 if net in routing.escapes else ts[0]
+        design.route(grid=r34, mn=[[k // 2, low], [k // 2, ts[-1]]])
         for t in ts:
             design.via(grid=r34, mn=[k // 2, t])
     labels = []
     py = kit.row_pitch_nm
     for net in ports:
+        if net in routing.escapes:
+            # on the m4 line, one row above the bottom edge
+            x, y = _m2_x(kit, routing.risers[net]), py
+            design.append(lo.Text(xy=[x, y], layer=["m4", "label"], text=net, name=f"label_{net}"))
+            labels.append((net, "m4", x, y))
+            continue
         stubs = sorted((s for s in routing.stubs if s.net == net), key=lambda s: (s.band, s.k))
         s = stubs[0]
         t = track_line(kit, bands[s.band], routing, net)

@@ -39,6 +39,8 @@ Both set up build/venv (Python 3.11, `pip install -e .[test]`) on a fresh machin
       -> betweenkitsgmc.export      build/gds/KIT/CELL.gds, and build/reports/KIT/CELL.txt
       -> signoff run signoff/modulator-KIT.toml
 
+    python -m betweenkitsgmc.build --kit sky130 --cell resonator_h1     # the whole block
+
     python -m betweenkitsgmc.build --kit sky130 --cell gm_core1    # one cell
     python -m betweenkitsgmc.build --kit sky130 --templates         # each template alone
     python -m betweenkitsgmc.sizing --kit sky130                    # build/sizing/sky130.json
@@ -69,9 +71,66 @@ rows with no ring. The engine works in four steps that can be read alone:
    templates placed, the n-wells and the implant over each row drawn as rectangles (laygo2 has
    no well object), and every stub, track, riser and via routed.
 
-A strap with no free column, or a net with no track when the floorplan caps the tracks, stops
-the build with the net's name. The build report gives the cell's area and the share taken by
+With `escape` set in a floorplan, as the cores set it, every port gets an m4 line from its
+track down to one row above the cell's bottom edge and is labelled there, so that a block above
+the cell reaches it from below. An m4 line keeps clear of each MIM outline in the bands that
+it crosses. A strap with no free column, or a net with no track when the floorplan caps the
+tracks, stops the build with the net's name. The build report gives the cell's area and the share taken by
 devices, routing channels and rings and taps; the rest is row slack.
+
+## The block H1
+
+cells/resonator_h1.py lays out resonator_h1 from its netlist. It draws each instance's cell by
+that cell's own generator, wraps the drawing as a laygo2 template and places it with
+Design.place: the two cores side by side above one channel, and under them a row of R1, C1, C2
+and R2, each core over its own node's resistor and capacitor. A second channel runs under that
+row. A ptap ring on vss surrounds the whole block, and each core keeps its own ring around its
+triode groups and replica, as each resistor keeps its ring.
+
+Both channels carry m3 tracks packed by the left-edge rule. The cores' ports come down into the
+upper channel on their m4 escapes, each capacitor's bus is reached by an m4 line with via3,
+each resistor's end by its own m2, and each resistor ring and the block ring by an m2 with via1
+onto the ring's bottom bar. A net with pins in both channels (n1p, outp and vss) crosses the
+passive row on an m4 alley in a gap between two cells. The ports of resonator_h1 are labelled
+on their tracks in the upper channel. An instance that the floorplan has no place for, or a
+place with no instance, stops the build with the instance's name.
+
+The build report prints the block's area and each part against the architecture's budget: each
+core 16,000 um2, the rest (C, R, the rings, the routing and the slack) 18,000 um2, and the block
+50,000 um2.
+
+| part | size (um) | area (um2) |
+|---|---|---|
+| XCORE1 (gm_core1) | 76.11 x 116.16 | 8,841 |
+| XCORE2 (gm_core2) | 86.00 x 121.92 | 10,485 |
+| XC1, XC2 (cap_c1, cap_c2) | 74.82 x 16.00 | 1,197 each |
+| XR1, XR2 (res_r1, res_r2) | 24.51 x 23.68 | 580 each |
+| resonator_h1 | 209.84 x 160.00 | 33,574 |
+
+The sizes are those of the build reports of this tree, and the block's area is the sign-off
+figure resonator_h1.area_um2.
+
+### Layout capacitance
+
+The layout adds capacitance to both nodes: wiring in the cores and in the channels, the
+drains' junctions and the MIMs' own wiring. The first extraction of H1 read C a side 8 % high on
+node 1 and 11 % high on node 2, and fc at vc_max fell to 2.85 MHz at ss_high/125 C, under the
+reach row. `python -m betweenkitsgmc.node_cap --kit sky130` therefore measures, on H1
+extracted by `signoff extract` and on its bound schematic, each node's C a side at 3 MHz at the
+tuned Vc at tt (a differential AC current into each node in turn; the diagonal of the inverted
+2 x 2 impedance matrix leaves out the cores' coupling from node to node), and writes the
+difference to src/betweenkitsgmc/kits/sky130.layout_c.json. The sizing takes it off the MIM
+halves with the cores' own capacitance. The record is committed with its generator. After a
+change of the layout, run the generator, then the sizing and the build again, and repeat until
+the figures stand (twice was enough here: 206.2 and 257.5 fF, then 206.1 and 257.5 fF).
+tests/test_node_cap.py fails when a fresh extraction differs from the record by more than 10 fF
+a side, and reads back capacitors of known value added to the schematic within 2 fF.
+
+Note that the schematic alone now has that much less C, so its fc reads about 4 % high: the
+schematic sims read fc at vc_min 0.760 MHz at ff_low/-40 C/1.62 V, over the 0.75 MHz row,
+while the extracted H1 that the row judges reads 0.690 MHz.
+
+## Export
 
 Export: laygo2's own GDS export is tried on every template and cell. laygo2 0.6.9 writes the
 nm coordinates as um (its scale argument is unused) and drops Text labels, so the file kept is
@@ -83,10 +142,10 @@ the one written through klayout.db, and each build report says so and why.
 |---|---|---|---|---|
 | sky130 | opamp (two stages, Miller) | netlists/opamp.spice | yes | signoff run signoff/modulator-sky130.toml |
 | sky130 | gm_cell (triode input, regulated cascodes, CMFB) | netlists/gm_cell.spice | yes | the same |
-| sky130 | gm_core1, gm_core2 (the merged Gm cores of H1, each with a replica loop and booster that set its cascodes' gate line) | netlists/ | yes (8,890 and 10,485 um2) | the same; the cores' group Gm and node conductance (bench gmcore) and their replica loops (bench replicaloop) on the extracted netlists |
+| sky130 | gm_core1, gm_core2 (the merged Gm cores of H1, each with a replica loop and booster that set its cascodes' gate line) | netlists/ | yes (8,841 and 10,485 um2) | the same; the cores' group Gm and node conductance (bench gmcore) and their replica loops (bench replicaloop) on the extracted netlists |
 | sky130 | cap_c1, cap_c2 (each node's capacitor: two halves of two MIM units in a D A B B A D row) | netlists/ | yes | the same |
 | sky130 | res_r1, res_r2 (R1 and R2: poly strips in series in a ptap ring, a dummy strip at each end) | netlists/ | yes | the same |
-| sky130 | resonator_h1 | netlists/resonator_h1.spice | not yet | every binding row but area, and the project's gain row, judged on the schematic (benches tune and hd3), and its power-up (bench powerup) |
+| sky130 | resonator_h1 (the two cores, C1, C2, R1 and R2 in a block ring) | netlists/resonator_h1.spice | yes (33,574 um2) | the same; every binding row and the project's gain row judged on the extracted netlist (benches tune and hd3), its power-up (bench powerup), and the planted CMFB fault (two [[fault]] entries) |
 | sky130 | quantizer | not yet | not yet | open in signoff/pending |
 
 Sizing (`python -m betweenkitsgmc.sizing --kit sky130`) writes build/sizing/KIT.json with the
@@ -106,7 +165,7 @@ and 125 C, 1.62, 1.8 and 1.98 V), runs about 340 ngspice decks the first time, t
 | un Cox | uA/V2 | dId/dVGS / ((W/L) VDS) of a W = L = 1 um nmos at VGS = vcm, VDS = Vc, tt |
 | W, L of Gm1 to Gm4 | um | W/L = abs(Gm) / (2 un Cox Vc), L at least 1 um |
 | w0, BW and Q of H1 without damping (sizing.h1_w0, h1_bw, h1_q) | rad/s, SI inputs | eq. 4.15's denominator: w0 = sqrt(1/(R1 R2) - Gm2 Gm4) / C, BW = (1/R1 + 1/R2) / C, Q = w0 / BW |
-| h1: the chosen design (sizes in params) | | sizing_h1.py: damping for Q 1.3, dynamic scaling, the common-mode window and vcm, the cores run over Vc at every point (x, each group's raw Gm, each core's own conductance and capacitance, the drains), the Vc range from them with the poly resistance over temperature, the fc floor, the bias length, each core's CMFB range and drain offsets under mismatch, Q_sized with x and the mirror pole |
+| h1: the chosen design (sizes in params) | | sizing_h1.py: damping for Q 1.3, dynamic scaling, the common-mode window and vcm, the cores run over Vc at every point (x, each group's raw Gm, each core's own conductance and capacitance, the drains), the MIM halves less the gates, the cores' and the layout's capacitance (layout_cap_fF), the Vc range with the poly resistance over temperature, the fc floor, the bias length, each core's CMFB range and drain offsets under mismatch, Q_sized with x and the mirror pole |
 | h1: candidates, ledgers, checks | uA, uV | each impedance level and mirror width tried; the current ledger at vc_max and the noise ledger at each point's tuned Vc, device by device; the mismatch and chord-Gm checks |
 
 doc/studies/q-tradeoff.md explains each choice and prints the tables of the JSON.
@@ -170,7 +229,10 @@ reference current from the sizing's `.param` include, which signoff includes thr
 of signoff/modulator-sky130.toml. Every deck prints
 `name = number` lines. The decks of the cores and of H1, and every run of the sizing, find their
 operating point by source stepping (`.option gminsteps=0`): dynamic gmin stepping once settled H1
-on a false state, with a booster's tail above vdd, at ff_low/27 C/1.98 V.
+on a false state, with a booster's tail above vdd, at ff_low/27 C/1.98 V. tune.sp and hd3.sp also
+skip the first direct iteration (`.option noopiter`). In mismatch sample 8 of the extracted H1
+that iteration drove a poly resistor body to 7e162 V, ngspice printed an error on the body's
+power, and signoff voided the run, although source stepping then found the same operating point.
 
 | deck | signoff bench | figures | method |
 |---|---|---|---|
@@ -179,9 +241,15 @@ on a false state, with a booster's tail above vdd, at ff_low/27 C/1.98 V.
 | gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us, g1_own_us, g2_own_us, g1_own_pct, g2_own_pct | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs, and the core's own with every gate at vcm |
 | replica_loop.sp | replicaloop | loop_pm1_vcmin_deg, loop_pm1_vcmax_deg, loop_ugf1_vcmin_mhz, loop_ugf1_vcmax_mhz and the same for core 2; core1_dr_vcmin_mv, core1_d1_vcmin_mv to core1_d4_vcmin_mv and the same for core 2 | both cores at vc_min, then at vc_max, outputs held at vcm; the replica and signal drains against vc at vc_min; AC source on vc, the loop gain v(dr) / (v(vc) - v(dr)), since vc reaches dr only through the booster and the replica cascode; rows at -40, 27 and 125 C |
 | power_up.sp | powerup | drain_settle_vcmin_us, drain_err_vcmin_mv, out_cm_end_err_mv; out_cm_end_v, node1_cm_end_v | H1 at vc_min with vdd and the reference ramped from 0 in 10 us, 60 us of transient; the last time any of the eight signal drains lies more than 2 mV from vc, and both nodes' common mode at the end |
-| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, h1_gain_err_pct, vn_in_uvrms, idd_max_ua; h1_gain_db, out_cm_v, out_cm_vcmin_v, out_cm_vcmax_v, cm_in_window_vcmin, cm_in_window_vcmax, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, integrated by trapezoid: ngspice's own integral read nan at ff_low/27 C/1.62 V, where a bias diode's share came out below zero) and the supply current; the response, current and output common mode at vc_min and vc_max; the largest current of a 17-point sweep of Vc over its range. Post script benches/polefit.py |
-| hd3.sp | hd3 | hd3_dbc; hd2_dbc, fund_vpk, out_swing_vpp, out_cm_mean_v, out_cm_pp_mv for the datasheet | tuned as tune.sp, then a 200 mVpp differential sine at 3.0 MHz, 20 periods to settle and 10 saved at 64 points a period (step at most a quarter of that). Post script benches/spectrum.py: an FFT of the saved periods with no window |
+| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, h1_gain_err_pct, vn_in_uvrms, idd_max_ua; h1_gain_db, out_cm_v, out_cm_vcmin_v, out_cm_vcmax_v, cm_in_window_vcmin, cm_in_window_vcmax, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, integrated by trapezoid: ngspice's own integral read nan at ff_low/27 C/1.62 V, where a bias diode's share came out below zero) and the supply current; the response, current and output common mode at vc_min and vc_max; the largest current of a 9-point sweep of Vc over its range, of both ends and of the tuned point. Post script benches/polefit.py |
+| hd3.sp | hd3 | hd3_dbc; hd2_dbc, fund_vpk, out_swing_vpp, out_cm_mean_v, out_cm_pp_mv for the datasheet | tuned as tune.sp, then a 200 mVpp differential sine at 3.0 MHz, 6 periods to settle and 5 saved at 64 points a period (step at most half of that). Post script benches/spectrum.py: an FFT of the saved periods with no window |
 | gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |
+
+Until H1 was laid out, hd3.sp let 20 periods settle and saved 10 at a quarter-point step. On the
+extracted H1 the present form reads HD3 within 0.10 dB of that at tt/27 C/1.8 V and within
+0.03 dB at ff_low/125 C/1.62 V, the worst point, in under half the time (runs of the change
+that laid H1 out, not kept). The Q of the pole pair (about 1.3) lets the response settle with a
+time constant 2 Q / w0 of 0.14 us, so 6 periods are 14 of them.
 
 The pole pair, not the peak of abs(H), gives fc and Q. benches/polefit.py fits (a1 s + a0) /
 (s^2 + b1 s + b0) to the complex response over 0.5 to 2 times the peak, then over 0.5 to 2
@@ -190,7 +258,10 @@ b1. The Vc search runs inside the deck: each step `alter`s the Vc source, sweeps
 response and calls polefit.py through ngspice's `shell`, which leaves the next Vc in a rawfile
 that the deck loads. The first step takes fc in proportion to Vc, and secant steps follow, at
 most 8 sweeps, until fc is within 0.02 % of 3.0 MHz. A step that finds no pole pair ends the
-search, and the deck goes on at the last Vc tried.
+search. A search that ends untuned leaves the step whose fc lies nearest 3.0 MHz, and the deck
+goes on there: the fitted fc can move by 0.2 % between Vc steps of tens of uV, where the fit's
+window shifts by one point, and the schematic's search at ss_high/27 C/1.8 V once ended 0.12 %
+off after passing a step 0.087 % off.
 
 h1_gain_db is abs(H1) at the fitted fc, abs(a1 j w0 + a0) / (b1 w0), and h1_gain_err_pct
 compares it with h1_gain_sized_db of the `.param` include, the sizing's abs(H1) at tt with the
@@ -213,8 +284,21 @@ figure, or a record that does not hold a whole number of periods.
 signoff's corner decks leave R1 and R2 at their 27 C value at every temperature (the kit's
 combined library applies no tc to res_xhigh_po in ngspice 45), so tests/test_h1_rtemp.py runs
 tune with R1 and R2 drawn longer or shorter by their tc at ss_high/125 C/1.62 V,
-ff_low/125 C/1.98 V and ff_low/-40 C/1.62 V and judges every row that tune prints there;
+ff_low/125 C/1.98 V and ff_low/-40 C/1.62 V and judges every row that tune prints there, once
+on the schematic and once on H1 extracted by `signoff extract`, whose strips of R1 and R2 (the
+poly resistors on the paths from n1p to n1n and from outp to outn) it draws longer or shorter;
 signoff/pending holds this as the 'tool:' row project:rpoly_temperature.
+
+The planted fault of the specification is two [[fault]] entries of
+signoff/modulator-sky130.toml, cmfb_sense_cut_fc and cmfb_sense_cut_hd3. Each applies
+tests/faults/cmfb_sense_cut.patch (both sense gates of gm_core2's CMFB on vss), binds and lays
+out resonator_h1 again from the patched topology with the copy's own sources (PYTHONPATH=src,
+since the venv's editable install points at the checkout that made it), and must fail
+fc_3mhz_reach and hd3_3mhz respectively.
+
+`make datasheets` writes doc/datasheets/sky130/resonator_h1.md from the last sign-off run and
+two schematic sims (`signoff sim ... tune --schematic` and `... hd3 --schematic`), with the plot
+of abs(H1) in build/datasheets/. Run it after `make`.
 
 signoff/pending lists everything that is not met or not built yet. doc/design_review.rst maps
 each design-review finding to the test or run that handles it; doc/ci-time.md is the measured
@@ -226,14 +310,20 @@ time ledger, and doc/studies/ holds the studies.
     src/betweenkitsgmc/
       kits/       __init__.py (get_kit, the kit registry), base.py (Kit), sky130.py (layers,
                   rules, grids), grids.py (laygo2 grids)
+                  sky130.layout_c.json (the node capacitance that H1's layout adds, a
+                  generated record)
       primitives/ mos.py (finger rows), taps.py (strips, rings), vias.py, mim.py, geom.py
-      cells/      engine.py (placement and routing), opamp.py, gm_cell.py
+      cells/      engine.py with place.py and route.py (the row-and-channel generator), one
+                  module a cell, resonator_h1.py (the block), common.py (draw: any cell by
+                  its own generator)
+      views/      datasheet.py (the datasheet generator)
       devices.py (device lines) sizing.py netlist.py export.py build.py benchrun.py ledger.py
       h1.py (H1 algebra) sizing_h1.py (H1's sizing) ledger_h1.py (H1's ledgers)
-      corners.py (the sizing's corner points and ngspice runs)
+      corners.py (the sizing's corner points and ngspice runs) node_cap.py (H1's node
+      capacitance, drawn against schematic)
     benches/      ngspice decks that print `name = number`, and the post scripts polefit.py and
                   spectrum.py
     signoff/      NAME.toml (the project's part), NAME.limits.toml (locked copies), pending
-    doc/          design_review.rst, ci-time.md, studies/
+    doc/          design_review.rst, ci-time.md, studies/, datasheets/KIT/
     tests/        test_*.py; cases/ (inputs the project writes, such as the behavioural H1
                   ideal_h1.spice that the bench tests run); fixtures/; faults/ (planted bugs)

@@ -331,10 +331,10 @@ swing alike while H1(s) is unchanged. The sizing sets K = 1.48.
 |----------|--------------|------------|
 | XCORE1 | gm_core1 | Drives node 1 (n1p, n1n). Gm1 from the input, Gm4 from node 2 (crossed), Gd1 from node 1 (crossed) |
 | XCORE2 | gm_core2 | Drives node 2 (outp, outn). Gm3 from the input, Gm2 from node 1, Gd2 from node 2 (crossed) |
-| XR1 | rpoly w=0.69 l={l_r1} | Floating across node 1 |
-| XR2 | rpoly w=0.69 l={l_r2} | Floating across node 2 |
-| XC1A, XC1B | mim w=l={w_c1} | Across node 1, top plate of XC1A on n1p and of XC1B on n1n |
-| XC2A, XC2B | mim w=l={w_c2} | Across node 2, top plate of XC2A on outp and of XC2B on outn |
+| XR1 | res_r1 (rpoly w=0.69 l={l_r1}) | Floating across node 1, a on n1p, b on n1n |
+| XR2 | res_r2 (rpoly w=0.69 l={l_r2}) | Floating across node 2, a on outp, b on outn |
+| XC1 | cap_c1 (two halves of two mim units of side {w_cu1}) | Across node 1, a on n1p, b on n1n |
+| XC2 | cap_c2 (two halves of two mim units of side {w_cu2}) | Across node 2, a on outp, b on outn |
 
 The MIM halves are crossed so that each side of a node carries one bottom plate and the
 bottom-plate parasitic loads both sides alike.
@@ -343,8 +343,9 @@ The floating elements map onto eq. 4.15 as follows. A floating resistor R across
 2/R to the node's conductance. A floating capacitor Cf across a node adds 2 Cf to the node's C.
 The two MIM halves of a node are in parallel, so each half is a quarter of C less the gate
 capacitance Cg of the groups whose gates sit on the node (two devices of Gm2 and Gd1 on node 1,
-of Gm4 and Gd2 on node 2) and the capacitance that the driving core carries at its outputs:
-(C - Cg - Ccore) / 4.
+of Gm4 and Gd2 on node 2), the capacitance that the driving core carries at its outputs and
+the capacitance that the layout adds to the node (wiring and junctions, Clayout, from the last
+extraction): (C - Cg - Ccore - Clayout) / 4.
 
 You must source one 2 uA reference into ibias. The pin is the ibias net of both cores, so the
 two reference diodes XM31 split it, 1 uA each, and every bias of both cores is mirrored from
@@ -358,7 +359,7 @@ benches.
 | Quantity | Value | Bench parameter |
 |----------|-------|-----------------|
 | C a side of each node (impedance level k = 2.375) | 2.375 pF | h1_c_pf |
-| MIM half, node 1 and node 2 | 528 and 524 fF (w=l=16.12 and 16.07 um), with Cg 25 and 34 fF and the cores' 238 and 244 fF | |
+| MIM half, node 1 and node 2 | 476 and 460 fF (units of side 10.83 and 10.64 um, two a half), with Cg 25 and 34 fF, the cores' 238 and 244 fF and the layout's 206 and 258 fF | |
 | R1, R2 | 774 kohm each (w=0.69 l=245.5 um), 2/R = 2.58 uS of G1 = G2 = 17.2 uS | |
 | vcm | 1.01 V | h1_vcm |
 | Small-signal common-mode window at zero swing | 0.846 to 1.179 V | h1_win_lo, h1_win_hi |
@@ -393,11 +394,9 @@ res_xhigh_po of w_r1 by l_r1 (or w_r2 by l_r2) that the layout draws as strips i
 | a, b | The two ends (the node's two nets in H1) |
 | vss | Substrate of the resistor and its ring (res_r1 and res_r2 only) |
 
-resonator_h1 still writes its capacitors as two MIMs of side w_c1 or w_c2 and its resistors as
-one device each; it takes these cells when it is laid out.
+resonator_h1 instances these four cells, and its layout places their own layouts.
 
-gm_core1 and gm_core2 are laid out (booster is drawn inside each, flattened); resonator_h1 has
-no layout yet. `make netlists` binds the cells that have no layout to the kit, taking the
-`{name}` sizes from build/sizing/sky130.json, and `make layouts` binds the others as it builds
-them, or you can bind one cell with `python -m betweenkitsgmc.netlist --kit sky130 --cell
-resonator_h1`.
+Every cell here but booster is laid out (booster is drawn inside each core, flattened).
+`make netlists` binds the cells that have no layout to the kit, taking the `{name}` sizes from
+build/sizing/sky130.json, and `make layouts` binds the others as it builds them, or you can bind
+one cell with `python -m betweenkitsgmc.netlist --kit sky130 --cell resonator_h1`.

@@ -92,6 +92,26 @@ cores, the two nodes' nets crossed between them, and any spacing that the block'
 Architecture section 14 and design review Q5 proposed putting the gate line's MIM over core
 devices; it was not needed, so it was not done.
 
+## The block as laid out
+
+H1 is now laid out whole (cells/resonator_h1.py) at 209.84 x 160.00 um, 33,574 um2 by the
+sign-off figure resonator_h1.area_um2, about 5,600 um2 above the projection. The passive row
+(R1, C1, C2 and R2 side by side, with gaps for the m4 alleys) is 210 um wide, wider than the
+two cores together, so the block takes its width from it and 24 % of the box is unused.
+Two channels run under the cores and under the passive row, because each array brings one
+port out at its top and one at its bottom. The build report gives each part against its
+budget:
+
+| part | area | budget |
+|---|---|---|
+| core 1 (gm_core1, with its ports' m4 escapes) | 8,841 um2 | 16,000 um2 |
+| core 2 (gm_core2) | 10,485 um2 | 16,000 um2 |
+| the rest: C1, C2, R1, R2, the block ring, both channels and the slack | 14,248 um2 | 18,000 um2 |
+| the block | 33,574 um2 | 50,000 um2 |
+
+The resistors could stand one above the other beside core 2 to narrow the row, at the cost of
+a vertical channel for their ports; that was not tried, since the block is inside its budget.
+
 ## What was tried
 
 - The first plan of the cores took one band for the long sinks, with XM29 and XM30 in two

@@ -134,3 +134,134 @@ for fc_075mhz_reach and for the high end of q_3mhz. R scaling makes two worst va
 noise rises by 0.08 uV, and the low end of the gain row at ff_high/125/1.62 falls from -7.2 to
 -8.5 %, which still leaves more than 11 points to the -20 % limit. HD3 was not run at the
 crossings.
+
+## Results on the extracted H1
+
+The same two forms were run once more on the layout of H1, outside CI, on 22 December 2026
+(Tue Dec 22 19:13 to 19:24 UTC) on 460d72a with uncommitted changes. The netlist is the one that
+`signoff extract` wrote to build/extracted/resonator_h1.spice from the built layout, and the
+.param include is build/sizing/sky130.param.sp as before. From the root of the checkout:
+
+    signoff extract signoff/modulator-sky130.toml resonator_h1
+    taskset -c 6,7 build/venv/bin/python doc/studies/crossings_sky130.py --extracted
+    taskset -c 6,7 build/venv/bin/python doc/studies/crossings_sky130.py --extracted --flat-r
+
+With `--extracted` the script reads the extracted netlist once and writes a copy of it into
+each run's folder under build/studies/crossings/extracted_scaled_r/ (or extracted_flat_r/).
+For the R-scaled form, `betweenkitsgmc.extracted.scale_r1_r2` draws each of the 15 strips of R1
+(n1p to n1n) and of R2 (outp to outn) longer or shorter by the factor of the first table, and
+the script reports the 30 strips it scaled. The flat-R form copies the netlist unchanged. Each
+run took 17 to 57 s, the -40 C runs the longest, and each form took about 5 min of wall time on
+the two pinned cores with two ngspice runs at a time.
+
+Note that the sizing of this tree takes the layout's own node capacitance (206 fF a side on node
+1 and 258 fF on node 2, from src/betweenkitsgmc/kits/sky130.layout_c.json) off the MIM halves,
+so its schematic carries less C than the extracted H1 and reaches the sized C only with the
+layout added. The extracted netlist carries this sizing's MIM units (10.83 um on node 1 and 10.64 um
+on node 2). The schematic tables above came from the sizing of the earlier tree (d83b8fc with
+its working-tree changes), before that change, when the MIM halves alone carried the node's
+share of C. The comparison below is therefore between two ways of reaching the same C, and it
+also carries any other difference between the two sizings. The schematic was not re-run with
+this tree's sizing.
+
+### Extracted, with R1 and R2 over temperature
+
+| crossing | temp (C) | vdd (V) | Vc tuned (V) | fc at vc_max (MHz) | fc at vc_min (MHz) | Q error (%) | noise (uV) | current, largest (uA) | gain error (%) | out CM, tuned (V) | out CM at vc_max (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low | -40 | 1.62 | 0.1041 | 8.498 | 0.5719 | 1.974 | 35.66 | 278.5 | 1.054 | 0.9991 | 0.9975 |
+| ss_low | -40 | 1.8 | 0.1047 | 8.581 | 0.5637 | 3.235 | 35.95 | 285.1 | 2.738 | 1.007 | 1.006 |
+| ss_low | -40 | 1.98 | 0.1052 | 8.638 | 0.5581 | 3.627 | 36.2 | 290.6 | 3.431 | 1.014 | 1.013 |
+| ss_low | 27 | 1.62 | 0.1458 | 6.146 | 0.4675 | 3.254 | 38.85 | 261.8 | 0.6553 | 1.004 | 1.001 |
+| ss_low | 27 | 1.8 | 0.1468 | 6.143 | 0.4611 | 5.343 | 39.12 | 266.9 | 3.24 | 1.011 | 1.009 |
+| ss_low | 27 | 1.98 | 0.1474 | 6.142 | 0.4563 | 6.025 | 39.33 | 271.1 | 4.249 | 1.018 | 1.016 |
+| ss_low | 125 | 1.62 | 0.2153 | 4.039 | 0.5124 | 2.037 | 43.75 | 239.1 | -2.968 | 1.01 | 1.006 |
+| ss_low | 125 | 1.8 | 0.2175 | 4.001 | 0.4987 | 5.881 | 43.96 | 243.3 | 1.61 | 1.018 | 1.016 |
+| ss_low | 125 | 1.98 | 0.2187 | 3.981 | 0.4975 | 7.127 | 44.13 | 246.4 | 3.316 | 1.024 | 1.023 |
+| ff_high | -40 | 1.62 | 0.1103 | 8.309 | 0.4965 | 3.604 | 33.54 | 372.2 | -0.9856 | 1.001 | 0.9977 |
+| ff_high | -40 | 1.8 | 0.1113 | 8.333 | 0.4862 | 5.698 | 33.83 | 382.3 | 1.591 | 1.011 | 1.009 |
+| ff_high | -40 | 1.98 | 0.1121 | 8.347 | 0.4791 | 6.336 | 34.05 | 390.2 | 2.591 | 1.02 | 1.017 |
+| ff_high | 27 | 1.62 | 0.1555 | 5.794 | 0.367 | 4.935 | 36.21 | 336.9 | -1.19 | 1.007 | 1.002 |
+| ff_high | 27 | 1.8 | 0.157 | 5.76 | 0.3585 | 8.511 | 36.48 | 344.7 | 2.889 | 1.017 | 1.014 |
+| ff_high | 27 | 1.98 | 0.1579 | 5.742 | 0.3537 | 9.628 | 36.68 | 350.6 | 4.363 | 1.025 | 1.022 |
+| ff_high | 125 | 1.62 | 0.2316 | 3.732 | 0.3065 | 1.156 | 40.41 | 298.6 | -6.708 | 1.019 | 1.013 |
+| ff_high | 125 | 1.8 | 0.2352 | 3.676 | 0.296 | 8.01 | 40.65 | 305.3 | 0.9121 | 1.03 | 1.027 |
+| ff_high | 125 | 1.98 | 0.2371 | 3.644 | 0.2924 | 10.21 | 40.83 | 309.8 | 3.608 | 1.038 | 1.038 |
+
+Every run tuned to 3.0 MHz inside the Vc range (none printed q_err_untuned_pct), and the output
+common mode lay inside its small-signal window at vc_min and vc_max in every run.
+
+### Extracted, with R1 and R2 as sized
+
+At 27 C the flat-R run printed the same figures as the R-scaled run. The supply current and the
+output common mode printed the same at -40 and 125 C as well and are left out.
+
+| crossing | temp (C) | vdd (V) | Vc tuned (V) | fc at vc_max (MHz) | fc at vc_min (MHz) | Q error (%) | noise (uV) | gain error (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss_low | -40 | 1.62 | 0.1037 | 8.509 | 0.5925 | 0.3326 | 35.71 | -0.7196 |
+| ss_low | -40 | 1.8 | 0.1044 | 8.592 | 0.5843 | 1.545 | 36.01 | 0.911 |
+| ss_low | -40 | 1.98 | 0.1049 | 8.649 | 0.5788 | 1.923 | 36.25 | 1.587 |
+| ss_low | 125 | 1.62 | 0.2164 | 4.024 | 0.4372 | 4.337 | 43.66 | -0.5665 |
+| ss_low | 125 | 1.8 | 0.2185 | 3.985 | 0.4258 | 8.383 | 43.89 | 4.213 |
+| ss_low | 125 | 1.98 | 0.2197 | 3.966 | 0.4221 | 9.698 | 44.06 | 5.996 |
+| ff_high | -40 | 1.62 | 0.1101 | 8.316 | 0.5067 | 2.603 | 33.57 | -2.017 |
+| ff_high | -40 | 1.8 | 0.1111 | 8.341 | 0.4966 | 4.648 | 33.85 | 0.5106 |
+| ff_high | -40 | 1.98 | 0.1119 | 8.354 | 0.4895 | 5.272 | 34.08 | 1.493 |
+| ff_high | 125 | 1.62 | 0.2323 | 3.721 | 0.2826 | 2.455 | 40.37 | -5.396 |
+| ff_high | 125 | 1.8 | 0.2356 | 3.667 | 0.2728 | 9.504 | 40.63 | 2.405 |
+| ff_high | 125 | 1.98 | 0.2377 | 3.635 | 0.2689 | 11.8 | 40.8 | 5.198 |
+
+Every flat-R run also tuned, with the output common mode inside its window at vc_min and vc_max.
+
+### Worst values on the extracted H1
+
+| row | limit | worst, R scaled | where | worst, R flat | where |
+|---|---|---|---|---|---|
+| fc_3mhz_reach | at least 3.0 MHz | 3.644 MHz | ff_high/125/1.98 | 3.635 MHz | ff_high/125/1.98 |
+| fc_075mhz_reach | at most 0.75 MHz | 0.5719 MHz | ss_low/-40/1.62 | 0.5925 MHz | ss_low/-40/1.62 |
+| q_3mhz, low end | at least -20 % | +1.156 % | ff_high/125/1.62 | +0.3326 % | ss_low/-40/1.62 |
+| q_3mhz, high end | at most +20 % | +10.21 % | ff_high/125/1.98 | +11.8 % | ff_high/125/1.98 |
+| noise_3mhz | at most 60 uV | 44.13 uV | ss_low/125/1.98 | 44.06 uV | ss_low/125/1.98 |
+| supply_current | at most 500 uA | 390.2 uA | ff_high/-40/1.98 | 390.2 uA | ff_high/-40/1.98 |
+| h1_gain, low end | at least -20 % | -6.708 % | ff_high/125/1.62 | -5.396 % | ff_high/125/1.62 |
+| h1_gain, high end | at most +20 % | +4.363 % | ff_high/27/1.98 | +5.996 % | ss_low/125/1.98 |
+
+No run voided, and no row misses at either crossing in either form.
+
+### Against the schematic
+
+The table gives the change of each figure from the schematic table with R1 and R2 over
+temperature to the extracted one, point by point. The flat-R tables differ from each other in
+the same way, within 0.2 points for the Q and gain errors, except that fc at vc_min at ss_low
+and 125 C rises by 2.6 % instead of 4.2 to 5.2 %.
+
+| figure | ss_low | ff_high |
+|---|---|---|
+| Vc tuned | +2.2 to +4.2 mV (+1.9 to +2.3 %) | -0.8 to -1.0 mV (-0.3 to -0.8 %) |
+| fc at vc_max | -2.0 to -2.3 % | +0.3 to +0.4 % |
+| fc at vc_min | -3.3 % at -40 C, -1.5 to -1.9 % at 27 C, +4.2 to +5.2 % at 125 C | +1.9 to +2.4 % |
+| Q error | +3.5 to +4.6 points | +2.6 to +3.6 points |
+| noise | -0.39 to -0.42 uV | +0.12 to +0.14 uV |
+| current, largest | +2.3 to +5.3 uA (+0.8 to +2.2 %) | +7.9 to +10.3 uA (+2.2 to +3.4 %) |
+| gain error | +2.4 to +3.0 points | +1.8 to +2.5 points |
+| out CM | within 3 mV | within 3 mV |
+
+The largest moves are in the Q and gain errors, which rise at every point, so the Q error is no
+longer negative anywhere and its high end grows from +6.6 to +10.2 % (R scaled) and from +8.1 to
++11.8 % (R flat), both at ff_high/125/1.98. This leaves about 8 points to the +20 % limit. The
+low end of the gain row improves from -8.5 to -6.7 % (R flat from -7.2 to -5.4 %) at
+ff_high/125/1.62, and its high end grows from +2.0 to +4.4 % (R flat from +2.8 to +6.0 %). fc at
+vc_max falls by about 2 % at ss_low and rises by less than 0.5 % at ff_high, so the slowest
+reach, ff_high/125/1.98, moves from 3.63 to 3.64 MHz. The highest fc at vc_min, ss_low/-40/1.62,
+falls from 0.59 to 0.57 MHz (R flat from 0.61 to 0.59 MHz). Part of the difference between the
+crossings can come from the layout's wiring capacitance, which does not follow the kit's cap_low
+and cap_high corners as the MIM area it replaced does. The largest supply current rises from
+381.3 to 390.2 uA. Parasitic capacitance does not set the DC current. The tune bench of this
+tree takes the current at vc_max into the largest; its earlier 17-point sweep dropped that last
+point to rounding, and at tt/27 C/1.8 V the operating point at vc_max read 304 uA against the
+sweep's 297 uA, a rise of the same size. The
+noise moves by less than 0.5 uV.
+
+Scaling R1 and R2 acts on the extracted H1 as on the schematic. fc at vc_min falls by 2.0 to
+3.6 % at -40 C and rises by 8.5 to 17.9 % at 125 C, the Q error moves by +1.0 to +1.7 points at
+-40 C and by -1.3 to -2.6 points at 125 C, and the gain error by +1.0 to +1.8 and -1.3 to -2.7
+points.
