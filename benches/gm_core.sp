@@ -63,30 +63,31 @@ iw2n w2n 0 0 ac 0.5
 .control
 set num_threads=1
 op
-* i_outp - i_outn: current the core drives into its held outputs (out of the holding sources)
-dc v1 -5m 5m 5m
+* i_outp - i_outn: current the core drives into its held outputs (out of the holding sources),
+* at the two ends of each sweep; every point of the extracted cores takes source stepping
+dc v1 -5m 5m 10m
 let i = i(vo1p) - i(vo1n)
-let gm1_uav = (i[2] - i[0])/10m*1e6
+let gm1_uav = (i[1] - i[0])/10m*1e6
 echo "gm1_uav = $&gm1_uav"
-dc v4 -5m 5m 5m
+dc v4 -5m 5m 10m
 let i = i(vo1p) - i(vo1n)
-let gm4_uav = (i[2] - i[0])/10m*1e6
+let gm4_uav = (i[1] - i[0])/10m*1e6
 echo "gm4_uav = $&gm4_uav"
-dc vd1 -5m 5m 5m
+dc vd1 -5m 5m 10m
 let i = i(vo1p) - i(vo1n)
-let gd1_uav = -(i[2] - i[0])/10m*1e6
+let gd1_uav = -(i[1] - i[0])/10m*1e6
 echo "gd1_uav = $&gd1_uav"
-dc v3 -5m 5m 5m
+dc v3 -5m 5m 10m
 let i = i(vo2p) - i(vo2n)
-let gm3_uav = (i[2] - i[0])/10m*1e6
+let gm3_uav = (i[1] - i[0])/10m*1e6
 echo "gm3_uav = $&gm3_uav"
-dc v2 -5m 5m 5m
+dc v2 -5m 5m 10m
 let i = i(vo2p) - i(vo2n)
-let gm2_uav = (i[2] - i[0])/10m*1e6
+let gm2_uav = (i[1] - i[0])/10m*1e6
 echo "gm2_uav = $&gm2_uav"
-dc vd2 -5m 5m 5m
+dc vd2 -5m 5m 10m
 let i = i(vo2p) - i(vo2n)
-let gd2_uav = -(i[2] - i[0])/10m*1e6
+let gd2_uav = -(i[1] - i[0])/10m*1e6
 echo "gd2_uav = $&gd2_uav"
 * node conductance at 1 kHz: 1 A differential in, G = 1/(v(p) - v(n))
 ac lin 1 1e3 1e3

@@ -67,10 +67,10 @@ alter vvc dc = $vc_tried
 let vc_tuned_v = $vc_tried
 echo "vc_tuned_v = $&vc_tuned_v"
 
-* 6 periods to settle (about 14 time constants 2 Q / w0), 5 saved at 64 points a period, the
+* 4 periods to settle (about 10 time constants 2 Q / w0), 5 saved at 64 points a period, the
 * step at most half a point
 echo "f_in_hz = 3e6"
-tran 5.208333333n 3.666666667u 2u 2.604166667n
+tran 5.208333333n 3u 1.333333333u 2.604166667n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 let vcm_out = (v(outp) + v(outn))/2

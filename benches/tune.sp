@@ -123,12 +123,13 @@ let hr = real(v(outp,outn))
 let hi = imag(v(outp,outn))
 wrdata ac_vcmax.txt hr hi
 
-* largest current over the Vc range, with both ends and the tuned point; the kit's models
-* define max(), so vecmax is used. The sweep stops half a step past vc_max, because a stop at
-* vc_max itself dropped its last point to rounding.
-let vc_step = ($vc_max - $vc_min)/8
-let vc_stop = $vc_max + vc_step/2
-dc vvc $vc_min $&vc_stop $&vc_step
+* largest current over the Vc range: three points inside it, both ends and the tuned point;
+* the kit's models define max(), so vecmax is used. The sweep stops half a step short of
+* vc_max, which the operating point above has taken.
+let vc_step = ($vc_max - $vc_min)/4
+let vc_first = $vc_min + vc_step
+let vc_stop = $vc_max - vc_step/2
+dc vvc $&vc_first $&vc_stop $&vc_step
 let idd_max_ua = vecmax(-i(vdd))*1e6
 if idd_max_ua < $idd_tuned
   let idd_max_ua = $idd_tuned

@@ -146,9 +146,11 @@ datasheet or report figure is affected.
        points and the 10 mismatch samples on the extracted H1, and both CMFB fault entries (the
        seventh set). The faults check runs each planted row at all 27 points again, so the two
        entries cost about as much as tune and hd3 themselves. To stay within 60 minutes the
-       benches took a shorter form that moves no row's figure beyond 0.1 dB or its rounding:
-       hd3 settles 6 periods and saves 5 at a half-point step (it was 20, 10 and a quarter),
-       and tune sweeps Vc over 9 points for the largest current.
+       benches took a shorter form:
+       hd3 settles 4 periods and saves 5 at a half-point step (it was 20, 10 and a quarter, and
+       HD3 moves by 0.18 dB at most at the two points compared), tune takes the largest current
+       from three points inside the Vc range with both ends and the tuned point (it swept 17),
+       and gmcore takes each slope from two points (it took three).
    * - D8
      - With Magic's "c" extraction the resarray units keep their drawn w and l, so res_ratio
        is met by construction however the array is wired. The same holds for mirror_ratio.

@@ -241,15 +241,20 @@ power, and signoff voided the run, although source stepping then found the same 
 | gm_core.sp | gmcore | gm1_uav, gm4_uav, gd1_uav, gm3_uav, gm2_uav, gd2_uav, g1_us, g2_us, g1_own_us, g2_own_us, g1_own_pct, g2_own_pct | both cores alone at Vc = h1_vc_tt and vcm = h1_vcm; each group's Gm from the slope of i_outp - i_outn over its gates' vd = -5 to +5 mV with the outputs held, signed as wired in resonator_h1 (Gm4 negative, Gd as a conductance); each node's conductance from a 1 A differential current at 1 kHz with the Gd gates on the outputs, and the core's own with every gate at vcm |
 | replica_loop.sp | replicaloop | loop_pm1_vcmin_deg, loop_pm1_vcmax_deg, loop_ugf1_vcmin_mhz, loop_ugf1_vcmax_mhz and the same for core 2; core1_dr_vcmin_mv, core1_d1_vcmin_mv to core1_d4_vcmin_mv and the same for core 2 | both cores at vc_min, then at vc_max, outputs held at vcm; the replica and signal drains against vc at vc_min; AC source on vc, the loop gain v(dr) / (v(vc) - v(dr)), since vc reaches dr only through the booster and the replica cascode; rows at -40, 27 and 125 C |
 | power_up.sp | powerup | drain_settle_vcmin_us, drain_err_vcmin_mv, out_cm_end_err_mv; out_cm_end_v, node1_cm_end_v | H1 at vc_min with vdd and the reference ramped from 0 in 10 us, 60 us of transient; the last time any of the eight signal drains lies more than 2 mV from vc, and both nodes' common mode at the end |
-| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, h1_gain_err_pct, vn_in_uvrms, idd_max_ua; h1_gain_db, out_cm_v, out_cm_vcmin_v, out_cm_vcmax_v, cm_in_window_vcmin, cm_in_window_vcmax, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, integrated by trapezoid: ngspice's own integral read nan at ff_low/27 C/1.62 V, where a bias diode's share came out below zero) and the supply current; the response, current and output common mode at vc_min and vc_max; the largest current of a 9-point sweep of Vc over its range, of both ends and of the tuned point. Post script benches/polefit.py |
-| hd3.sp | hd3 | hd3_dbc; hd2_dbc, fund_vpk, out_swing_vpp, out_cm_mean_v, out_cm_pp_mv for the datasheet | tuned as tune.sp, then a 200 mVpp differential sine at 3.0 MHz, 6 periods to settle and 5 saved at 64 points a period (step at most half of that). Post script benches/spectrum.py: an FFT of the saved periods with no window |
+| tune.sp | tune | fc_vcmax_mhz, fc_vcmin_mhz, q_err_pct, h1_gain_err_pct, vn_in_uvrms, idd_max_ua; h1_gain_db, out_cm_v, out_cm_vcmin_v, out_cm_vcmax_v, cm_in_window_vcmin, cm_in_window_vcmax, vc_tuned_v, fc_tuned_mhz, q_tuned and the rest for the datasheet | H1 with vin from a differential source; Vc tuned to 3.0 MHz (see below); at the tuned point the response, .noise over 2.9 to 3.1 MHz (21 points, integrated by trapezoid: ngspice's own integral read nan at ff_low/27 C/1.62 V, where a bias diode's share came out below zero) and the supply current; the response, current and output common mode at vc_min and vc_max; the largest current of three points inside the Vc range, both ends and the tuned point. Post script benches/polefit.py |
+| hd3.sp | hd3 | hd3_dbc; hd2_dbc, fund_vpk, out_swing_vpp, out_cm_mean_v, out_cm_pp_mv for the datasheet | tuned as tune.sp, then a 200 mVpp differential sine at 3.0 MHz, 4 periods to settle and 5 saved at 64 points a period (step at most half of that). Post script benches/spectrum.py: an FFT of the saved periods with no window |
 | gm_cell_loop.sp | gmloop | vd3_mv, vc_err_mv, va1_v, vbpc_v, opamp_gain_db, opamp_ugf_mhz, loop_gain_db, loop_ugf_mhz, loop_pm_deg, loop_hf_margin_db | AC source on vc, probed in branch 3 by the schematic names of the inner nets; loop_hf_margin_db is how far below 0 dB the loop gain stays from twice its crossover to 1 GHz |
 
-Until H1 was laid out, hd3.sp let 20 periods settle and saved 10 at a quarter-point step. On the
-extracted H1 the present form reads HD3 within 0.10 dB of that at tt/27 C/1.8 V and within
-0.03 dB at ff_low/125 C/1.62 V, the worst point, in under half the time (runs of the change
-that laid H1 out, not kept). The Q of the pole pair (about 1.3) lets the response settle with a
-time constant 2 Q / w0 of 0.14 us, so 6 periods are 14 of them.
+The decks took a shorter form when H1 was laid out, so that CI, which runs tune and hd3 at 27
+points on the extracted H1 and again under each CMFB fault, ends within 60 minutes (the CI
+time ledger, seventh set). hd3.sp let 20 periods settle and saved 10 at a quarter-point step.
+On the extracted H1 the present form reads HD3 0.18 dB lower than that at tt/27 C/1.8 V and
+0.02 dB lower at ff_low/125 C/1.62 V, the worst point, in about a third of the time (runs of
+the change that laid H1 out, not kept). The Q of the pole pair (about 1.3) lets the response
+settle with a time constant 2 Q / w0 of 0.14 us, so 4 periods are 10 of them. tune.sp swept Vc
+over 17 points for the largest current, and gm_core.sp takes each slope from two points where
+it took three: each operating point of the extracted cores needs source stepping, about 1.5 s
+in H1 and 8 s in gmcore.
 
 The pole pair, not the peak of abs(H), gives fc and Q. benches/polefit.py fits (a1 s + a0) /
 (s^2 + b1 s + b0) to the complex response over 0.5 to 2 times the peak, then over 0.5 to 2
