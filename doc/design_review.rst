@@ -245,7 +245,7 @@ datasheet or report figure is affected.
        ``tests/test_h1.py::test_cmfb_range_edge`` and
        ``tests/test_sizing.py::test_h1_cmfb_range_and_chord_checks_hold``. The sign-off run holds the
        schematic to hd3_3mhz_mismatch with 10 fixed-seed samples at tt, and the worst sample read
-       -67.8 dBc. On the extracted H1 the worst of the 10 samples reads -65.8 dBc (sample 10).
+       -67.8 dBc. On the extracted H1 the worst of the 10 samples reads -65.9 dBc (sample 10).
    * - R4
      - A patch that ties only one CMFB sense gate to vcm leaves the other output regulated, so
        nothing drifts and the fc and HD3 rows pass under the fault.

@@ -161,7 +161,6 @@ def layout(kit, net):
     chan = {"A": Channel("A"), "B": Channel("B")}
     used = {("A", "m2"): set(), ("A", "m4"): set(), ("B", "m2"): set(), ("B", "m4"): set()}
     y_rel = {}        # pin -> (instance or "ring", y within it); resolved once the rows are stacked
-    sides = {}
 
     def add(ch, pin, owner, y_local):
         chan[ch].pins.append(pin)
@@ -181,7 +180,6 @@ def layout(kit, net):
             elif metal == "m3":
                 # a capacitor's bus: an m4 from the channel, via3 onto the bus
                 side = "B" if ly < h // 2 else "A"
-                sides[(name, port)] = side
                 bus = _bar_at(drawing, "m3", lx, ly)
                 span = range(k0 + (bus.x0 + m2w) // px, k0 + (bus.x1 - m2w) // px)
                 k = _free(used[(side, "m4")], k0 + (lx - px // 2) // px, span, 2)

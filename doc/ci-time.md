@@ -113,6 +113,48 @@ cores, each run of ngspice near 1.7 GB. The whole `.ci/run` of that commit took 
 to cores 0 and 1: `make test` 683 s with 481 tests, and the sign-off run's spec check 536 s. It
 ends inside the 60-minute limit.
 
-What is not in this ledger yet: the two CMFB fault entries (tune and hd3 at 27 points each,
-about 54 more runs), the ring fault, the extraction of H1, the primitives' benches and the
-quantizer's (architecture section 13). They are timed here when they land.
+The seventh set was run on 2026-12-22 with resonator_h1 laid out whole, its rows judged on the
+extracted netlist and the two CMFB fault entries in the configuration. Each figure is one
+`.ci/run` on a clean clone beside a copy of ../shared, with an empty HOME, pinned to cores 0
+and 1 with nothing else heavy on the machine. The steps' times come from the clone's file
+times and the sign-off log; the per-run figures are the wall time of each
+run folder of that run's sign-off (from its deck's creation to its last file), with two runs
+at once.
+
+| step | what runs | commit "H1 laid out whole ..." | commit "Shorter CI form ..." |
+|---|---|---|---|
+| `make test` | the venv, a cold sizing, pytest | about 770 s (the venv 27 s, the sizing about 440 s, 532 tests in 300 s) | about 820 s (532 tests in 292 s) |
+| `make` | the sizing from its cache, every layout, the sign-off run | about 2880 s | about 1910 s |
+| spec check | every bench on the extracted cells: tune and hd3 on H1 at 27 points, hd3 in 10 samples, gmcore, replicaloop, powerup, the gm_cell benches | 1627 s | 1151 s |
+| faults check | both CMFB entries: H1 laid out again from the patched netlists, extracted, and tune or hd3 at 27 points, the two entries at once | 1207 s | 722 s |
+| `bash .ci/run` | all of it | 3659 s (61.0 minutes) | 2738 s (45.6 minutes) |
+| tune, one run | on the extracted H1, spec check | 43.2 s | 25.6 s |
+| hd3, one run | on the extracted H1, spec check | 34.1 s | 24.8 s |
+| gmcore, one run | on the extracted cores | 180 s | 158 s |
+
+The first commit's run passed every check but ended 61 minutes after it started, past the
+60-minute limit, so the benches took a shorter form, never fewer corners, points, samples,
+rows or faults. Every operating point of the extracted cells takes source stepping (the
+direct iteration does not converge, with or without a larger iteration limit), about 1.5 s
+in H1 and 8 s in gmcore, so the cuts were of operating points and transient periods: tune
+took the largest current from 9 points of a Vc sweep and now takes it from three inner points
+besides both ends and the tuned point; hd3 settles 4 periods instead of 6; gmcore takes each
+of its six slopes from two points instead of three. Earlier in the same change hd3 had
+already gone from 20 settling and 10 saved periods at a quarter-point step to 6 and 5 at a
+half-point step, and tune from a 17-point sweep that dropped vc_max to 9 points with both ends
+(README, "Benches", gives the effect on HD3). KLU as ngspice's solver ran the tune bench in
+two thirds of the time but refuses .noise, so it was not taken.
+
+The second commit's run ends at 45.6 minutes with SIGNOFF PASS, and its figures equal the first
+run's but for HD3, which moved by at most 0.31 dB at any point or sample (the worst, -61.65 dBc
+at ff_low/125 C/1.62 V, by less than 0.01 dB), and the largest supply current, which reads up to
+0.21 uA lower at a point where it peaks inside the Vc range between the fewer points taken. gmcore stays the slowest bench a run, since each of its operating points
+on the extracted cores takes about 8 s of source stepping.
+
+The faults check runs the planted row at all 27 points, and its two entries run at once, so
+each of their runs takes about twice as long as in the spec check. In a run with --only faults
+the check also ran the clean design's spec first (1771 s on seven cores); the whole run reuses
+the spec check's figures.
+
+What is not in this ledger yet: the ring fault, the primitives' benches and the quantizer's
+(architecture section 13). They are timed here when they land.

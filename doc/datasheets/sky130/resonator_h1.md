@@ -84,8 +84,8 @@ Every binding row must hold after extraction at every corner and at every combin
 | q_3mhz | -20 to 20 % | 12.436 % at ss_high, 125 C, 1.98 V | 18.531 % at ss_high, 125 C, 1.98 V | pass |
 | noise_3mhz | at most 60 uV | 52.43 uV at ff_low, 125 C, 1.98 V | 48.186 uV at ff_low, 125 C, 1.98 V | pass |
 | supply_current | at most 500 uA | 388.34 uA at ff_low, -40 C, 1.98 V | 390.24 uA at ff_low, -40 C, 1.98 V | pass |
-| hd3_3mhz | at most -50 dBc | -63.357 dBc at tt, 125 C, 1.62 V | -61.646 dBc at ff_low, 125 C, 1.62 V | pass |
-| hd3_3mhz_mismatch | at most -50 dBc | -67.996 dBc at tt sample 3 | -65.791 dBc at tt sample 10 | pass |
+| hd3_3mhz | at most -50 dBc | -63.364 dBc at tt, 125 C, 1.62 V | -61.646 dBc at ff_low, 125 C, 1.62 V | pass |
+| hd3_3mhz_mismatch | at most -50 dBc | -68.023 dBc at tt sample 3 | -65.851 dBc at tt sample 10 | pass |
 | area | at most 50000 um2 | does not apply, a layout figure | 33574 um2 at the bounding box of resonator_h1 | pass |
 | h1_gain | -20 to 20 % | -15.668 % at ff_low, 125 C, 1.62 V | 15.775 % at ss_high, 125 C, 1.98 V | pass |
 
@@ -119,6 +119,6 @@ The sizing is that of `python -m betweenkitsgmc.sizing --kit sky130`, and the la
 | Configuration | signoff/modulator-sky130.toml | signoff/modulator-sky130.toml |
 | signoff version | 1.6c, the installed one, since a sim records no version | 1.6c |
 | Verdict | none, since a sim is not a sign-off | PASS |
-| Tree | 460d72a with uncommitted changes | 460d72a with uncommitted changes |
+| Tree | c35150c | c35150c |
 
-The tree is the one in which this datasheet was generated. The sign-off run records a hash of each of its inputs, and these differ from this tree: build/gds/sky130/resonator_h1.gds. The schematic sims record none.
+The tree is the one in which this datasheet was generated. The sign-off run records a hash of each of its inputs, and all 28 of them match this tree. The schematic sims record none.
