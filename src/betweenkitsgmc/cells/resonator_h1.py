@@ -26,7 +26,8 @@ class Pin:
     net: str
     k: int                 # m2 column, x = k px + px / 2 (m4 columns are the even ones)
     layer: str             # m2 or m4
-    y: int                 # nm, the end away from the channel
+    owner: str             # the instance, or "ring" for the block ring
+    y: int                 # nm within the owner, the end away from the channel
     via: str = ""          # via at that end onto the port's metal
 
 
@@ -160,12 +161,10 @@ def layout(kit, net):
     m2w = kit.track["m2"][0]
     chan = {"A": Channel("A"), "B": Channel("B")}
     used = {("A", "m2"): set(), ("A", "m4"): set(), ("B", "m2"): set(), ("B", "m4"): set()}
-    y_rel = {}        # pin -> (instance or "ring", y within it); resolved once the rows are stacked
 
-    def add(ch, pin, owner, y_local):
+    def add(ch, pin):
         chan[ch].pins.append(pin)
         used[(ch, pin.layer)].add(pin.k)
-        y_rel[id(pin)] = (owner, y_local)
 
     for name, (model, pins) in cells.items():
         drawing, labels, _ = subs[model]
@@ -176,25 +175,25 @@ def layout(kit, net):
             if name in CORES:
                 if metal != "m4" or ly > h // 2:
                     raise LayoutError(f"{net.top}: {name}.{port} does not leave at the bottom edge on m4")
-                add("A", Pin(h1_net, k0 + (lx - px // 2) // px, "m4", ly), name, ly)
+                add("A", Pin(h1_net, k0 + (lx - px // 2) // px, "m4", name, ly))
             elif metal == "m3":
                 # a capacitor's bus: an m4 from the channel, via3 onto the bus
                 side = "B" if ly < h // 2 else "A"
                 bus = _bar_at(drawing, "m3", lx, ly)
                 span = range(k0 + (bus.x0 + m2w) // px, k0 + (bus.x1 - m2w) // px)
                 k = _free(used[(side, "m4")], k0 + (lx - px // 2) // px, span, 2)
-                add(side, Pin(h1_net, k, "m4", ly, "via3"), name, ly)
+                add(side, Pin(h1_net, k, "m4", name, ly, "via3"))
             elif metal == "m2":
                 # a resistor's end: its m2 runs on into the channel
                 side = "B" if ly < h // 2 else "A"
-                add(side, Pin(h1_net, k0 + (lx - px // 2) // px, "m2", ly), name, ly)
+                add(side, Pin(h1_net, k0 + (lx - px // 2) // px, "m2", name, ly))
             elif metal == "m1":
                 # a ring's bar: an m2 up from channel B with via1 onto the bar
                 bar = _bar_at(drawing, "m1", lx, ly)
                 span = range(k0 + (bar.x0 + m2w) // px, k0 + (bar.x1 - m2w) // px)
                 taken = used[("B", "m2")] | {k + d for k in used[("B", "m2")] for d in (-1, 1)}
                 k = _free(taken, k0 + (bar.x0 + bar.x1) // 2 // px, span)
-                add("B", Pin(h1_net, k, "m2", (bar.y0 + bar.y1) // 2, "via1"), name, (bar.y0 + bar.y1) // 2)
+                add("B", Pin(h1_net, k, "m2", name, (bar.y0 + bar.y1) // 2, "via1"))
             else:
                 raise LayoutError(f"{net.top}: {name}.{port} is labelled on {metal}, which no route takes")
 
@@ -205,7 +204,7 @@ def layout(kit, net):
     taken = used[("B", "m2")] | {k + d for k in used[("B", "m2")] for d in (-1, 1)}
     want = sum(b_vss) // len(b_vss) if b_vss else width // 2 // px
     k = _free(taken, want, range((bar.x0 + m2w) // px, (bar.x1 - m2w) // px))
-    add("B", Pin(kit.ground, k, "m2", (bar.y0 + bar.y1) // 2, "via1"), "ring", (bar.y0 + bar.y1) // 2)
+    add("B", Pin(kit.ground, k, "m2", "ring", (bar.y0 + bar.y1) // 2, "via1"))
 
     # an alley in a gap of the passive row for each net in both channels
     alleys = {}
@@ -258,8 +257,7 @@ def layout(kit, net):
     # the verticals from each pin to its track, the tracks, the alleys
     for ch in chan.values():
         for p in ch.pins:
-            owner, y_local = y_rel[id(p)]
-            y_pin = y_local + (0 if owner == "ring" else y[owner])
+            y_pin = p.y + (0 if p.owner == "ring" else y[p.owner])
             t = ch.line(p.net)
             if p.layer == "m2":
                 dsn.route(grid=r12, mn=[[p.k, y_pin // py], [p.k, 2 * t + 1]])
