@@ -5,13 +5,18 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 KITS    := sky130
 CELLS_sky130 := opamp gm_cell gm_core1 gm_core2 cap_c1 cap_c2 res_r1 res_r2 resonator_h1
+# the layout primitives, each at its reference size
+PRIMITIVES := ccpair mirror caparray resarray guardring
+CELLS_sky130 += $(PRIMITIVES)
+# cells whose rings and dummies netlists/CELL.rings declares
+RINGS := $(basename $(notdir $(wildcard netlists/*.rings)))
 # cells with a schematic and no layout yet
 SCHEMATICS_sky130 := booster
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv sizing netlists layouts templates signoff datasheets test clean
-all: sizing netlists layouts templates signoff
+.PHONY: all venv sizing netlists layouts templates pictures rings signoff datasheets test clean
+all: sizing netlists layouts templates pictures rings signoff
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -34,6 +39,14 @@ layouts: venv
 # Each template exported alone, with its exporter line.
 templates: venv
 	$(foreach k,$(KITS),$(PY) -m betweenkitsgmc.build --kit $(k) --templates &&) true
+
+# A PNG of each primitive, drawn by KLayout, for the README.
+pictures: layouts
+	$(foreach k,$(KITS),$(foreach c,$(PRIMITIVES),$(PY) -m betweenkitsgmc.views.picture --kit $(k) --cell $(c) &&)) true
+
+# The ring check: every declared ring closed, tied and innermost, every declared dummy there.
+rings: layouts
+	$(foreach k,$(KITS),$(foreach c,$(RINGS),$(PY) -m betweenkitsgmc.checks.rings --kit $(k) --cell $(c) &&)) true
 
 # The project's sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off.
 signoff: netlists layouts

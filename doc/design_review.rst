@@ -97,9 +97,18 @@ datasheet or report figure is affected.
      - Ring declarations are kept in data that no generator writes, each declared ring is
        matched to a distinct innermost loop, and the fault's build rebuilds the GDS. gm_cell
        draws XM1 to XM4 in a ptap ring of their own.
-     - ``tests/test_layout.py::test_gm_cell_input_devices_sit_in_a_ring_of_their_own`` for
-       gm_cell. The ring check and its fault come with the primitives. Open:
-       ``project:ring_check``, ``project:ring_fault``.
+     - The ring check ``python -m betweenkitsgmc.checks.rings`` (KLayout connectivity, run by
+       ``make rings`` on gm_cell, resonator_h1 and the five primitives) reads hand-written
+       declarations in netlists/CELL.rings. ``tests/test_rings.py`` passes the clean gm_cell and
+       resonator_h1 and fails a copy of resonator_h1 with only the block ring, an open ring, an
+       untied ring, a missing dummy finger, strip or MIM unit, and a missing or garbled GDS,
+       declaration or schematic. Two [[fault]] entries of signoff/modulator-sky130.toml plant
+       the case: ring_deleted removes gm_cell's input-pair ring, and ring_deleted_core removes
+       each core's triode ring, so that only H1's block ring encloses the groups. Each rebuilds
+       its cell's GDS, and the ring check prints ``FAIL gm_cell ring input_pair`` and
+       ``FAIL resonator_h1 ring core1_triode``. Both were caught by ``signoff run --only
+       faults`` on a configuration holding only these two entries, before they landed, and
+       again in the faults check of the sign-off run of the change that adds the primitives.
    * - D5
      - Node 1 swings 1.7 times node 2, and the common-mode window closes at the slow corner.
      - high
@@ -157,7 +166,12 @@ datasheet or report figure is affected.
      - high
      - resarray and mirror are extracted with parasitics = "rc", so the wiring resistance
        enters both ratios.
-     - Open: ``primitives-sky130:*``.
+     - signoff/primitives-sky130.toml extracts mirror and resarray with parasitics = "rc". In
+       the sign-off run of the change that adds the primitives, Magic's resistance extraction
+       ran on both (599 wire resistors in mirror, 158 in resarray), and res_ratio read 0.071 to
+       0.095 % and mirror_ratio 0.054 to 0.079 % over the three corners, against the schematic's
+       0.000 % for both. ``tests/test_primitive_benches.py`` holds each ratio figure to a hand
+       calculation (three units in out2 read +50 %, three strips in R2 +50 %).
    * - D9
      - One Verilog-A parameter set cannot match the transistor AC at every corner. At
        ss_high/125 C the transistor fc at a given Vc falls by about a third and the model's

@@ -292,3 +292,14 @@ def test_a_poly_resistor_keeps_a_column_from_a_finger_row_and_a_row_from_a_strip
         assert x[second] - x[first] == width + KIT.place_pitch_nm
         # the resistor's row is the only row, next to the ptap strip: one row of space below it
         assert int(design["XR1"].xy[1]) == 3 * KIT.row_pitch_nm
+
+
+def test_a_cell_without_pmos_or_supply_port_takes_no_n_well():
+    devices = [Device("XM1", "nmos", {"d": "a", "g": "b", "s": "vss", "b": "vss"}, 1.0, 0.5, 2)]
+    plan = Floorplan(bands=[([("ring", ["XM1"])], [])])
+    _, nmos_only, _, _ = build_cell(KIT, "t", ["a", "b", "vss"], devices, plan)
+    _, with_port, _, _ = build_cell(KIT, "t", ["a", "b", "vdd", "vss"], devices, plan)
+    print("n-well shapes without and with a vdd port:", count(nmos_only, "nwell"),
+          count(with_port, "nwell"))
+    assert count(nmos_only, "nwell") == 0
+    assert count(with_port, "nwell") > 0

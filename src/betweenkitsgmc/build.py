@@ -9,12 +9,13 @@ from . import netlist as nl
 from .cells.common import draw
 from .export import export
 from .kits import get_kit, KitError
+from .primitives import library
 from .primitives.geom import LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 CELLS = ("opamp", "gm_cell", "gm_core1", "gm_core2", "cap_c1", "cap_c2", "res_r1", "res_r2",
-         "resonator_h1")
+         "resonator_h1") + library.PRIMITIVES
 
 
 def area_lines(info: dict) -> str:
@@ -36,10 +37,15 @@ def build(kit_name: str, cell: str, out: Path = BUILD) -> dict:
     kit = get_kit(kit_name)
     if cell not in CELLS:
         raise LayoutError(f"no generator for cell '{cell}' (cells: {', '.join(CELLS)})")
-    params = nl.sizing_params(kit.name) if nl.topology_params(cell) else {}
-    net = nl.load(cell, kit, params)
+    # a primitive at its reference size, a cell at the kit's sizing
+    if cell in library.PRIMITIVES:
+        net, params = library.bind(cell, kit)
+        design, drawing, labels, info = library.module(cell).layout(kit, net, params)
+    else:
+        params = nl.sizing_params(kit.name) if nl.topology_params(cell) else {}
+        net = nl.load(cell, kit, params)
+        design, drawing, labels, info = draw(kit, net)
     spice = net.write(out / "netlist" / kit.name / f"{cell}.spice")
-    design, drawing, labels, info = draw(kit, net)
     gds = out / "gds" / kit.name / f"{cell}.gds"
     line = export(kit, design, cell, str(gds))
     rep = out / "reports" / kit.name / f"{cell}.txt"

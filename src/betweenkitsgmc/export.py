@@ -53,6 +53,18 @@ def flatten(design):
     return rects, texts
 
 
+def drawing_of(design, bbox):
+    """The Design's shapes as a Drawing with the given box; pin and label shapes keep their
+    purpose in the role's name (m3_pin)."""
+    from .primitives.geom import Drawing
+    drawing = Drawing()
+    rects, _ = flatten(design)
+    for role, purpose, x0, y0, x1, y1 in rects:
+        drawing.add(role if purpose == "drawing" else f"{role}_{purpose}", x0, y0, x1, y1)
+    drawing.bbox = tuple(bbox)
+    return drawing
+
+
 def write_klayout(kit, design, cellname, path):
     import klayout.db as kdb
     ly = kdb.Layout()

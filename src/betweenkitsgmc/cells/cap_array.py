@@ -3,9 +3,9 @@ from __future__ import annotations
 
 import numpy as np
 
-from ..export import flatten
+from ..export import drawing_of
 from ..kits.grids import make_grids
-from ..primitives.geom import Drawing, LayoutError, as_template
+from ..primitives.geom import LayoutError, as_template
 from ..primitives.mim import draw_mim
 
 
@@ -107,11 +107,7 @@ def layout(kit, net):
         labels.append((target, "m3", x, bus[target]))
 
     cell_w, cell_h = len(order) * width, y_row + height + line
-    drawing = Drawing()
-    rects, _ = flatten(design)
-    for role, purpose, x0, y0, x1, y1 in rects:
-        drawing.add(role if purpose == "drawing" else f"{role}_{purpose}", x0, y0, x1, y1)
-    drawing.bbox = (0, 0, cell_w, cell_h)
+    drawing = drawing_of(design, (0, 0, cell_w, cell_h))
 
     units = len(half_a) + len(half_b)
     info = {

@@ -61,7 +61,9 @@ def build_cell(kit, cellname: str, ports: list, devices: list, plan: Floorplan,
             raise LayoutError(f"{cellname}: {dev.name} body on {dev.pins['b']}, not {vdd_net}")
 
     # place in x, route in x, then stack the rows and channels in y
-    placement = place.place_rows(kit, cellname, by_name, plan, gnd, vdd_net)
+    # a cell with no pmos and no supply port takes no n-well, so its strips are ptap
+    ntap = vdd_net in ports or any(d.kind in ("pmos", "pmos_lvt") for d in devices)
+    placement = place.place_rows(kit, cellname, by_name, plan, gnd, vdd_net, ntap)
     routing = route.assign_stubs(kit, placement, ports)
     route.assign_risers(kit, placement, routing, ports, plan.escape)
     route.assign_tracks(kit, placement, routing, plan.tracks)

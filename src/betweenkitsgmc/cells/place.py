@@ -75,6 +75,7 @@ class Placement:
     bands: list
     width: int = 0         # in placement pitches
     height: int = 0        # in rows
+    ntap: bool = True      # ntap strips over upright bands
 
     def items(self):
         seen, out = set(), []
@@ -173,8 +174,10 @@ def _stack_group(kit, rows: list) -> Item:
     return Item("stack_" + inside[0].name, "", {}, d, {}, "stack", px, py, inside=inside)
 
 
-def place_rows(kit, cellname: str, by_name: dict, plan, gnd: str, vdd: str) -> Placement:
-    """Each row's items left to right, abutting on the placement grid; x only."""
+def place_rows(kit, cellname: str, by_name: dict, plan, gnd: str, vdd: str,
+               ntap: bool = True) -> Placement:
+    """Each row's items left to right, abutting on the placement grid; x only. Without ntap
+    every strip is ptap."""
     px = kit.place_pitch_nm
     items_of = {}
     for dev in by_name.values():
@@ -258,19 +261,20 @@ def place_rows(kit, cellname: str, by_name: dict, plan, gnd: str, vdd: str) -> P
         straps = sum(len(it.nets) for row in band.rows() for it in row.items)
         straps += sum(len(d.nets) for row in band.rows() for it in row.items for d in it.inside)
         width = max(width, straps + 4)
-    placement = Placement(cellname, bands, width)
+    placement = Placement(cellname, bands, width, ntap=ntap)
     _strips(kit, placement, gnd, vdd)
     return placement
 
 
 def _strips(kit, placement: Placement, gnd: str, vdd: str) -> None:
     """A ptap strip under the first band and one strip above each band, shared with the next:
-    ntap over an upright band, ptap over a flipped one."""
+    ntap over an upright band, ptap over a flipped one, or ptap only where the placement takes
+    no ntap."""
     width_nm = placement.width * kit.place_pitch_nm
     below = _strip(kit, "ptap", width_nm, "ptap_0", gnd, vdd)
     for band in placement.bands:
         band.strip_below = below
-        kind = "ptap" if band.flipped else "ntap"
+        kind = "ptap" if band.flipped or not placement.ntap else "ntap"
         band.strip_above = _strip(kit, kind, width_nm, f"{kind}_{band.index + 1}", gnd, vdd)
         below = band.strip_above
 
@@ -341,10 +345,13 @@ def to_design(kit, cellname: str, placement: Placement):
 
 
 def nwells(kit, placement: Placement) -> list:
-    """One n-well rectangle a band's pmos side: from the channel to the outer strip, full width."""
+    """One n-well rectangle a band's pmos side: from the channel to the outer strip, full width.
+    A placement with no ntap has none."""
     py = kit.row_pitch_nm
     w = placement.width * kit.place_pitch_nm
     out = []
+    if not placement.ntap:
+        return out
     for band in placement.bands:
         if band.flipped:
             lo_ = band.strip_below.n

@@ -125,7 +125,7 @@ def layout(kit, net, segments: int | None = None):
     """The cell of one rpoly of the netlist: strips in series with a dummy at each end, in a
     ptap ring on the ground net. Returns (design, drawing, labels, info)."""
     import laygo2.object as lo
-    from ..export import flatten
+    from ..export import drawing_of
     from ..primitives import templates
 
     cellname = net.top
@@ -220,12 +220,7 @@ def layout(kit, net, segments: int | None = None):
         dsn.append(lo.Text(xy=[x, y], layer=[metal, "label"], text=net_name,
                            name=f"label_{net_name}"))
 
-    # flatten the design into the cell's drawing
-    drawing = Drawing()
-    rects, _ = flatten(dsn)
-    for layer, purpose, x0, y0, x1, y1 in rects:
-        drawing.add(layer if purpose == "drawing" else f"{layer}_{purpose}", x0, y0, x1, y1)
-    drawing.bbox = (0, 0, width, height)
+    drawing = drawing_of(dsn, (0, 0, width, height))
 
     info = {
         "width_um": width / 1000, "height_um": height / 1000, "devices": 1,

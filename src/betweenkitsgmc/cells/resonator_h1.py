@@ -124,7 +124,7 @@ def _pack(kit, channel: Channel, extra: dict) -> None:
 
 def layout(kit, net):
     import laygo2.object as lo
-    from ..export import flatten
+    from ..export import drawing_of
 
     px, py = kit.place_pitch_nm, kit.row_pitch_nm
     cells = _cells(net)
@@ -287,11 +287,7 @@ def layout(kit, net):
         dsn.append(lo.Text(xy=[lx, ly], layer=["m3", "label"], text=port, name=f"label_{port}"))
         labels.append((port, "m3", lx, ly))
 
-    drawing = Drawing()
-    rects, _ = flatten(dsn)
-    for role, purpose, x0, y0, x1, y1 in rects:
-        drawing.add(role if purpose == "drawing" else f"{role}_{purpose}", x0, y0, x1, y1)
-    drawing.bbox = (0, 0, width, height)
+    drawing = drawing_of(dsn, (0, 0, width, height))
     return dsn, drawing, labels, _info(kit, net, cells, subs, size, width, height, chan, alleys)
 
 

@@ -1,0 +1,22 @@
+* caparray: MIM unit array of four groups of 1, 2, 4 and 8 units, bottom plates joined
+.subckt caparray t1 t2 t4 t8 b
+* group of 1
+XC1_1 t1 b mim w={side} l={side}
+* group of 2
+XC2_1 t2 b mim w={side} l={side}
+XC2_2 t2 b mim w={side} l={side}
+* group of 4
+XC4_1 t4 b mim w={side} l={side}
+XC4_2 t4 b mim w={side} l={side}
+XC4_3 t4 b mim w={side} l={side}
+XC4_4 t4 b mim w={side} l={side}
+* group of 8
+XC8_1 t8 b mim w={side} l={side}
+XC8_2 t8 b mim w={side} l={side}
+XC8_3 t8 b mim w={side} l={side}
+XC8_4 t8 b mim w={side} l={side}
+XC8_5 t8 b mim w={side} l={side}
+XC8_6 t8 b mim w={side} l={side}
+XC8_7 t8 b mim w={side} l={side}
+XC8_8 t8 b mim w={side} l={side}
+.ends caparray

@@ -1,0 +1,3 @@
+* guardring: a tap ring, and nothing inside it
+.subckt guardring ring
+.ends guardring

@@ -1,0 +1,1 @@
+* empty: a netlist that holds no cell

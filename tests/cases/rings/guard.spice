@@ -1,0 +1,5 @@
+* guard: a ptap ring round an empty opening, drawn by test_rings.py
+* w, l in um
+
+.subckt guard ring
+.ends guard

@@ -130,6 +130,86 @@ Note that the schematic alone now has that much less C, so its fc reads about 4 
 schematic sims read fc at vc_min 0.760 MHz at ff_low/-40 C/1.62 V, over the 0.75 MHz row,
 while the extracted H1 that the row judges reads 0.690 MHz.
 
+## Primitives
+
+Five layout primitives can be called on their own. Each is a function `make(kit, **params)`
+that returns a laygo2 Design, with its topology in netlists/NAME.spice and its reference
+instance signed off by `signoff run signoff/primitives-sky130.toml`. A parameter that a
+primitive does not take, or a value it cannot draw, fails with a LayoutError that names it.
+
+    from betweenkitsgmc.primitives import ccpair, mirror, caparray, resarray, guardring
+    design = ccpair.make("sky130", w=8.0, l=1.0, nf=4)
+
+`python -m betweenkitsgmc.build --kit sky130 --cell ccpair` writes the reference instance's
+GDS, bound netlist and build report, and `make pictures` renders each primitive with KLayout
+into build/pictures/sky130/NAME.png (not committed).
+
+| primitive | parameters (reference) | ports | layout |
+|---|---|---|---|
+| ccpair | w total of each device, l, nf a multiple of 4 (8, 1, 4) | da db ga gb s vss | XMA and XMB as single-finger units in an ABBA row over a BAAB row, a dummy finger at each end of every unit, in a ptap ring |
+| mirror | unit w, l (2, 1) | ref out1 out2 out4 vss | a reference diode and outputs of 1, 2 and 4 units, each unit an instance of its own, in two point-symmetric rows in a ptap ring |
+| caparray | unit side (8) | t1 t2 t4 t8 b | groups of 1, 2, 4 and 8 MIM units in three rows of seven around the unit of one, a dummy unit at each row end |
+| resarray | strip w, l (0.69, 7) | a1 b1 a2 b2 a4 b4 vss | resistors of 1, 2 and 4 strips in series in the order D 4 2 4 1 4 2 4 D, in a ptap ring |
+| guardring | kind ptap or ntap, opening w and h (ptap, 10, 10) | ring | a closed tap ring with its m1, an n-well under an ntap ring |
+
+The mirror's units are separate instances in its topology because the kit's nfet scales its
+corner threshold shift with an instance's total width: with the outputs bound as w=4 nf=2 and
+w=8 nf=4, the schematic read a ratio error of 1.4 % at ss_high and 2.1 % at ff_low, against 0 at
+tt.
+
+### ccpair
+
+![ccpair on SKY130](build/pictures/sky130/ccpair.png)
+
+### mirror
+
+![mirror on SKY130](build/pictures/sky130/mirror.png)
+
+### caparray
+
+![caparray on SKY130](build/pictures/sky130/caparray.png)
+
+### resarray
+
+![resarray on SKY130](build/pictures/sky130/resarray.png)
+
+### guardring
+
+![guardring on SKY130](build/pictures/sky130/guardring.png)
+
+### Ratios after extraction
+
+Each primitive's bench runs on its extracted netlist at tt, ss_high (1.62 V, 125 C) and ff_low
+(1.98 V, -40 C). mirror and resarray are extracted with parasitics = "rc", so that the
+wiring's resistance enters their ratios. With "c" the units keep their drawn sizes and both
+ratios come out exact, however the array is wired.
+
+| bench | figure | method | limit |
+|---|---|---|---|
+| pairmatch.sp | dcap_pct | each drain's capacitance by AC at 1 MHz, gates and drains at vdd/2, the other nets at AC ground; the difference in percent of the mean | 1 % |
+| mirrorratio.sp | err_pct | 10 uA a unit into ref, each output held at v(ref) by a VCVS and a 0 V ammeter; the worst abs(Iout / (n Iref) - 1) | 1 % |
+| capratio.sp | err_pct | AC on b, each top plate at AC ground through its own ammeter; the worst abs(C_k / (k C_1) - 1) | 1 % |
+| resratio.sp | err_pct | vdd/4 across every strip, each resistor centred on vdd/2; the worst abs(R_k / (k R_1) - 1) | 1 % |
+
+tests/test_primitive_benches.py holds each figure to a hand calculation on the schematic: a
+known capacitance on one drain, three units in out2 (+50 %, where a swapped ratio reads
+-33 %), a unit moved from group 8 to group 4 (+25 % and -12.5 %), three strips in R2
+(+50 %), C_1 against the model's area capacitance and R_1 against the sheet resistance.
+
+The guard ring has no device, and signoff's LVS refuses a schematic without one, so its LVS
+stays open in signoff/pending with the ring check standing in.
+
+### Ring check
+
+`python -m betweenkitsgmc.checks.rings --kit sky130 --cell CELL` reads build/gds/KIT/CELL.gds
+and the cell's declaration netlists/CELL.rings, which lists each ring that a group of devices
+must have of its own and the devices whose rows or arrays must carry dummies. The declarations
+are written by hand, never by a generator, so a generator that loses a ring cannot lose its
+declaration too. Each declared ring must be a closed tap loop, tied to its net, the innermost
+loop around its devices, and it must hold nothing else but their dummies. Two declared rings
+never share a loop, so an outer block ring cannot stand in for an inner one. `make rings` runs
+the check on every cell that has a declaration, and a failure names the cell and the ring.
+
 ## Export
 
 Export: laygo2's own GDS export is tried on every template and cell. laygo2 0.6.9 writes the
@@ -146,6 +226,7 @@ the one written through klayout.db, and each build report says so and why.
 | sky130 | cap_c1, cap_c2 (each node's capacitor: two halves of two MIM units in a D A B B A D row) | netlists/ | yes | the same |
 | sky130 | res_r1, res_r2 (R1 and R2: poly strips in series in a ptap ring, a dummy strip at each end) | netlists/ | yes | the same |
 | sky130 | resonator_h1 (the two cores, C1, C2, R1 and R2 in a block ring) | netlists/resonator_h1.spice | yes (33,574 um2) | the same; every binding row and the project's gain row judged on the extracted netlist (benches tune and hd3), its power-up (bench powerup), and the planted CMFB fault (two [[fault]] entries) |
+| sky130 | ccpair, mirror, caparray, resarray, guardring (the primitives, each at its reference size) | netlists/ | yes | signoff run signoff/primitives-sky130.toml; the four ratio rows on the extracted netlists; guardring's LVS open (no device), the ring check standing in |
 | sky130 | quantizer | not yet | not yet | open in signoff/pending |
 
 Sizing (`python -m betweenkitsgmc.sizing --kit sky130`) writes build/sizing/KIT.json with the
@@ -317,11 +398,14 @@ time ledger, and doc/studies/ holds the studies.
                   rules, grids), grids.py (laygo2 grids)
                   sky130.layout_c.json (the node capacitance that H1's layout adds, a
                   generated record)
-      primitives/ mos.py (finger rows), taps.py (strips, rings), vias.py, mim.py, geom.py
+      primitives/ mos.py (finger rows), taps.py (strips, rings), vias.py, mim.py, geom.py;
+                  ccpair.py, mirror.py, caparray.py, resarray.py, guardring.py (the
+                  primitives) and library.py (their make, bind and draw)
+      checks/     rings.py (the ring check)
       cells/      engine.py with place.py and route.py (the row-and-channel generator), one
                   module a cell, resonator_h1.py (the block), common.py (draw: any cell by
                   its own generator)
-      views/      datasheet.py (the datasheet generator)
+      views/      datasheet.py (the datasheet generator), picture.py (a PNG of a layout)
       devices.py (device lines) sizing.py netlist.py export.py build.py benchrun.py ledger.py
       h1.py (H1 algebra) sizing_h1.py (H1's sizing) ledger_h1.py (H1's ledgers)
       corners.py (the sizing's corner points and ngspice runs) node_cap.py (H1's node

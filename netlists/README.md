@@ -400,3 +400,37 @@ Every cell here but booster is laid out (booster is drawn inside each core, flat
 `make netlists` binds the cells that have no layout to the kit, taking the `{name}` sizes from
 build/sizing/sky130.json, and `make layouts` binds the others as it builds them, or you can bind
 one cell with `python -m betweenkitsgmc.netlist --kit sky130 --cell resonator_h1`.
+
+## The primitives: ccpair, mirror, caparray, resarray and guardring
+
+These are the topologies of the layout primitives (src/betweenkitsgmc/primitives). Their sizes
+are `{name}` parameters that each primitive's `make(kit, **params)` fills in, from its
+reference values when you give none.
+
+| Cell | Ports | Devices |
+|---|---|---|
+| ccpair | da db ga gb s vss | XMA (da, ga) and XMB (db, gb), nmos w={w} l={l} nf={nf}, sources joined on s |
+| mirror | ref out1 out2 out4 vss | the diode XMR on ref, and XMO1, XMO2_1 and XMO2_2, XMO4_1 to XMO4_4 on out1, out2 and out4: eight units of nmos w={w} l={l} |
+| caparray | t1 t2 t4 t8 b | 15 MIM units of side {side}: XC1_1 on t1, XC2_1 and XC2_2 on t2, XC4_1 to XC4_4 on t4, XC8_1 to XC8_8 on t8, every bottom plate on b |
+| resarray | a1 b1 a2 b2 a4 b4 vss | unit strips rpoly w={w} l={l}: XR1_1 from a1 to b1, XR2_1 and XR2_2 in series from a2 to b2, XR4_1 to XR4_4 in series from a4 to b4 |
+| guardring | ring | none: the layout is a tap ring, which LVS counts as wire |
+
+Each unit of the mirror is an instance of its own because the kit's nfet scales its corner
+threshold shift with an instance's total width. An output bound as one device of nf=4 would
+carry a different shift from the one-finger reference at ss and ff.
+
+## Ring declarations
+
+CELL.rings beside a topology lists the guard rings and dummies that the cell's layout must
+have. `python -m betweenkitsgmc.checks.rings --kit KIT --cell CELL` checks them on
+build/gds/KIT/CELL.gds. The file is written by hand, and no generator writes or reads it.
+
+    ring NAME ptap|ntap NET DEVICE...     a closed tap loop tied to NET, the innermost loop around
+                                          the devices, holding nothing but them and their dummies
+    dummies NAME [count N] DEVICE...      a dummy finger at both ends of every finger row of the
+                                          devices; for a MIM or resistor array, dummy units of the
+                                          same size on each side, or at least N around it with count
+    + DEVICE...                           more devices of the line above
+
+Devices are named as in the bound netlist, with sub-cells flattened (XCORE1.XM1_GM1). gm_cell,
+resonator_h1 and the five primitives have declarations.
