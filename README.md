@@ -153,9 +153,10 @@ into build/pictures/sky130/NAME.png (not committed).
 | guardring | kind ptap or ntap, opening w and h (ptap, 10, 10) | ring | a closed tap ring with its m1, an n-well under an ntap ring |
 
 The mirror's units are separate instances in its topology because the kit's nfet scales its
-corner threshold shift with an instance's total width: with the outputs bound as w=4 nf=2 and
-w=8 nf=4, the schematic read a ratio error of 1.4 % at ss_high and 2.1 % at ff_low, against 0 at
-tt.
+corner threshold shift with an instance's total width. With the outputs first bound as one
+device each (w=4 nf=2 and w=8 nf=4), `signoff sim signoff/primitives-sky130.toml mirrorratio
+--schematic` read a ratio error of 1.4 % at ss_high and 2.1 % at ff_low, against 0 at tt. With
+the units apart it reads under 1e-10 % at all three.
 
 ### ccpair
 
@@ -191,6 +192,19 @@ ratios come out exact, however the array is wired.
 | capratio.sp | err_pct | AC on b, each top plate at AC ground through its own ammeter; the worst abs(C_k / (k C_1) - 1) | 1 % |
 | resratio.sp | err_pct | vdd/4 across every strip, each resistor centred on vdd/2; the worst abs(R_k / (k R_1) - 1) | 1 % |
 
+The clean-clone CI run of the change that added the primitives (`signoff run
+signoff/primitives-sky130.toml`, SIGNOFF OPEN on the guard ring's LVS alone) read:
+
+| row | worst | where | range over the corners | cell area (um2) |
+|---|---|---|---|---|
+| pair_match | 0.555 % | ff_low | 0.493 to 0.555 % | 330 |
+| mirror_ratio | 0.079 % | ff_low | 0.054 to 0.079 % | 317 |
+| cap_ratio | 0.327 % | ff_low | 0.250 to 0.327 % | 3,033 |
+| res_ratio | 0.095 % | ff_low | 0.071 to 0.095 % | 218 |
+
+The guard ring's area is 146 um2. Magic's resistance extraction ran on mirror and resarray (599
+and 158 wire resistors).
+
 tests/test_primitive_benches.py holds each figure to a hand calculation on the schematic: a
 known capacitance on one drain, three units in out2 (+50 %, where a swapped ratio reads
 -33 %), a unit moved from group 8 to group 4 (+25 % and -12.5 %), three strips in R2
@@ -204,7 +218,7 @@ stays open in signoff/pending with the ring check standing in.
 `python -m betweenkitsgmc.checks.rings --kit sky130 --cell CELL` reads build/gds/KIT/CELL.gds
 and the cell's declaration netlists/CELL.rings, which lists each ring that a group of devices
 must have of its own and the devices whose rows or arrays must carry dummies. The declarations
-are written by hand, never by a generator, so a generator that loses a ring cannot lose its
+are source data that no generator writes, so a generator that loses a ring cannot lose its
 declaration too. Each declared ring must be a closed tap loop, tied to its net, the innermost
 loop around its devices, and it must hold nothing else but their dummies. Two declared rings
 never share a loop, so an outer block ring cannot stand in for an inner one. `make rings` runs

@@ -156,5 +156,29 @@ each of their runs takes about twice as long as in the spec check. In a run with
 the check also ran the clean design's spec first (1771 s on seven cores); the whole run reuses
 the spec check's figures.
 
-What is not in this ledger yet: the ring fault, the primitives' benches and the quantizer's
-(architecture section 13). They are timed here when they land.
+## The primitives and the ring faults
+
+The change that adds the layout primitives, the ring check and the two ring faults (commit
+"Layout primitives on SKY130 as library calls ...") was run the same way: `bash .ci/run` on a
+clean clone, pinned to cores 0 and 1, exit 0 in 2933 s (48.9 minutes), with 693 tests passed
+and 3 xfailed in 320 s. `signoff run signoff/modulator-sky130.toml` ended SIGNOFF PASS (spec
+check 1276 s, faults check 757 s for its four entries) and `signoff run
+signoff/primitives-sky130.toml` SIGNOFF OPEN, on the guard ring's LVS alone, which
+signoff/pending holds as a 'tool:' row. The worst figure of every row of H1 in this run
+equals that of the run before it, on the same benches, so the longer spec check (1276 s
+against 881 s) is the machine's pace during this run, not the change.
+
+The new parts, timed with `farm-bench` on two other cores of the same machine while that run
+went on (medians of the counted runs):
+
+| what | runs | wall time, median |
+|---|---|---|
+| `signoff run signoff/primitives-sky130.toml -j 2`, whole (five cells, four benches at three corners) | 3 | 6.4 s |
+| the ring check on resonator_h1 (`python -m betweenkitsgmc.checks.rings`) | 5 | 0.54 s |
+
+In the faults check the two ring entries rebuild gm_cell and resonator_h1 in their copies and
+run the ring check; a configuration holding only these two entries ran them in 17 s on six
+cores (`signoff run --only faults`).
+
+What is not in this ledger yet: the quantizer's benches (architecture section 13). They are
+timed here when they land.

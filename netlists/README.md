@@ -423,7 +423,7 @@ carry a different shift from the one-finger reference at ss and ff.
 
 CELL.rings beside a topology lists the guard rings and dummies that the cell's layout must
 have. `python -m betweenkitsgmc.checks.rings --kit KIT --cell CELL` checks them on
-build/gds/KIT/CELL.gds. The file is written by hand, and no generator writes or reads it.
+build/gds/KIT/CELL.gds. The file is source data, and no generator writes or reads it.
 
     ring NAME ptap|ntap NET DEVICE...     a closed tap loop tied to NET, the innermost loop around
                                           the devices, holding nothing but them and their dummies
