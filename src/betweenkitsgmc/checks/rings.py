@@ -57,14 +57,18 @@ class DummySet:
     line: int
 
 
-def read_declarations(path: Path) -> tuple:
-    """(rings, dummy sets) of a .rings file."""
+def _read_text(path: Path, what: str) -> str:
     if not path.is_file():
-        raise InputError(f"no declaration file {path}")
+        raise InputError(f"no {what} {path}")
     try:
-        text = path.read_text()
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as e:
         raise InputError(f"cannot read {path}: {e}") from None
+
+
+def read_declarations(path: Path) -> tuple:
+    """(rings, dummy sets) of a .rings file."""
+    text = _read_text(path, "declaration file")
     # join continuation lines (+ first) to their declaration
     statements = []
     for number, raw in enumerate(text.splitlines(), 1):
@@ -147,12 +151,7 @@ def _length(value: str, unit: str, at: str) -> int:
 
 def read_schematic(path: Path, cell: str, kit) -> tuple:
     """(ports, name -> Part) of the cell in the bound netlist, sub-cells flattened."""
-    if not path.is_file():
-        raise InputError(f"no schematic {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise InputError(f"cannot read {path}: {e}") from None
+    text = _read_text(path, "schematic")
 
     # gather the statements of each subckt
     kinds = {device: kind for kind, device in kit.devices.items()}
