@@ -15,8 +15,8 @@ SCHEMATICS_sky130 := booster
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv sizing netlists layouts templates pictures rings signoff datasheets test clean
-all: sizing netlists layouts templates pictures rings signoff
+.PHONY: all venv sizing netlists layouts templates pictures rings implants signoff datasheets test clean
+all: sizing netlists layouts templates pictures rings implants signoff
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -47,6 +47,11 @@ pictures: layouts
 # The ring check: every declared ring closed, tied and innermost, every declared dummy there.
 rings: layouts
 	$(foreach k,$(KITS),$(foreach c,$(RINGS),$(PY) -m betweenkitsgmc.checks.rings --kit $(k) --cell $(c) &&)) true
+
+# The implant check: nsdm and psdm enclose every diffusion and tap by nsd.5a and psd.5a, two
+# rules that signoff's drc does not report.
+implants: layouts
+	$(foreach k,$(KITS),$(foreach c,$(CELLS_$(k)),$(PY) -m betweenkitsgmc.checks.implants --kit $(k) --cell $(c) &&)) true
 
 # The project's sign-off: every configuration, whole. Only a last line of SIGNOFF PASS is signed off.
 signoff: netlists layouts

@@ -167,10 +167,10 @@ datasheet or report figure is affected.
      - resarray and mirror are extracted with parasitics = "rc", so the wiring resistance
        enters both ratios.
      - signoff/primitives-sky130.toml extracts mirror and resarray with parasitics = "rc". In
-       the sign-off run of the change that adds the primitives, Magic's resistance extraction
-       ran on both (599 wire resistors in mirror, 158 in resarray), and res_ratio read 0.071 to
+       the sign-off run of the change that adds the primitives, res_ratio read 0.071 to
        0.095 % and mirror_ratio 0.054 to 0.079 % over the three corners, against the schematic's
-       0.000 % for both. ``tests/test_primitive_benches.py`` holds each ratio figure to a hand
+       0.000 % for both. The run of the change that closes each ring's li read the same, with
+       Magic's resistance extraction on both (864 wire resistors in mirror, 160 in resarray). ``tests/test_primitive_benches.py`` holds each ratio figure to a hand
        calculation (three units in out2 read +50 %, three strips in R2 +50 %).
    * - D9
      - One Verilog-A parameter set cannot match the transistor AC at every corner. At

@@ -2,9 +2,7 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
-import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import klayout.db as kdb
 
 from ..kits import KitError, get_kit
 from ..netlist import PINS
+from . import NAME as _NAME, InputError, outcome
 
 ROOT = Path(__file__).resolve().parents[3]
 MOS = ("nmos", "pmos", "pmos_lvt")
@@ -21,11 +20,6 @@ RPOLY_TOLERANCE_NM = 5
 # An array unit with no neighbour of its own along an axis may have its dummy this far away.
 LONE_GAP_NM = 2000
 METALS = ("li", "m1", "m2", "m3", "m4")
-_NAME = re.compile(r"^[A-Za-z_][\w.#]*$")
-
-
-class InputError(Exception):
-    """A GDS, declaration or schematic that the check cannot use."""
 
 
 def um(v: float) -> str:
@@ -944,21 +938,10 @@ def main(argv=None) -> int:
     ap.add_argument("--rings", type=Path, help="default netlists/CELL.rings")
     ap.add_argument("--schematic", type=Path, help="default build/netlist/KIT/CELL.spice")
     a = ap.parse_args(argv)
-    if not _NAME.match(a.cell):
-        print(f"FAIL {a.cell}: '{a.cell}' is not a cell name")
-        return 1
     gds = a.gds or ROOT / "build" / "gds" / a.kit / f"{a.cell}.gds"
     rings = a.rings or ROOT / "netlists" / f"{a.cell}.rings"
     schematic = a.schematic or ROOT / "build" / "netlist" / a.kit / f"{a.cell}.spice"
-    try:
-        return run(a.kit, a.cell, gds, rings, schematic)
-    except InputError as e:
-        print(f"FAIL {a.cell}: {e}")
-        return 1
-    except Exception:
-        traceback.print_exc()
-        print(f"FAIL {a.cell}: the check stopped on an internal error (traceback above)")
-        return 2
+    return outcome(a.cell, lambda: run(a.kit, a.cell, gds, rings, schematic))
 
 
 if __name__ == "__main__":

@@ -5,9 +5,10 @@ from .geom import Drawing, LayoutError, Strap
 
 
 def tap_width(kit) -> int:
-    """Width of a tap bar: a licon with licon.7 on both sides."""
+    """Width of a tap bar: two rows less the implant's nsd.5 enclosure on each side, so that
+    a strip's implant can stop at its box. Along the bar its licons keep licon.7."""
     r = kit.rules
-    return r["licon.1"] + 2 * r["licon.7"]          # 410 nm
+    return min(r["licon.1"] + 2 * r["licon.7"], 2 * kit.row_pitch_nm - 2 * r["nsd.5"])   # 390 nm
 
 
 def _bar(kit, d: Drawing, kind: str, x0: int, y0: int, x1: int, y1: int, contacts: bool = True):
@@ -55,7 +56,8 @@ def _implant(kit, d: Drawing, kind: str, x0, y0, x1, y1):
 
 def draw_tap_strip(kit, kind: str, length_nm: int) -> Drawing:
     """A horizontal ptap or ntap strip in a box of length_nm by two rows, its strap 'B' on m1
-    along the middle row line. The implant fills the box, so that it abuts the rows beside it."""
+    along the middle row line. The implant fills the box, so that it abuts the rows beside it,
+    and encloses the tap by nsd.5."""
     if kind not in ("ptap", "ntap"):
         raise LayoutError(f"tap kind must be ptap or ntap, not '{kind}'")
     r = kit.rules
@@ -89,7 +91,7 @@ def draw_tap_ring(kit, kind: str, inner_w: int, inner_h: int) -> Drawing:
     """A closed ptap or ntap ring around an opening of inner_w x inner_h (nm), box at (0, 0).
 
     The opening starts at ring_margins(); its sides are whole grid pitches when the opening's are.
-    The ring's m1 is closed too; the strap 'B' is its bottom side, on a row line.
+    The ring's li and m1 are closed too; the strap 'B' is its bottom side, on a row line.
     """
     if kind not in ("ptap", "ntap"):
         raise LayoutError(f"ring kind must be ptap or ntap, not '{kind}'")
@@ -112,6 +114,12 @@ def draw_tap_ring(kit, kind: str, inner_w: int, inner_h: int) -> Drawing:
     # side m1 runs the full height, so the m1 loop has no notch at a corner
     for xc in (mx // 2, w - mx // 2):
         d.add("m1", xc - hm, cy - hm, xc + hm, h - cy + hm)
+    # close the li loop too, so that no li end of one side faces another's across a corner (li.3)
+    hl = r["licon.1"] // 2
+    for xc in (mx // 2, w - mx // 2):
+        d.add("li", xc - hl, cy - hl, xc + hl, h - cy + hl)
+    for yc in (cy, h - cy):
+        d.add("li", mx // 2 - hl, yc - hl, w - mx // 2 + hl, yc + hl)
     imp = "psdm" if kind == "ptap" else "nsdm"
     d.add(imp, 0, 0, w, my)
     d.add(imp, 0, h - my, w, h)

@@ -20,7 +20,9 @@ Both set up build/venv (Python 3.11, `pip install -e .[test]`) on a fresh machin
 - `signoff`, the machine's sign-off command. It is the project's sign-off: DRC (the kit's KLayout
   deck and Magic's full rules), LVS (Magic and netgen), extraction and the specification's rows on
   the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off;
-  `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+  `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. Its DRC does
+  not report the implant enclosure rules nsd.5a and psd.5a, which the project's implant check
+  covers (see Implant check).
 - ngspice, Magic, netgen and KLayout on PATH; `.ci/run` installs Debian's packages where one is missing.
 - `PDK_ROOT` with sky130A (default /opt/pdk).
 - Python packages (pyproject.toml): laygo2 0.6.9, klayout, gdstk, numpy, scipy, spicelib, and
@@ -202,8 +204,10 @@ signoff/primitives-sky130.toml`, SIGNOFF OPEN on the guard ring's LVS alone) rea
 | cap_ratio | 0.327 % | ff_low | 0.250 to 0.327 % | 3,033 |
 | res_ratio | 0.095 % | ff_low | 0.071 to 0.095 % | 218 |
 
-The guard ring's area is 146 um2. Magic's resistance extraction ran on mirror and resarray (599
-and 158 wire resistors).
+The guard ring's area is 146 um2. The sign-off run of the change that draws 0.39 um tap bars
+and closes each ring's li read every figure of this table again, and Magic's resistance
+extraction ran on mirror and resarray (864 and 160 wire resistors, against 599 and 158 with the
+ring's li open at the corners).
 
 tests/test_primitive_benches.py holds each figure to a hand calculation on the schematic: a
 known capacitance on one drain, three units in out2 (+50 %, where a swapped ratio reads
@@ -223,6 +227,23 @@ declaration too. Each declared ring must be a closed tap loop, tied to its net, 
 loop around its devices, and it must hold nothing else but their dummies. Two declared rings
 never share a loop, so an outer block ring cannot stand in for an inner one. `make rings` runs
 the check on every cell that has a declaration, and a failure names the cell and the ring.
+
+### Implant check
+
+On SKY130, nsdm and psdm must enclose the diffusion and tap that they cover by 0.125 um (nsd.5a
+and psd.5a). The enclosure is measured straight out from each edge, except an edge where
+diffusion butts tap and the other implant takes over. signoff's DRC does not report these two
+rules, so `python -m betweenkitsgmc.checks.implants --kit sky130 --cell CELL` checks them on
+build/gds/KIT/CELL.gds, and `make implants` runs it on every cell before the sign-off. A
+failure names the cell and the rule, with the least enclosure found and where it lies. A
+diffusion or tap under no implant fails too, and a cell with neither (a MIM array) has nothing
+to check.
+
+A tap strip is two rows high (0.64 um) and its implant stops at the strip's box, where the next
+row's implant starts. Its bar is therefore 0.39 um wide, which keeps 0.125 um of implant on both
+sides, and the licons keep licon.7 (0.12 um) along the bar. A ring's sides have the same bar,
+and its li is closed round the ring like its m1. The planted fault implant_short draws the bar
+0.41 um wide again, and the check must then fail on gm_cell.
 
 ## Export
 
@@ -415,7 +436,7 @@ time ledger, and doc/studies/ holds the studies.
       primitives/ mos.py (finger rows), taps.py (strips, rings), vias.py, mim.py, geom.py;
                   ccpair.py, mirror.py, caparray.py, resarray.py, guardring.py (the
                   primitives) and library.py (their make, bind and draw)
-      checks/     rings.py (the ring check)
+      checks/     rings.py (the ring check), implants.py (the implant check)
       cells/      engine.py with place.py and route.py (the row-and-channel generator), one
                   module a cell, resonator_h1.py (the block), common.py (draw: any cell by
                   its own generator)
