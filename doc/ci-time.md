@@ -180,5 +180,24 @@ In the faults check the two ring entries rebuild gm_cell and resonator_h1 in the
 run the ring check; a configuration holding only these two entries ran them in 17 s on six
 cores (`signoff run --only faults`).
 
+## The implant check
+
+The change that draws 0.39 um tap bars and adds the implant check and its fault (commit "Tap
+bars 0.39 um wide, ...") was run the same way: `bash .ci/run` on a clean clone, pinned to cores
+0 and 1, exit 0 in 2950 s (49.2 minutes), with 712 tests passed and 3 xfailed in 390 s.
+`signoff run signoff/modulator-sky130.toml` ended SIGNOFF PASS (spec check 1076 s, faults check
+805 s for its five entries), and `signoff run signoff/primitives-sky130.toml` SIGNOFF OPEN on
+the guard ring's LVS alone. Every row's worst figure equals that of the run before it.
+
+The check itself, timed with `farm-bench` on cores 2 and 3 while that run went on (medians):
+
+| what | runs | wall time, median |
+|---|---|---|
+| the implant check on resonator_h1 (`python -m betweenkitsgmc.checks.implants`) | 5 | 0.21 s |
+| the implant check on all 14 cells in turn, as `make implants` runs it after the layouts | 3 | 2.4 s |
+
+The fault implant_short rebuilds gm_cell in its copy and runs the check. A configuration holding
+only it and ring_deleted ran both in 8 s on eight cores (`signoff run --only faults`).
+
 What is not in this ledger yet: the quantizer's benches (architecture section 13). They are
 timed here when they land.
